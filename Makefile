@@ -1,0 +1,38 @@
+# Funistim build
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl decks check-decks test typical signoff clean
+
+all: rtl decks
+
+# Compile the controller for d_cosim
+rtl: build/rtl/ctrl_cosim.vvp
+
+build/rtl/ctrl_cosim.vvp: rtl/funistim_ctrl.sv benches/ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/funistim_ctrl.sv benches/ctrl_cosim.sv
+
+# Write the generated whole-driver decks
+decks:
+	$(PYTHON) -m funistim.decks
+
+# Fail when a committed deck differs from its generator
+check-decks:
+	rm -rf build/decks && mkdir -p build/decks
+	$(PYTHON) -m funistim.decks build/decks
+	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole driver at typical
+typical: rtl
+	signoff sim signoff/funistim.toml function --corner tt
+
+signoff: rtl
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

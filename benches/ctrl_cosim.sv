@@ -1,0 +1,24 @@
+// Controller with packed ports for d_cosim
+`timescale 1ns / 1ps
+
+module ctrl_cosim (
+    input  logic [5:0]  pins,
+    output logic [13:0] outs
+);
+
+    // Unpack pins: clk, rst_n, vddl_ok, sclk, cs_n, mosi (first node is bit 5)
+    funistim_ctrl ctrl (
+        .clk     (pins[5]),
+        .rst_n   (pins[4]),
+        .vddl_ok (pins[3]),
+        .sclk    (pins[2]),
+        .cs_n    (pins[1]),
+        .mosi    (pins[0]),
+        .code    (outs[13:4]),
+        .dac_rst (outs[3]),
+        .en      (outs[2]),
+        .dir     (outs[1]),
+        .armed   (outs[0])
+    );
+
+endmodule

@@ -1,0 +1,21 @@
+* funistim analog top
+.include bias.spice
+.include dac.spice
+.include buffer.spice
+.include vi.spice
+.include hbridge.spice
+
+.subckt funistim VDD VDDL VSS VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ dac_rst en dir armed trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l
+
+xbias VDD VDDL VSS ib_buf ib_vi bias_ok vddl_ok bias
+
+xdac VDD VDDL VSS VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ dac_rst arm_ok vdac dac
+
+xbuf VDD VSS ib_buf vdac vbuf vbuf buffer
+
+xvi VDD VDDL VSS ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi
+
+xhb VDD VDDL VSS en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge
+.ends funistim

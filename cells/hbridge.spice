@@ -1,0 +1,108 @@
+* hbridge
+.include lvlshift.spice
+
+* inverter, VDD domain
+.subckt hb_inv VDD VSS a y
+xn y a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum length for speed
+xp y a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x for the weaker PFET
+.ends hb_inv
+
+* slow inverter for the dead time
+.subckt hb_slow VDD VSS a y
+xn y a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long channel sets the dead time
+xp y a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=8 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ long channel sets the dead time
+.ends hb_slow
+
+* dead-time delay, inverted and true outputs
+.subckt hb_delay VDD VSS a yb y
+x1 VDD VSS a d1 hb_slow
+x2 VDD VSS d1 d2 hb_slow
+x3 VDD VSS d2 yb hb_slow
+x4 VDD VSS yb y hb_inv
+.ends hb_delay
+
+* two-input NAND, VDD domain
+.subckt hb_nand2 VDD VSS a b y
+xna y a mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x for the series stack
+xnb mid b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x for the series stack
+xpa y a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the inverter PFET
+xpb y b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the inverter PFET
+.ends hb_nand2
+
+* three-input NAND, VDD domain
+.subckt hb_nand3 VDD VSS a b c y
+xna y a m1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3x for the series stack
+xnb m1 b m2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3x for the series stack
+xnc m2 c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3x for the series stack
+xpa y a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the inverter PFET
+xpb y b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the inverter PFET
+xpc y c VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the inverter PFET
+.ends hb_nand3
+
+* transmission gate
+.subckt hb_tg VDD VSS a b on onb
+xn a on b VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ carries the low side and the dump
+xp a onb b VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ carries the high side up to 3.4 V
+.ends hb_tg
+
+.subckt hbridge VDD VDDL VSS en dir armed bias_ok vddl_ok iin ELA ELB arm_ok vddl_ok_l
+
+* level shifters
+xls_en VDD VDDL VSS en en_h en_hb lvlshift
+xls_dir VDD VDDL VSS dir dir_h dir_hb lvlshift
+xls_arm VDD VDDL VSS armed armed_h armed_hb lvlshift
+
+* gate on bias, VDDL and the armed logic
+xok_nand VDD VSS bias_ok vddl_ok armed_h ok_n hb_nand3
+xok_inv VDD VSS ok_n arm_ok hb_inv
+xen_nand VDD VSS en_h arm_ok en_okb hb_nand2
+xen_inv VDD VSS en_okb en_ok hb_inv
+
+* low side follows DIR, so the last pair's low switch holds its terminal at VSS between phases
+xlp_nand VDD VSS arm_ok dir_h ln_gdb lp_n hb_nand3
+xlp_inv VDD VSS lp_n lp_g hb_inv
+xln_nand VDD VSS arm_ok dir_hb lp_gdb ln_n hb_nand3
+xln_inv VDD VSS ln_n ln_g hb_inv
+xlp_delay VDD VSS lp_g lp_gdb lp_gd hb_delay
+xln_delay VDD VSS ln_g ln_gdb ln_gd hb_delay
+
+* high side closes only after its own low side is closed
+xhp_nand VDD VSS en_ok dir_h lp_gd hp_n hb_nand3
+xhp_inv VDD VSS hp_n hp_g hb_inv
+xhn_nand VDD VSS en_ok dir_hb ln_gd hn_n hb_nand3
+xhn_inv VDD VSS hn_n hn_g hb_inv
+xhp_delay VDD VSS hp_g hp_gdb hp_gd hb_delay
+xhn_delay VDD VSS hn_g hn_gdb hn_gd hb_delay
+
+* switch drivers
+xlp_b1 VDD VSS lp_g lp_onb hb_inv
+xlp_b2 VDD VSS lp_onb lp_on hb_inv
+xln_b1 VDD VSS ln_g ln_onb hb_inv
+xln_b2 VDD VSS ln_onb ln_on hb_inv
+xhp_b1 VDD VSS hp_g hp_onb hb_inv
+xhp_b2 VDD VSS hp_onb hp_on hb_inv
+xhn_b1 VDD VSS hn_g hn_onb hb_inv
+xhn_b2 VDD VSS hn_onb hn_on hb_inv
+
+* dump opens only after a high switch is closed, and closes as soon as it opens
+xhp_both VDD VSS hp_g hp_gd hp_bothb hb_nand2
+xhn_both VDD VSS hn_g hn_gd hn_bothb hb_nand2
+xdump_nand VDD VSS hp_bothb hn_bothb dump_onb hb_nand2
+xdump_inv VDD VSS dump_onb dump_on hb_inv
+
+* bridge and dump
+xtg_ah VDD VSS iin ELA hp_on hp_onb hb_tg
+xtg_bl VDD VSS ELB VSS lp_on lp_onb hb_tg
+xtg_bh VDD VSS iin ELB hn_on hn_onb hb_tg
+xtg_al VDD VSS ELA VSS ln_on ln_onb hb_tg
+xtg_dump VDD VSS iin VSS dump_on dump_onb hb_tg
+
+* VDDL-domain copy of vddl_ok for the logic reset
+xvl_inv VDD VSS vddl_ok vddl_okb hb_inv
+xvl_n vddl_ok_l vddl_okb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ thick oxide takes the 5 V gate
+xvl_p vddl_ok_l vddl_okb VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, only 1.62 V of gate drive
+
+cw_iin iin VSS 50f $ wire estimate, mirror to bridge
+cw_ela ELA VSS 100f $ wire estimate, bridge to pad
+cw_elb ELB VSS 100f $ wire estimate, bridge to pad
+.ends hbridge

@@ -1,0 +1,1 @@
+"""Funistim benches, trim procedure and measurements."""
