@@ -1,0 +1,52 @@
+* buffer loop gain
+
+* supplies and bias
+vdd VDD 0 {vdd}
+vl VDDL 0 {vddl}
+xbias VDD VDDL 0 ib_buf ib_vi bias_ok vddl_ok bias
+rvi ib_vi VDD 100k $ stands in for the V-I bias diode
+
+* input from the DAC node, output into the V-I input
+vin in0 0 1.65
+rin in0 inp 1k
+cdac inp 0 3.2p
+x1 VDD 0 ib_buf inp inn out buffer
+cl out 0 0.5p
+
+* break the loop with a voltage injection
+vinj inn out dc 0 ac 1
+
+* sweep the input level and keep the worst margin
+.control
+save v(out) v(inn)
+let pmmin = 1000
+let ugfmax = 0
+let gainmin = 1000
+foreach level 0.05 1.65 3.3
+  alter vin dc = $level
+  op
+  ac dec 20 1 1g
+  let loop = -v(out)/v(inn)
+  let loopdb = db(loop)
+  let loopph = cph(loop)*180/pi
+  meas ac ugf when loopdb=0
+  meas ac phase find loopph when loopdb=0
+  meas ac gain find loopdb at=1
+  let pm = 180 + phase
+  echo "input $level V: phase margin $&pm deg, unity gain $&ugf Hz, dc gain $&gain dB"
+  if pm < pmmin
+    let pmmin = pm
+  end
+  if ugf > ugfmax
+    let ugfmax = ugf
+  end
+  if gain < gainmin
+    let gainmin = gain
+  end
+end
+let ugfmhz = ugfmax/1e6
+echo "pm_deg = $&pmmin"
+echo "ugf_mhz = $&ugfmhz"
+echo "dc_gain_db = $&gainmin"
+.endc
+.end

@@ -1,0 +1,83 @@
+* buffer
+.subckt buffer VDD VSS ib inp inn out
+
+* reference diode
+xref1 ib ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit, 0.35 V overdrive
+xref2 ib ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+
+* nmos bias
+xbp1 vbn ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+xbp2 vbn ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+xbn1 vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit, 0.32 V overdrive
+xbn2 vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+
+* cascode bias
+* Keep these diodes long. They leave 0.4 to 0.55 V across the sinks and the top mirror,
+* and a shorter diode starved the cascodes at slow_cold or fast_hot.
+xcnp vcn ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+xcn vcn vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sets the sink drains near 0.48 V
+xcpn vcp vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xcp vcp vcp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets 0.54 V across the top mirror
+
+* class-ab bias stacks
+xrpn vabp vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xrp1 pab pab VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1/8 of xop
+xrp2 vabp vabp pab pab sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xabp
+xrnp vabn ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+xrn2 vabn vabn nab VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of xabn
+xrn1 nab nab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/8 of xon
+
+* nmos input pair
+xin1 foldp1 inn tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1.5 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ small gate keeps the input below 9 fF
+xin2 foldp2 inp tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1.5 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ as xin1
+xtn1 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xtn2 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xtn3 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+
+* pmos input pair
+xip1 foldn1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ well on the source, no body effect
+xip2 foldn2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as xip1
+xtp1 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+xtp2 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+xtp3 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+
+* top mirror
+xp1 foldp1 mir VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 20 uA, 0.36 V overdrive
+xp2 foldp2 mir VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xp1
+xpc1 mir vcp foldp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ long, for output resistance
+xpc2 gp vcp foldp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xpc1
+
+* floating source
+xfp na vabp mir mir sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xabp
+xfn mir vabn na VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of xabn
+
+* bottom sinks
+xnc1 na vcn foldn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ long, for output resistance
+xnc2 gn vcn foldn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xnc1
+xsa1 foldn1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsa2 foldn1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsa3 foldn1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsa4 foldn1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsb1 foldn2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsb2 foldn2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsb3 foldn2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsb4 foldn2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+
+* class-ab control
+xabp gn vabp gp gp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half the branch current, 0.25 V overdrive
+xabn gp vabn gn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the branch current, 0.2 V overdrive
+
+* output stage
+* L = 1 puts the gate of xop near the top mirror node, which removes most of the systematic offset.
+xop out gp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 40 uA quiescent
+xon out gn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 40 uA quiescent
+
+* cascoded miller compensation
+xccp out foldp2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, 78 deg margin at 16 MHz
+xccn out foldn2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ as xccp
+
+cw_gp gp VSS 5f $ wire estimate
+cw_gn gn VSS 5f $ wire estimate
+cw_out out VSS 10f $ wire estimate
+cw_inp inp VSS 1f $ wire estimate
+.ends buffer
