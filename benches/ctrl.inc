@@ -1,12 +1,12 @@
 * controller co-simulation
-.subckt ctrl VDDL VSS CLK RST_N VOK SCLK CS_N MOSI code0 code1 code2 code3 code4 code5 code6
+.subckt ctrl VDDL VSS RST_N VOK SCLK CS_N MOSI code0 code1 code2 code3 code4 code5 code6
 + code7 code8 code9 dac_rst en dir armed
 
 * sample the pins, with a sky130_fd_sc_hd flop's clock-to-output delay
-abridge_in [CLK RST_N VOK SCLK CS_N MOSI] [clk_d rst_d vok_d sclk_d csn_d mosi_d] ctrl_in
+abridge_in [RST_N VOK SCLK CS_N MOSI] [rst_d vok_d sclk_d csn_d mosi_d] ctrl_in
 .model ctrl_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.35n fall_delay=0.35n
 
-actrl [clk_d rst_d vok_d sclk_d csn_d mosi_d]
+actrl [rst_d vok_d sclk_d csn_d mosi_d]
 + [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qrst qen qdir qarm] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"]
 

@@ -15,7 +15,8 @@ xdac VDD VDDL VSS VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 cod
 
 xbuf VDD VSS ib_buf vdac vbuf vbuf buffer
 
-xvi VDD VDDL VSS ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi
+* tie the loop break points that the vi_ac bench opens
+xvi VDD VDDL VSS ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi_tap vi_tap vi_att vi_att vi
 
 xhb VDD VDDL VSS en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge
 .ends funistim

@@ -72,10 +72,7 @@ def driver_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -
         "vref vref_src 0 3.3",
         "rref vref_src VREF 100",
         "",
-        "* clock, reset and SPI pins",
-        "vclk clk_src 0 pulse(0 {vddl} 0 2n 2n 23n 50n)",
-        "rclk clk_src CLK 50",
-        "cclk CLK 0 2p",
+        "* reset and SPI pins (the 20 MHz clock runs inside the controller co-simulation)",
     ]
     lines += pin_source("RST_N", f"0 0 {reset_ns:g}n 0 {reset_ns + 2:g}n {{vddl}}")
     for name, wave in spi_waveforms(frames).items():
@@ -87,7 +84,7 @@ def driver_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -
     lines += [
         "",
         "* controller and driver",
-        "xctrl VDDL 0 CLK RST_N vddl_ok_l SCLK CS_N MOSI code0 code1 code2 code3 code4 code5 code6",
+        "xctrl VDDL 0 RST_N vddl_ok_l SCLK CS_N MOSI code0 code1 code2 code3 code4 code5 code6",
         "+ code7 code8 code9 dac_rst en dir armed ctrl",
         "xdut VDD VDDL 0 VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
         "+ dac_rst en dir armed trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l funistim",
@@ -133,7 +130,7 @@ DNL_GAP_NS = 50.0
 def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str]) -> str:
     lines = [f"* {title}", GENERATED, ""]
     lines += driver_lines([step.frame for step in steps])
-    lines += ["", ".options method=gear", f".tran 2n {stop_us:g}u", ""]
+    lines += ["", ".options method=gear", f".tran 10n {stop_us:g}u 0 50n", ""]
     lines += extra
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -253,7 +250,7 @@ def dnl_deck() -> str:
         "rfloat ELB 0 100meg",
         "",
         ".options method=gear",
-        f".tran 2n {ends[-1] / 1000 + 0.1:g}u",
+        f".tran 10n {ends[-1] / 1000 + 0.1:g}u 0 50n",
         "",
         "* held currents",
     ]
@@ -263,12 +260,94 @@ def dnl_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
+# Start-up: VDD first with VDDL held off, a VDDL dropout in a pulse, then VDDL first
+STARTUP_VDD_UP_US = (1.0, 11.0)
+STARTUP_VDDL_UP_US = (111.0, 112.0)
+STARTUP_RESET_US = 118.0
+STARTUP_DROP_US = (140.0, 141.0, 150.0, 151.0)
+STARTUP_VDD_CYCLE_US = (170.0, 180.0, 195.0, 205.0)
+STARTUP_STEPS = [
+    Step("pulse_a", Frame(125000, word(1, 1, 1023)), 1.0, 6.0),
+    Step("pulse_b", Frame(160000, word(1, 1, 1023)), 1.0, 5.0),
+]
+STARTUP_STOP_US = 240.0
+STARTUP_FINAL_US = {"a": 100.0, "b": 235.0}
+
+# Blocks of the analog top, with ammeters in the bias lines
+CORE_BLOCKS = [
+    "xbias VDD VDDL 0 ib_buf_p ib_vi_p bias_ok vddl_ok bias",
+    "vib_buf ib_buf ib_buf_p 0",
+    "vib_vi ib_vi ib_vi_p 0",
+    "xdac VDD VDDL 0 VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
+    "+ dac_rst arm_ok vdac dac",
+    "xbuf VDD 0 ib_buf vdac vbuf vbuf buffer",
+    "xvi VDD VDDL 0 ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi_tap vi_tap vi_att vi_att vi",
+    "xhb VDD VDDL 0 en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge",
+]
+
+
+def startup_deck() -> str:
+    up0, up1 = STARTUP_VDD_UP_US
+    l0, l1 = STARTUP_VDDL_UP_US
+    d0, d1, d2, d3 = STARTUP_DROP_US
+    c0, c1, c2, c3 = STARTUP_VDD_CYCLE_US
+    lines = ["* startup bench", GENERATED, ""]
+    body = driver_lines([step.frame for step in STARTUP_STEPS], reset_ns=STARTUP_RESET_US * 1000)
+    body = [line for line in body if not line.startswith(("xdut", "+ dac_rst", ".include ../cells", "vdd ", "vddl "))]
+    lines += [".include ../cells/bias.spice", ".include ../cells/dac.spice", ".include ../cells/buffer.spice",
+              ".include ../cells/vi.spice", ".include ../cells/hbridge.spice"]
+    lines += body
+    lines += [
+        "",
+        "* supply sequence",
+        f"vdd VDD 0 pwl(0 0 {up0:g}u 0 {up1:g}u {{vdd}} {c0:g}u {{vdd}} {c1:g}u 0 {c2:g}u 0 {c3:g}u {{vdd}})",
+        f"vddl VDDL 0 pwl(0 0 {l0:g}u 0 {l1:g}u {{vddl}} {d0:g}u {{vddl}} {d1:g}u 0 {d2:g}u 0 {d3:g}u {{vddl}})",
+        "",
+        "* analog blocks",
+    ]
+    lines += CORE_BLOCKS
+    lines += [
+        "",
+        ".options method=gear",
+        f".tran 10n {STARTUP_STOP_US:g}u 0 100n",
+        "",
+        "* supply edges",
+        ".meas tran t_a when v(VDD)=4 rise=1",
+        ".meas tran t_b when v(VDD)=4 rise=2",
+        "",
+        "* final bias currents",
+    ]
+    for case, final in STARTUP_FINAL_US.items():
+        for name in ("buf", "vi"):
+            lines.append(f".meas tran ib_{name}_{case} avg i(vib_{name}) from={final - 2:g}u to={final:g}u")
+    lines += [
+        "",
+        "* electrode current with no valid frame",
+        f".meas tran peak_vddl_off max abs(i(vprobe)) from=0 to={l1 + 2:g}u",
+        f".meas tran peak_dropout max abs(i(vprobe)) from={d1 + 1:g}u to={c0:g}u",
+        f".meas tran peak_vdd_return max abs(i(vprobe)) from={c1:g}u to={STARTUP_STOP_US:g}u",
+        f".meas tran i_pulse_a avg i(vprobe) from={d0 - 1:g}u to={d0:g}u",
+        f".meas tran i_pulse_b avg i(vprobe) from={c0 - 1:g}u to={c0:g}u",
+        f".meas tran vref_peak max abs(i(vref)) from=0 to={up0:g}u",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        "linearize i(vib_buf) i(vib_vi)",
+        "wrdata startup.dat i(vib_buf) i(vib_vi)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 DECKS = {
     "function.sp": function_deck,
     "settle.sp": settle_deck,
     "balance.sp": balance_deck,
     "power.sp": power_deck,
     "dnl.sp": dnl_deck,
+    "startup.sp": startup_deck,
 }
 
 

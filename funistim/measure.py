@@ -65,3 +65,63 @@ def frame_errors(full_scale: float, currents: list[tuple[str, float | None, floa
     if lowest_terminal < -0.3:
         errors.append(f"a terminal reached {lowest_terminal:.3f} V")
     return errors
+
+
+def settle_time(times: list[float], values: list[float], start: float, final: float,
+                tolerance: float = 0.01, inside_at_start: bool = False) -> float:
+    """Time from start until the waveform stays within tolerance of its final value.
+
+    A waveform already inside the band at start is an error unless
+    inside_at_start allows it, which then gives zero.
+    """
+    if final == 0.0:
+        raise MeasureError("settling to zero has no relative band")
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform is empty or its columns differ in length")
+    band = tolerance * abs(final)
+    last_outside = None
+    inside_samples = 0
+    for time, value in zip(times, values):
+        if time < start:
+            continue
+        if abs(value - final) > band:
+            last_outside = time
+            inside_samples = 0
+        else:
+            inside_samples += 1
+    if inside_samples == 0:
+        raise MeasureError("waveform never settles within the band")
+    if last_outside is None:
+        if inside_at_start:
+            return 0.0
+        raise MeasureError("waveform is already inside the band at the start edge")
+    return last_outside - start
+
+
+def mismatch_pct(positive: float, negative: float) -> float:
+    """Difference of the positive and negative full-scale magnitudes, in % of their mean."""
+    if positive <= 0.0 or negative >= 0.0:
+        raise MeasureError(f"phase currents {positive:g} and {negative:g} do not have opposite signs")
+    mean = (positive - negative) / 2.0
+    return 100.0 * abs(positive + negative) / mean
+
+
+def supply_power_mw(vdd: float, i_vdd: float, vddl: float, i_vddl: float, vref: float, i_vref: float,
+                    i_out: float) -> float:
+    """Supply power less the delivered output current, from ngspice source currents.
+
+    ngspice reports a supply that delivers current as a negative branch
+    current, so the drawn currents are the negated values.
+    """
+    drawn = -i_vdd
+    if drawn < abs(i_out):
+        raise MeasureError(f"VDD delivers {drawn:g} A, less than the {abs(i_out):g} A output")
+    return 1e3 * (vdd * (drawn - abs(i_out)) - vddl * i_vddl - vref * i_vref)
+
+
+def dnl_lsb(zero: float, full: float, low: float, high: float) -> float:
+    """DNL of one code step, with the LSB from the end points of 1023 codes."""
+    lsb = (full - zero) / CODES
+    if lsb <= 0.0:
+        raise MeasureError("full scale does not exceed zero scale")
+    return (high - low) / lsb - 1.0

@@ -5,10 +5,19 @@ import sys
 from pathlib import Path
 
 from funistim import decks
-from funistim.measure import MeasureError, frame_errors, read_measures, require
+from funistim.measure import (
+    MeasureError,
+    dnl_lsb,
+    frame_errors,
+    mismatch_pct,
+    read_measures,
+    require,
+    settle_time,
+    supply_power_mw,
+)
 
 
-def function_figures(values: dict[str, float]) -> list[str]:
+def function_figures(values: dict[str, float], folder: Path) -> list[str]:
     currents = [(step.name, step.expect, require(values, f"i_{step.name}")) for step in decks.FUNCTION_STEPS]
     full_scale = currents[0][2]
     lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
@@ -18,17 +27,110 @@ def function_figures(values: dict[str, float]) -> list[str]:
     return lines
 
 
-FIGURES = {"function": function_figures}
+def read_columns(path: Path, count: int) -> list[list[float]]:
+    """Columns of an ngspice wrdata file written with wr_singlescale, time first."""
+    columns: list[list[float]] = [[] for _ in range(count)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != count:
+            raise MeasureError(f"{path.name} line {number} has {len(fields)} columns, not {count}")
+        try:
+            for column, field in zip(columns, fields):
+                column.append(float(field))
+        except ValueError as error:
+            raise MeasureError(f"{path.name} line {number} is not numeric") from error
+    if not columns[0]:
+        raise MeasureError(f"{path.name} holds no data")
+    return columns
+
+
+def settle_figures(values: dict[str, float], folder: Path) -> list[str]:
+    times, currents = read_columns(folder / "settle.dat", 2)
+    lines, worst = [], 0.0
+    for step in decks.SETTLE_STEPS:
+        if step.expect == 0.0:
+            continue
+        final = require(values, f"i_{step.name}")
+        start = require(values, f"t_{step.name}")
+        stop = decks.measure_time_us(step) * 1e-6
+        window = [(t, i) for t, i in zip(times, currents) if t <= stop]
+        time = settle_time([t for t, _ in window], [i for _, i in window], start, final)
+        lines.append(f"time_{step.name}_us = {time * 1e6:.4f}")
+        worst = max(worst, time)
+    lines.append(f"time_us = {worst * 1e6:.4f}")
+    return lines
+
+
+def balance_figures(values: dict[str, float], folder: Path) -> list[str]:
+    positive = require(values, "i_pos")
+    negative = require(values, "i_neg")
+    net = require(values, "q_net")
+    phase = require(values, "q_pos")
+    return [
+        f"net_charge_pc = {net * 1e12:.4f}",
+        f"net_charge_pct = {100.0 * net / phase:.4f}",
+        f"mismatch_pct = {mismatch_pct(positive, negative):.4f}",
+    ]
+
+
+def power_figures(values: dict[str, float], folder: Path) -> list[str]:
+    power = supply_power_mw(
+        require(values, "v_vdd"), require(values, "i_vdd"),
+        require(values, "v_vddl"), require(values, "i_vddl"),
+        3.3, require(values, "i_vref"), require(values, "i_out"),
+    )
+    return [f"supply_mw = {power:.4f}"]
+
+
+def dnl_figures(values: dict[str, float], folder: Path) -> list[str]:
+    current = {code: require(values, f"i_{code}") for code in decks.DNL_CODES}
+    zero, full = current[0], current[1023]
+    return [
+        f"lsb_na = {(full - zero) / 1023 * 1e9:.4f}",
+        f"dnl_32_lsb = {(current[32] - zero) / ((full - zero) / 1023) - 32:.4f}",
+        f"dnl_512_lsb = {dnl_lsb(zero, full, current[511], current[512]):.4f}",
+    ]
+
+
+def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
+    times, buffer_bias, vi_bias = read_columns(folder / "startup.dat", 3)
+    lines, worst = [], 0.0
+    for case, final_us in decks.STARTUP_FINAL_US.items():
+        start = require(values, f"t_{case}")
+        for name, current in (("buf", buffer_bias), ("vi", vi_bias)):
+            final = require(values, f"ib_{name}_{case}")
+            window = [(t, i) for t, i in zip(times, current) if t <= final_us * 1e-6]
+            time = settle_time([t for t, _ in window], [i for _, i in window], start, final,
+                               tolerance=0.05, inside_at_start=True)
+            lines.append(f"time_{name}_{case}_us = {time * 1e6:.4f}")
+            worst = max(worst, time)
+    for name in ("peak_vddl_off", "peak_dropout", "peak_vdd_return", "i_pulse_a", "i_pulse_b"):
+        lines.append(f"{name}_ua = {require(values, name) * 1e6:.4f}")
+    lines.append(f"vref_peak_ma = {require(values, 'vref_peak') * 1e3:.4f}")
+    lines.append(f"time_us = {worst * 1e6:.4f}")
+    return lines
+
+
+FIGURES = {
+    "function": function_figures,
+    "settle": settle_figures,
+    "balance": balance_figures,
+    "power": power_figures,
+    "dnl": dnl_figures,
+    "startup": startup_figures,
+}
 
 
 def main(argv: list[str]) -> int:
     if len(argv) != 2 or argv[1] not in FIGURES:
         print(f"usage: python3 -m funistim.post {{{','.join(FIGURES)}}}", file=sys.stderr)
         return 2
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = read_measures(log.read_text())
-        for line in FIGURES[argv[1]](values):
+        values = read_measures((folder / "run.log").read_text())
+        for line in FIGURES[argv[1]](values, folder):
             print(line)
     except (OSError, MeasureError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)

@@ -2,7 +2,16 @@
 
 import pytest
 
-from funistim.measure import MeasureError, frame_errors, read_measures, require
+from funistim.measure import (
+    MeasureError,
+    dnl_lsb,
+    frame_errors,
+    mismatch_pct,
+    read_measures,
+    require,
+    settle_time,
+    supply_power_mw,
+)
 
 FS = 200e-6
 LSB = FS / 1023
@@ -79,3 +88,75 @@ def test_garbled_measure_fails():
         read_measures("i_fs_pos = 1.2.3e-4\n")
     with pytest.raises(MeasureError):
         require({"i_fs_pos": float("nan")}, "i_fs_pos")
+
+
+def step_wave(final, tau, start=1e-6, stop=10e-6, points=2000):
+    import math
+    times = [start + (stop - start) * k / points for k in range(points + 1)]
+    return times, [final * (1 - math.exp(-(t - start) / tau)) for t in times]
+
+
+def test_settle_time_of_first_order_step():
+    # 1% of final takes ln(100) = 4.6 time constants
+    times, values = step_wave(200e-6, 0.2e-6)
+    assert settle_time(times, values, 1e-6, 200e-6) == pytest.approx(4.605 * 0.2e-6, rel=0.01)
+
+
+def test_settle_time_negative_step_and_factor_two():
+    times, values = step_wave(-200e-6, 0.4e-6)
+    assert settle_time(times, values, 1e-6, -200e-6) == pytest.approx(4.605 * 0.4e-6, rel=0.01)
+
+
+def test_settle_time_counts_a_late_excursion():
+    times, values = step_wave(200e-6, 0.2e-6)
+    values = [v + (5e-6 if 5e-6 < t < 5.1e-6 else 0.0) for t, v in zip(times, values)]
+    assert settle_time(times, values, 1e-6, 200e-6) == pytest.approx(4.1e-6, abs=0.01e-6)
+
+
+def test_settle_time_never_settling_fails():
+    times, values = step_wave(100e-6, 0.2e-6)
+    with pytest.raises(MeasureError):
+        settle_time(times, values, 1e-6, 200e-6)
+    with pytest.raises(MeasureError):
+        settle_time([], [], 0.0, 1.0)
+
+
+def test_mismatch_both_orders():
+    assert mismatch_pct(201e-6, -199e-6) == pytest.approx(1.0)
+    assert mismatch_pct(199e-6, -201e-6) == pytest.approx(1.0)
+    assert mismatch_pct(200e-6, -200e-6) == 0.0
+
+
+def test_mismatch_same_sign_fails():
+    with pytest.raises(MeasureError):
+        mismatch_pct(200e-6, 200e-6)
+
+
+def test_supply_power_excludes_output():
+    # 5 V, 600 uA drawn with 200 uA delivered: 2 mW; 1.8 V at 10 uA adds 18 uW
+    assert supply_power_mw(5.0, -600e-6, 1.8, -10e-6, 3.3, 0.0, 200e-6) == pytest.approx(2.018)
+    assert supply_power_mw(5.0, -600e-6, 1.8, -10e-6, 3.3, 0.0, -200e-6) == pytest.approx(2.018)
+
+
+def test_supply_power_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        supply_power_mw(5.0, 600e-6, 1.8, 0.0, 3.3, 0.0, 200e-6)
+
+
+def test_dnl_of_ideal_and_missing_code():
+    lsb = 200e-6 / 1023
+    assert dnl_lsb(0.0, 200e-6, 511 * lsb, 512 * lsb) == pytest.approx(0.0, abs=1e-9)
+    assert dnl_lsb(0.0, 200e-6, 511 * lsb, 513 * lsb) == pytest.approx(1.0)
+    assert dnl_lsb(0.0, 200e-6, 512 * lsb, 511 * lsb) == pytest.approx(-2.0)
+
+
+def test_dnl_inverted_scale_fails():
+    with pytest.raises(MeasureError):
+        dnl_lsb(200e-6, 0.0, 0.0, 0.0)
+
+
+def test_settle_time_inside_at_start():
+    times, values = step_wave(200e-6, 0.2e-6)
+    with pytest.raises(MeasureError):
+        settle_time(times, values, 5e-6, 200e-6)
+    assert settle_time(times, values, 5e-6, 200e-6, inside_at_start=True) == 0.0

@@ -1,0 +1,109 @@
+"""Tests of the figures computed after bench runs."""
+
+import math
+
+import pytest
+
+from funistim import decks, post
+
+FS = 200e-6
+
+
+def run_folder(tmp_path, text, data=None, name=None):
+    (tmp_path / "run.log").write_text(text)
+    if data is not None:
+        (tmp_path / name).write_text(data)
+    return tmp_path
+
+
+def function_log(half=-512 / 1023 * FS, vmin=-0.1):
+    values = {"fs_pos": FS, "fs_neg": -FS, "half": half, "short": half, "long": half, "off": 0.0, "zero": 0.0}
+    lines = [f"i_{name}            =  {value:e} from=  1e-06 to=  2e-06" for name, value in values.items()]
+    lines += [f"vmin_ela = {vmin:e} at= 1e-05", "vmin_elb = -1.0e-02 at= 2e-05"]
+    return "\n".join(lines) + "\n"
+
+
+def figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+
+
+def test_function_clean(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, function_log())))
+    assert post.main(["post", "function"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["errors"] == 0 and result["fs_ua"] == pytest.approx(200.0)
+
+
+def test_function_counts_a_wrong_frame_and_a_low_terminal(tmp_path, monkeypatch, capsys):
+    log = function_log(half=-FS / 4, vmin=-0.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
+    assert post.main(["post", "function"]) == 0
+    assert figures(capsys.readouterr().out.splitlines())["errors"] == 2
+
+
+def test_function_missing_measure_fails(tmp_path, monkeypatch):
+    log = "\n".join(line for line in function_log().splitlines() if not line.startswith("i_off"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
+    assert post.main(["post", "function"]) == 1
+
+
+def test_missing_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "function"]) == 1
+    assert post.main(["post", "nothing"]) == 2
+
+
+def test_settle_from_waveform(tmp_path, monkeypatch, capsys):
+    # first-order steps of 0.2 us (positive) and 0.4 us (negative): the worse is 4.6 x 0.4 us
+    ends = {step.name: decks.measure_time_us(step) * 1e-6 for step in decks.SETTLE_STEPS}
+    starts = {"pos": 4.4e-6, "neg": 30.4e-6}
+    taus = {"pos": 0.2e-6, "neg": 0.4e-6}
+    finals = {"pos": FS, "neg": -FS}
+    rows = []
+    for k in range(40000):
+        time = k * 1e-9
+        value = 0.0
+        for name in ("pos", "neg"):
+            if starts[name] <= time <= ends[name]:
+                value = finals[name] * (1 - math.exp(-(time - starts[name]) / taus[name]))
+        rows.append(f"{time:e} {value:e}")
+    log = f"i_pos = {FS:e}\ni_neg = {-FS:e}\nt_pos = {starts['pos']:e}\nt_neg = {starts['neg']:e}\n"
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "\n".join(rows), "settle.dat")))
+    assert post.main(["post", "settle"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["time_us"] == pytest.approx(4.605 * 0.4, rel=0.02)
+    assert result["time_pos_us"] == pytest.approx(4.605 * 0.2, rel=0.02)
+
+
+def test_garbled_waveform_fails(tmp_path, monkeypatch):
+    log = f"i_pos = {FS:e}\ni_neg = {-FS:e}\nt_pos = 4e-6\nt_neg = 30e-6\n"
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "1e-6 2e-4\n2e-6\n", "settle.dat")))
+    assert post.main(["post", "settle"]) == 1
+
+
+def test_balance_figures(tmp_path, monkeypatch, capsys):
+    log = "i_pos = 2.01e-4\ni_neg = -1.99e-4\ni_off = 0\nq_net = 2e-11\nq_pos = 2e-9\n"
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
+    assert post.main(["post", "balance"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["mismatch_pct"] == pytest.approx(1.0)
+    assert result["net_charge_pct"] == pytest.approx(1.0)
+    assert result["net_charge_pc"] == pytest.approx(20.0)
+
+
+def test_dnl_figures(tmp_path, monkeypatch, capsys):
+    lsb = FS / 1023
+    currents = {0: 0.0, 32: 32 * lsb, 511: 511 * lsb, 512: 512.5 * lsb, 1023: FS}
+    log = "".join(f"i_{code} = {value:e}\n" for code, value in currents.items())
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
+    assert post.main(["post", "dnl"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["dnl_512_lsb"] == pytest.approx(0.5, abs=1e-3)
+    assert result["dnl_32_lsb"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_power_figures(tmp_path, monkeypatch, capsys):
+    log = "i_vdd = -6e-4\ni_vddl = -1e-5\ni_vref = 0\ni_out = 2e-4\nv_vdd = 5\nv_vddl = 1.8\n"
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
+    assert post.main(["post", "power"]) == 0
+    assert figures(capsys.readouterr().out.splitlines())["supply_mw"] == pytest.approx(2.018)
