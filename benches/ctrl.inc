@@ -4,9 +4,16 @@
 
 * sample the pins, with a sky130_fd_sc_hd flop's clock-to-output delay
 abridge_in [RST_N VOK SCLK CS_N MOSI] [rst_d vok_d sclk_d csn_d mosi_d] ctrl_in
+
+* Run the 20 MHz clock as an event-driven oscillator, because a clock edge on
+* an analog pin costs the whole driver about 75 solver steps per cycle.
+vclk_rate clk_rate VSS 0
+aclk clk_rate clk_d ctrl_clock
+.model ctrl_clock d_osc cntl_array=[-1 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=180
++ rise_delay=0.35n fall_delay=0.35n
 .model ctrl_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.35n fall_delay=0.35n
 
-actrl [rst_d vok_d sclk_d csn_d mosi_d]
+actrl [clk_d rst_d vok_d sclk_d csn_d mosi_d]
 + [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qrst qen qdir qarm] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"]
 

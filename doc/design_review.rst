@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before any circuit was
+drawn, and the cases below were fixed in the plan or in the design. Each row
+names the bench or run that covers it today. A bench that has not met its row
+yet is listed in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A +FS phase leaves 3 V on the electrode. A reversing frame closes the
+       other pair within the dead time, so the charged capacitor drives the
+       new high-side terminal towards -3 V into the substrate junctions.
+     - serious
+     - A reversing load opens the bridge, closes the dump and holds the DAC
+       in reset for 160 CLK cycles (8 us) before the new phase starts.
+       Between phases the low switch of the last pair stays closed (row D1).
+     - function bench (reversal frame, error below -0.3 V); balance bench
+       (reversal, net charge)
+   * - R2
+     - VDD ramps while VDDL stays absent. The level shifters keep random
+       states, and the bridge would obey a random EN, DIR and CODE once the
+       bias is up.
+     - serious
+     - The bridge closes only while bias_ok, a VDD-domain vddl_ok and ARMED
+       hold. Otherwise the dump is closed and the DAC is forced into reset in
+       the VDD domain.
+     - startup bench (both supply orders, VDDL held off 100 us, VDDL dropped
+       10 us in a full-scale pulse, peak electrode current of each)
+   * - R3
+     - Untrimmed at fast_hot the full scale is about 227 uA, so the
+       electrode takes 3.41 V at 4.5 V and the output cascode leaves
+       saturation.
+     - serious
+     - Every bench that measures full scale into 15 kohm trims first. M3 and
+       M5 are sized for fast_hot at 4.5 V at the trimmed full scale.
+     - compliance bench (trim search, then 15 kohm against 1 kohm at 4.5 V)
+   * - R4
+     - A cascode bias from the beta multiplier scales as 1/(mu R^2) and puts
+       M3 in triode at slow_cold.
+     - serious
+     - The cascode gate comes from a diode-connected replica that carries a
+       copy of the sense current. Output resistance at least 5 Mohm.
+     - vi_ac bench prints the output resistance beside the phase margin
+   * - R5
+     - With 1.5 Mohm output resistance and 15 kohm parallel 100 pF, the 511 to
+       512 step reads -0.84 LSB with no mismatch.
+     - minor
+     - The dnl bench loads 1 kohm parallel 100 pF and holds each code 4.5 us.
+     - dnl bench
+   * - R6
+     - The simulator's gmin (1e-12 S) alone moves the held DAC output by about
+       0.3 LSB in 1 ms.
+     - minor
+     - The droop deck sets gmin to 1e-15 S.
+     - droop bench
+   * - R7
+     - The planned runs do not fit the CI time, and a 1 ms droop run with a
+       1 ns step is a million steps.
+     - minor
+     - Every bench has a time budget, the droop deck sets TMAX, and the trim
+       search loads the models once. The 20 MHz clock runs inside the
+       controller co-simulation (see the design notes).
+     - CI time printed by .ci/run
+   * - R8
+     - VREF present before VDD forward-biases the p+ of every VREF switch
+       into its n-well.
+     - minor
+     - The VREF switches' PFETs sit in an n-well tied to VREF.
+     - startup bench prints the peak VREF current while VDD is absent
+   * - R9
+     - A 15-bit or EN = 0 frame, or two frames with CS_N high for less than a
+       cycle, leaves a full-scale phase running until the next frame.
+     - minor
+     - EN falls by itself 21,000 CLK cycles (1.05 ms) after the last load.
+       CS_N stays high at least 3 CLK cycles between frames.
+     - function bench (15-bit and 17-bit frames); the timeout and the short
+       gap wait for the SPI receiver bench, which is not built yet
+   * - R10
+     - A phase that follows another at once carries more charge than one that
+       starts from idle.
+     - minor
+     - Every phase starts from zero current through the same sequence.
+     - balance bench (net charge)
+   * - R11
+     - The settling budget left out 50 ns before CODE and the level shifters.
+     - minor
+     - Budget corrected to 1.12 us. The DAC reset starts on the load cycle.
+     - settle bench
+   * - R12
+     - Trim segments of 210 ohm are shorter than a res_high_po head, so the
+       steps would be set by contact heads.
+     - serious
+     - The sense string is made of unit resistors of about 830 ohm, 12.5 uA
+       at full scale and a 1:16 mirror.
+     - trim bench prints the smallest and largest step around the chosen code
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VDDL collapses for 10 us in a pulse and returns with RST_N high. The
+       flip-flops wake in arbitrary states, ARMED among them, and the
+       sequencer can drive a current that no frame programmed.
+     - serious
+     - funistim_ctrl is held in asynchronous reset while vddl_ok is low, and
+       the VDD-domain copy of vddl_ok that the logic receives is also low
+       while VDD is absent. The logic leaves reset only once VDDL and VDD are
+       valid.
+     - startup bench (peak current after the dropout); the d_cosim logic
+       cannot wake with random registers, so the reset path is what the
+       bench shows
+   * - S2
+     - A +FS phase times out and the bridge opens. A reversing frame that
+       arrives afterwards is no longer a load that reverses DIR while EN is
+       1, so the opposite pair would close at once onto the charged
+       electrode.
+     - serious
+     - The 160-cycle guard starts whenever the bridge opens, for any cause
+       (a reversal, an EN = 0 frame or the timeout). No load closes the pair
+       opposite to the last one closed until it expires.
+     - function bench (an EN = 0 frame followed by a frame of the opposite
+       direction); the timeout case waits for the SPI receiver bench
+
+Found during design
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - When every bridge switch opened at the end of a phase, the charge
+       injected by the 20 um switches pulled the floating terminal to about
+       -0.4 V at tt.
+     - serious
+     - The low switch of the last pair stays closed between phases and
+       follows DIR, and a high switch closes only after its own low switch.
+       The 100 pF then discharges through 15 kohm into a terminal held at
+       VSS.
+     - function bench (lowest terminal voltage)

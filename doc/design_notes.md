@@ -1,0 +1,46 @@
+# Design notes
+
+Each note is a failure that was met while the driver was designed, with its cause and the fix. Figures are from schematic runs at the corner named.
+
+## Whole driver and benches
+
+- **An analog clock pin made the whole-driver runs too slow.** Driving CLK as a 20 MHz PWL pin through 50 ohm and 2 pF cost about 75 solver steps per cycle, so a 13 us power run took 108 s and the 75 us function run over 10 minutes. The clock now runs as an event-driven oscillator (d_osc) inside the controller co-simulation, which cut the same power run to 21 s with unchanged currents. SCLK, CS_N, MOSI and RST_N are still analog pins with 2 ns edges through 50 ohm and 2 pF.
+- **A clock made inside the Verilog wrapper broke the co-simulation.** With `always #25` in the wrapper, Icarus ran ahead of ngspice, and a rejected analog step gave "time reversal in Icarus Shim VPI", which voids a run. The clock moved to the XSPICE oscillator above, so Icarus only sees input events.
+- **A floating terminal went to -0.4 V when the bridge opened.** With all four switches opened at the end of a phase, the charge of the 20 um switch gates pulled the terminal that had been at VSS to -0.39 V at tt, beyond the -0.3 V limit. The low switch of the last pair now stays closed between phases, and a high switch closes only after its own low switch has closed.
+- **The logic woke with a valid frame after VDD returned.** The first VDDL-domain copy of vddl_ok was an inverter from VDD, which reads high while VDD is absent, so the logic kept a running phase through a VDD loss. The copy is now pulled up from VDDL and pulled down only by a powered vddl_ok, so it is low whenever VDD or VDDL is missing.
+- **Text after `*` on a device line is not a comment in ngspice.** It was read as extra nodes. Inline reasons use `$`.
+- **Parameter expressions inside `.control` do not evaluate.** Measures that need `{vdd}` are written as netlist `.meas` lines.
+- **Devices longer than 20 um have no model bin.** The start-up pull-up of the bias uses three 20 um PFETs in series.
+
+## Bias
+
+- **The bias current spreads from 0.63 to 1.72 times its typical value.** The beta multiplier on res_high_po gives 10.0 uA at tt, 6.3 uA at slow_cold and 17.2 uA at fast_hot, as 1/(mu R^2) predicts. Every consumer was checked at that spread rather than the narrower one first assumed.
+
+## DAC
+
+- **A node named `gnd` was ground.** ngspice treats `gnd` as node 0, which shorted a node inside the bit slice. The nodes were renamed.
+- **Hold leakage.** The minimum-length reset NFET leaked about 45 pA at 85 C, a droop of -4.4 LSB in 1 ms. Long channels (L = 2 um on the output, 1 um on the LSB side) cut it to about 2 pA.
+- **Reset memory.** A slower reset closed before the bit plates fell, which left a 511 to 512 step of -0.07 to -0.12 LSB. Only the closing of the reset is delayed now.
+- **Reset offset.** The charge of the opening reset switch gave -0.16 LSB. A half-size dummy on the output cancels it to about +0.02 LSB.
+- **Trapezoidal ringing.** With 1 us steps, trapezoidal integration rang the buffer output by about 1.5 mV. The droop deck uses gear.
+- **Gain loss at the output node.** The 20 fF of buffer input and about 5 fF of wiring and reset switch put code 1023 about 9 LSB below VREF x 1023/1023 at tt. This is a gain error, which the full-scale trim removes. After gain correction the codes lie within 0.045 LSB.
+
+## Buffer
+
+- **Systematic offset of 0.5 to 1.2 mV.** The top mirror's drains sat 0.4 V apart and the cascodes were short. Longer cascodes and an L = 1 um output stage cut it to 0.02 to 0.2 mV.
+- **Gain and offset collapsed at fast_hot.** Long cascode bias diodes pushed the cascodes into triode at 17 uA of bias. The diodes were shortened and checked at every corner.
+- **Sinks in triode at slow_cold.** The first shortening went too far. The NMOS diode is now L = 6 um and the PMOS L = 5.5 um.
+- **Input capacitance swing of 9 fF at slow_cold.** The PMOS tail stops following near 3 V, so its gate is no longer bootstrapped. Smaller input gates halved the swing.
+- **Open: 1.85 mV of offset at 0.01 V and fast_hot.** Near 0 V the output NMOS is in triode and only the PMOS pair works. Longer cascodes and a wider output NMOS did not help.
+
+## V-I converter
+
+- **A node-name clash.** The mirror node `s2` was also a trim select line. The select lines are now `sel*` and `selb*`.
+- **The attenuator loop oscillated at code 0.** With M1 off, a gate-to-drain Miller capacitor kicked the attenuator node below 0 V. The capacitor now goes into OTA1's folding node, and a 5 uA bleed keeps M1 on.
+- **The sense loop was too fast at full scale.** Its gain includes gm2 x Rb, about 16 at full scale and 0.7 at code 16. Cascode compensation into OTA2's folding node and a low-gm OTA2 pair fixed it.
+- **Phase margin at code 16.** At low codes the compensation capacitor loads the whole string. The capacitor sits at the middle of the string and OTA2's gm was lowered with it.
+- **Low OTA gain and offset.** Loads and folding sinks were near triode. Longer sinks, wider loads and a higher cascode bias fixed them.
+- **6 degrees of attenuator phase margin at fast_hot.** Long cascodes in OTA1 slowed its folding node. They went back to L = 2 um.
+- **Output resistance of 2.9 Mohm.** M3 at L = 1 um was too short. M2 to M6 are now W = 24 um, L = 2 um, which gives 6.4 to 9.7 Mohm.
+- **Open: 1.18 uA at code 0 at fast_hot.** OTA2's systematic offset at low input levels (2 to 4 mV) grows with temperature and bias current.
+- **Open: overshoot.** A 10 ns step at the V-I input peaks the output near 2.8 times full scale for about 100 ns, while OTA2 slews the mirror gate past its final value.
