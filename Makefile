@@ -12,7 +12,7 @@ rtl: build/rtl/ctrl_cosim.vvp
 
 build/rtl/ctrl_cosim.vvp: rtl/funistim_ctrl.sv benches/ctrl_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ rtl/funistim_ctrl.sv benches/ctrl_cosim.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/ctrl_cosim.sv rtl/funistim_ctrl.sv
 
 # Write the generated whole-driver decks
 decks:

@@ -1,5 +1,7 @@
 // Controller with packed ports for d_cosim
-`timescale 1ns / 1ps
+// Ten-nanosecond ticks let ngspice step back by less than a tick after a
+// rejected time point, which the Icarus shim tolerates.
+`timescale 10ns / 10ns
 
 module ctrl_cosim (
     input  logic [5:0]  pins,

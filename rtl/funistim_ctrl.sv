@@ -1,5 +1,4 @@
 // Funistim frame receiver and sequencer
-`timescale 1ns / 1ps
 
 module funistim_ctrl #(
     parameter int INTERPHASE_CYCLES = 160,
