@@ -7,8 +7,8 @@ from pathlib import Path
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 
-# Output that voids a run. ngspice reports most failures only as text, and a
-# failed transient still leaves the plot of the previous run in place.
+# Printed text that voids a command, because ngspice returns a status of zero
+# for most failures
 FAILURES = (
     "error",
     "timestep too small",

@@ -89,7 +89,7 @@ def dnl_figures(values: dict[str, float], folder: Path) -> list[str]:
     zero, full = current[0], current[1023]
     return [
         f"lsb_na = {(full - zero) / 1023 * 1e9:.4f}",
-        f"dnl_32_lsb = {(current[32] - zero) / ((full - zero) / 1023) - 32:.4f}",
+        f"inl_32_lsb = {(current[32] - zero) / ((full - zero) / 1023) - 32:.4f}",
         f"dnl_512_lsb = {dnl_lsb(zero, full, current[511], current[512]):.4f}",
     ]
 

@@ -31,9 +31,9 @@ HOLD_US = 6.5
 WINDOW_US = 0.5
 STEP_NS = 10.0
 
-# The kit's res_high_po body has tc1 = 0.514e-3, heads have none. A monitor
-# that moves less than this per kelvin means the temperature did not reach
-# the devices.
+# The kit gives the res_high_po body a tc1 of 0.514e-3 and its heads none. A
+# monitor that moves less than this per kelvin shows that a new temperature
+# did not reach the devices.
 MONITOR_TC_MIN = 2e-4
 
 
@@ -144,6 +144,12 @@ def search_trim(measure, target: float = NOMINAL_FS_A, bits: int = TRIM_BITS) ->
         if at(trial) <= target:
             low = trial
     high = min(low + 1, top)
+
+    # Check the polarity on the last step, which a falling trim would end at
+    below = min(low, top - 1)
+    if at(below + 1) <= at(below):
+        raise MeasureError(f"full scale does not rise from trim {below} to {below + 1}")
+
     code = min((low, high), key=lambda candidate: abs(at(candidate) - target))
     return TrimResult(code, low, currents)
 
@@ -208,7 +214,7 @@ def bench_deck(header: Path, netlist: Path, title: str = "trim bench") -> str:
         "xmonitor monitor 0 0 sky130_fd_pr__res_high_po w=1 l=20",
         "",
         "* The shared library falls back to Sparse 1.3 unless KLU is asked for, and runs slower.",
-        ".options method=gear klu",
+        ".options method=gear klu reltol=1e-4",
         ".save vprobe#branch vmonitor#branch ela",
         f".tran {STEP_NS:g}n {ends[-1] / 1000 + 0.05:g}u",
         ".end",
@@ -291,8 +297,8 @@ class FullScaleBench:
 
 def environment() -> tuple[Path, Path, Path, float]:
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise MeasureError(f"environment variable {missing} is not set") from None

@@ -99,7 +99,7 @@ def test_dnl_figures(tmp_path, monkeypatch, capsys):
     assert post.main(["post", "dnl"]) == 0
     result = figures(capsys.readouterr().out.splitlines())
     assert result["dnl_512_lsb"] == pytest.approx(0.5, abs=1e-3)
-    assert result["dnl_32_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert result["inl_32_lsb"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_power_figures(tmp_path, monkeypatch, capsys):

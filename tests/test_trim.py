@@ -178,6 +178,11 @@ def test_search_starts_at_middle_and_stays_short():
     assert result.currents[32] == pytest.approx(linear(gain_for(37.3))(32))
 
 
+def test_search_rejects_falling_trim():
+    with pytest.raises(MeasureError):
+        search_trim(lambda code: TARGET * (1 - STEP * (code - 32)))
+
+
 @pytest.mark.parametrize("value", [math.nan, 0.0, -200e-6, math.inf])
 def test_search_rejects_garbled_full_scale(value):
     with pytest.raises(MeasureError):
