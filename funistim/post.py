@@ -106,9 +106,13 @@ def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
                                tolerance=0.05, inside_at_start=True)
             lines.append(f"time_{name}_{case}_us = {time * 1e6:.4f}")
             worst = max(worst, time)
-    for name in ("peak_vddl_off", "peak_dropout", "peak_vdd_return", "i_pulse_a", "i_pulse_b"):
+    for name in ("peak_vddl_off", "peak_dropout", "peak_vdd_return"):
+        peak = max(abs(require(values, f"{name}_max")), abs(require(values, f"{name}_min")))
+        lines.append(f"{name}_ua = {peak * 1e6:.4f}")
+    for name in ("i_pulse_a", "i_pulse_b"):
         lines.append(f"{name}_ua = {require(values, name) * 1e6:.4f}")
-    lines.append(f"vref_peak_ma = {require(values, 'vref_peak') * 1e3:.4f}")
+    vref = max(abs(require(values, "vref_peak_max")), abs(require(values, "vref_peak_min")))
+    lines.append(f"vref_peak_ma = {vref * 1e3:.4f}")
     lines.append(f"time_us = {worst * 1e6:.4f}")
     return lines
 
