@@ -107,3 +107,42 @@ def test_power_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
     assert post.main(["post", "power"]) == 0
     assert figures(capsys.readouterr().out.splitlines())["supply_mw"] == pytest.approx(2.018)
+
+
+def test_startup_figures(tmp_path, monkeypatch, capsys):
+    # bias currents rise as first-order steps of 2 us (buffer) and 4 us (vi) from each 4 V crossing
+    starts = {"a": 9e-6, "b": 203e-6}
+    taus = {"buf": 2e-6, "vi": 4e-6}
+    rows = []
+    for k in range(0, 2400):
+        time = k * 1e-7
+        row = [time]
+        for name in ("buf", "vi"):
+            start = starts["b"] if time >= 180e-6 else starts["a"]
+            value = 0.0 if time < start else 10e-6 * (1 - math.exp(-(time - start) / taus[name]))
+            row.append(value)
+        rows.append(" ".join(f"{value:e}" for value in row))
+    log = "".join([
+        "t_a = 9e-6\n", "t_b = 2.03e-4\n",
+        "ib_buf_a = 1e-5\n", "ib_vi_a = 1e-5\n", "ib_buf_b = 1e-5\n", "ib_vi_b = 1e-5\n",
+        "peak_vddl_off_max = 1e-9\n", "peak_vddl_off_min = -3e-9\n",
+        "peak_dropout_max = 2e-8\n", "peak_dropout_min = -1e-9\n",
+        "peak_vdd_return_max = 0\n", "peak_vdd_return_min = -5e-6\n",
+        "i_pulse_a = 2e-4\n", "i_pulse_b = 2e-4\n",
+        "vref_peak_max = 1e-6\n", "vref_peak_min = -2e-3\n",
+    ])
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "\n".join(rows), "startup.dat")))
+    assert post.main(["post", "startup"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    # 5% takes ln(20) = 3.0 time constants of the slower (vi) current
+    assert result["time_us"] == pytest.approx(3.0 * 4.0, rel=0.02)
+    assert result["time_buf_a_us"] == pytest.approx(3.0 * 2.0, rel=0.02)
+    assert result["peak_vddl_off_ua"] == pytest.approx(0.003)
+    assert result["peak_vdd_return_ua"] == pytest.approx(5.0)
+    assert result["vref_peak_ma"] == pytest.approx(2.0)
+
+
+def test_startup_missing_column_fails(tmp_path, monkeypatch):
+    log = "t_a = 9e-6\nt_b = 2.03e-4\n"
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "1e-6 1e-5\n", "startup.dat")))
+    assert post.main(["post", "startup"]) == 1
