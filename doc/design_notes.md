@@ -42,5 +42,6 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Low OTA gain and offset.** Loads and folding sinks were near triode. Longer sinks, wider loads and a higher cascode bias fixed them.
 - **6 degrees of attenuator phase margin at fast_hot.** Long cascodes in OTA1 slowed its folding node. They went back to L = 2 um.
 - **Output resistance of 2.9 Mohm.** M3 at L = 1 um was too short. M2 to M6 are now W = 24 um, L = 2 um, which gives 6.4 to 9.7 Mohm.
-- **Open: 1.18 uA at code 0 at fast_hot.** OTA2's systematic offset at low input levels (2 to 4 mV) grows with temperature and bias current.
-- **Open: overshoot.** A 10 ns step at the V-I input peaks the output near 2.8 times full scale for about 100 ns, while OTA2 slews the mirror gate past its final value.
+- **Open: 1.18 uA at code 0 at fast_hot.** At code 0 the mirror is in weak inversion, so the sense and attenuator loops have no gain and every systematic OTA offset appears at the tap. Impact ionization in the OTAs' output NMOS cascodes sets most of it: at tt the cascode on the `pg` side carries 13.1 nA of substrate current against 3.6 nA on the other side, which is 0.95 mV over the 11.6 uS input gm and matches the tap error. At fast_hot the PMOS loads of OTA2 are near triode as well, and the tap sits 8.7 mV above ground (2.6 mV through the attenuator from OTA1, 6.1 mV from OTA2). A second stacked NMOS cascode cut the code-0 current to 0.03 uA at tt but lengthened the step response, so it is not in yet.
+- **Zero-code and overshoot fixes pull against each other.** The harder the mirror is turned off at code 0, the longer OTA2 slews `pg` before the mirror conducts (150 to 200 ns at tt), and the further `pg` overshoots. A zero-code fix needs a clamp or pre-charge of `pg` with it.
+- **Open: overshoot.** A 100 ns ramp of 0 to 3.3 V at the V-I input peaks the output at 2.8 (tt), 1.9 (slow_cold) and 3.3 (fast_hot) times full scale, and the V-I part alone settles to 1% in 499, 600 and 385 ns.
