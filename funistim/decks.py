@@ -292,6 +292,7 @@ def startup_deck() -> str:
     l0, l1 = STARTUP_VDDL_UP_US
     d0, d1, d2, d3 = STARTUP_DROP_US
     c0, c1, c2, c3 = STARTUP_VDD_CYCLE_US
+    pulse_b = STARTUP_STEPS[1].frame.start_ns / 1000.0
     lines = ["* startup bench", GENERATED, ""]
     body = driver_lines([step.frame for step in STARTUP_STEPS], reset_ns=STARTUP_RESET_US * 1000)
     body = [line for line in body if not line.startswith(("xdut", "+ dac_rst", ".include ../cells", "vdd ", "vddl "))]
@@ -323,17 +324,21 @@ def startup_deck() -> str:
             lines.append(f".meas tran ib_{name}_{case} avg i(vib_{name}) from={final - 2:g}u to={final:g}u")
     lines += [
         "",
-        "* electrode current with no valid frame",
+        "* electrode current with no valid frame, and while VDD is off",
         f".meas tran peak_vddl_off_max max i(vprobe) from=0 to={l1 + 2:g}u",
         f".meas tran peak_vddl_off_min min i(vprobe) from=0 to={l1 + 2:g}u",
-        f".meas tran peak_dropout_max max i(vprobe) from={d1 + 1:g}u to={c0:g}u",
-        f".meas tran peak_dropout_min min i(vprobe) from={d1 + 1:g}u to={c0:g}u",
-        f".meas tran peak_vdd_return_max max i(vprobe) from={c1:g}u to={STARTUP_STOP_US:g}u",
-        f".meas tran peak_vdd_return_min min i(vprobe) from={c1:g}u to={STARTUP_STOP_US:g}u",
+        f".meas tran peak_dropout_max max i(vprobe) from={d1 + 1:g}u to={pulse_b - 1:g}u",
+        f".meas tran peak_dropout_min min i(vprobe) from={d1 + 1:g}u to={pulse_b - 1:g}u",
+        f".meas tran peak_vdd_off_max max i(vprobe) from={c0:g}u to={c3:g}u",
+        f".meas tran peak_vdd_off_min min i(vprobe) from={c0:g}u to={c3:g}u",
+        f".meas tran peak_vdd_return_max max i(vprobe) from={c3 + 1:g}u to={STARTUP_STOP_US:g}u",
+        f".meas tran peak_vdd_return_min min i(vprobe) from={c3 + 1:g}u to={STARTUP_STOP_US:g}u",
         f".meas tran i_pulse_a avg i(vprobe) from={d0 - 1:g}u to={d0:g}u",
         f".meas tran i_pulse_b avg i(vprobe) from={c0 - 1:g}u to={c0:g}u",
         f".meas tran vref_peak_max max i(vref) from=0 to={up0:g}u",
         f".meas tran vref_peak_min min i(vref) from=0 to={up0:g}u",
+        f".meas tran vref_ramp_max max i(vref) from=0 to={up1 + 1:g}u",
+        f".meas tran vref_ramp_min min i(vref) from=0 to={up1 + 1:g}u",
         "",
         ".control",
         "set wr_singlescale",

@@ -106,13 +106,15 @@ def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
                                tolerance=0.05, inside_at_start=True)
             lines.append(f"time_{name}_{case}_us = {time * 1e6:.4f}")
             worst = max(worst, time)
-    for name in ("peak_vddl_off", "peak_dropout", "peak_vdd_return"):
+    for name in ("peak_vddl_off", "peak_dropout", "peak_vdd_off", "peak_vdd_return"):
         peak = max(abs(require(values, f"{name}_max")), abs(require(values, f"{name}_min")))
         lines.append(f"{name}_ua = {peak * 1e6:.4f}")
     for name in ("i_pulse_a", "i_pulse_b"):
         lines.append(f"{name}_ua = {require(values, name) * 1e6:.4f}")
     vref = max(abs(require(values, "vref_peak_max")), abs(require(values, "vref_peak_min")))
     lines.append(f"vref_peak_ma = {vref * 1e3:.4f}")
+    ramp = max(abs(require(values, "vref_ramp_max")), abs(require(values, "vref_ramp_min")))
+    lines.append(f"vref_ramp_peak_ma = {ramp * 1e3:.4f}")
     lines.append(f"time_us = {worst * 1e6:.4f}")
     return lines
 

@@ -127,9 +127,11 @@ def test_startup_figures(tmp_path, monkeypatch, capsys):
         "ib_buf_a = 1e-5\n", "ib_vi_a = 1e-5\n", "ib_buf_b = 1e-5\n", "ib_vi_b = 1e-5\n",
         "peak_vddl_off_max = 1e-9\n", "peak_vddl_off_min = -3e-9\n",
         "peak_dropout_max = 2e-8\n", "peak_dropout_min = -1e-9\n",
+        "peak_vdd_off_max = 0\n", "peak_vdd_off_min = -1.5e-4\n",
         "peak_vdd_return_max = 0\n", "peak_vdd_return_min = -5e-6\n",
         "i_pulse_a = 2e-4\n", "i_pulse_b = 2e-4\n",
         "vref_peak_max = 1e-6\n", "vref_peak_min = -2e-3\n",
+        "vref_ramp_max = 1e-6\n", "vref_ramp_min = -9e-4\n",
     ])
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "\n".join(rows), "startup.dat")))
     assert post.main(["post", "startup"]) == 0
@@ -140,6 +142,7 @@ def test_startup_figures(tmp_path, monkeypatch, capsys):
     assert result["peak_vddl_off_ua"] == pytest.approx(0.003)
     assert result["peak_vdd_return_ua"] == pytest.approx(5.0)
     assert result["vref_peak_ma"] == pytest.approx(2.0)
+    assert result["vref_ramp_peak_ma"] == pytest.approx(0.9)
 
 
 def test_startup_missing_column_fails(tmp_path, monkeypatch):
