@@ -164,3 +164,14 @@ Found during design
        The 100 pF then discharges through 15 kohm into a terminal held at
        VSS.
      - function bench (lowest terminal voltage)
+   * - D2
+     - While VDD ramps up through about 1.6 V, bias_ok and vddl_ok already
+       read high and the ARMED level shifter's output is undefined, so the
+       gate opened for a few nanoseconds at tt and a low switch pulled both
+       floating terminals from 0.47 V to VSS (116 uA for about 20 ns, 2 pC).
+       The mirror cannot source current at that supply.
+     - minor
+     - Open. bias_ok needs a supply-level condition (a power-on reset of
+       VDD) so that the gate stays closed below the level where the level
+       shifters are valid.
+     - startup bench (peak currents while VDD is off and after it returns)

@@ -12,6 +12,9 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Parameter expressions inside `.control` do not evaluate.** Measures that need `{vdd}` are written as netlist `.meas` lines.
 - **Devices longer than 20 um have no model bin.** The start-up pull-up of the bias uses three 20 um PFETs in series.
 
+- **The bridge gate opened briefly at low VDD.** In the startup bench at tt, while VDD ramped up through about 1.6 V, bias_ok and vddl_ok read high and the ARMED level shifter was undefined, so arm_ok rose for a few nanoseconds and a low switch pulled both floating terminals from 0.47 V to VSS (116 uA for about 20 ns). This is open. bias_ok needs a VDD power-on condition.
+- **A VREF current pulse while VDD ramps.** With VREF present, each bit's VREF-side PFET cannot turn off until VDD nears VREF while the VSS-side NFET already conducts, so VREF draws up to 0.6 to 0.9 mA while VDD passes 1 to 2.5 V (DAC block runs). No junction is forward biased. This is open; the startup bench prints the peak.
+
 ## Bias
 
 - **The bias current spreads from 0.63 to 1.72 times its typical value.** The beta multiplier on res_high_po gives 10.0 uA at tt, 6.3 uA at slow_cold and 17.2 uA at fast_hot, as 1/(mu R^2) predicts. Every consumer was checked at that spread rather than the narrower one first assumed.
