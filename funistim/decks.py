@@ -34,6 +34,40 @@ FUNCTION_STOP_US = 75.0
 WINDOW_US = 0.5
 
 
+SUPPLY_LINES = [
+    "* supplies and reference",
+    "vdd VDD 0 {vdd}",
+    "vddl VDDL 0 {vddl}",
+    "vref vref_src 0 3.3",
+    "rref vref_src VREF 100",
+]
+DUT_LINES = [
+    "xdut VDD VDDL 0 VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
+    "+ dac_rst en dir armed trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l funistim",
+]
+ENABLE_LINES = [
+    "ven en 0 {vddl}",
+    "vdir dir 0 {vddl}",
+    "varmed armed 0 {vddl}",
+]
+
+
+def trim_lines(trim: int) -> list[str]:
+    """Static TRIM inputs at logic levels."""
+    return [f"vtrim{bit} trim{bit} 0 {{vddl}}" if (trim >> bit) & 1 else f"vtrim{bit} trim{bit} 0 0" for bit in range(6)]
+
+
+def electrode_lines(ohms: str) -> list[str]:
+    """The electrode, probed at ELA, with a high-ohmic path that defines its level while the bridge is open."""
+    return [
+        "* electrode, current probed at ELA",
+        "vprobe ELA ela_load 0",
+        f"rload ela_load ELB {ohms}",
+        "cload ela_load ELB 100p",
+        "rfloat ELB 0 100meg",
+    ]
+
+
 def measure_time_us(step: Step) -> float:
     return frame_end_ns(step.frame) / 1000.0 + step.settle_us
 
@@ -62,40 +96,20 @@ def pin_source(name: str, pwl: str) -> list[str]:
 
 def driver_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -> list[str]:
     """Supplies, reference, pins, controller and analog top with the electrode."""
-    lines = [
-        ".include ../cells/funistim.spice",
-        ".include ctrl.inc",
-        "",
-        "* supplies and reference",
-        "vdd VDD 0 {vdd}",
-        "vddl VDDL 0 {vddl}",
-        "vref vref_src 0 3.3",
-        "rref vref_src VREF 100",
+    lines = [".include ../cells/funistim.spice", ".include ctrl.inc", ""] + SUPPLY_LINES + [
         "",
         "* reset and SPI pins (the 20 MHz clock runs inside the controller co-simulation)",
     ]
     lines += pin_source("RST_N", f"0 0 {reset_ns:g}n 0 {reset_ns + 2:g}n {{vddl}}")
     for name, wave in spi_waveforms(frames).items():
         lines += pin_source(name, wave.pwl("{vddl}"))
-    lines += ["", "* static trim code"]
-    for bit in range(6):
-        level = "{vddl}" if (trim >> bit) & 1 else "0"
-        lines.append(f"vtrim{bit} trim{bit} 0 {level}")
+    lines += ["", "* static trim code"] + trim_lines(trim)
     lines += [
         "",
         "* controller and driver",
         "xctrl VDDL 0 RST_N vddl_ok_l SCLK CS_N MOSI code0 code1 code2 code3 code4 code5 code6",
         "+ code7 code8 code9 dac_rst en dir armed ctrl",
-        "xdut VDD VDDL 0 VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
-        "+ dac_rst en dir armed trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l funistim",
-        "",
-        "* electrode, current probed at ELA",
-        "vprobe ELA ela_load 0",
-        "rload ela_load ELB 15k",
-        "cload ela_load ELB 100p",
-        "* Keep the electrode's DC level defined while the bridge is open.",
-        "rfloat ELB 0 100meg",
-    ]
+    ] + DUT_LINES + [""] + electrode_lines("15k")
     return lines
 
 
@@ -221,34 +235,12 @@ def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.
 
 
 def dnl_deck() -> str:
-    lines = ["* dnl bench", GENERATED, "", ".include ../cells/funistim.spice", ""]
-    lines += [
-        "* supplies and reference",
-        "vdd VDD 0 {vdd}",
-        "vddl VDDL 0 {vddl}",
-        "vref vref_src 0 3.3",
-        "rref vref_src VREF 100",
-        "",
-        "* logic outputs: enabled, positive, middle trim",
-        "ven en 0 {vddl}",
-        "vdir dir 0 {vddl}",
-        "varmed armed 0 {vddl}",
-    ]
-    for bit in range(6):
-        level = "{vddl}" if (32 >> bit) & 1 else "0"
-        lines.append(f"vtrim{bit} trim{bit} 0 {level}")
+    lines = ["* dnl bench", GENERATED, "", ".include ../cells/funistim.spice", ""] + SUPPLY_LINES
+    lines += ["", "* logic outputs: enabled, positive, middle trim"] + ENABLE_LINES + trim_lines(32)
     code_lines, ends = logic_output_lines(DNL_CODES, DNL_HOLD_US)
     lines += code_lines
+    lines += [""] + DUT_LINES + ["", "* A 1 kohm electrode settles within the hold."] + electrode_lines("1k")
     lines += [
-        "",
-        "xdut VDD VDDL 0 VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
-        "+ dac_rst en dir armed trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l funistim",
-        "",
-        "* 1 kohm electrode, so the output settles within the hold",
-        "vprobe ELA ela_load 0",
-        "rload ela_load ELB 1k",
-        "cload ela_load ELB 100p",
-        "rfloat ELB 0 100meg",
         "",
         ".options method=gear",
         f".tran 10n {ends[-1] / 1000 + 0.1:g}u 0 50n",

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from funistim.decks import logic_output_lines
+from funistim.decks import DUT_LINES, ENABLE_LINES, SUPPLY_LINES, electrode_lines, logic_output_lines, trim_lines
 from funistim.measure import NOMINAL_FS_A, MeasureError
 from funistim.ngspice import Ngspice, SimulationError
 
@@ -183,31 +183,9 @@ def bench_deck(header: Path, netlist: Path, title: str = "trim bench") -> str:
         f".include {netlist}",
         f".include {TOP}",
         "",
-        "* supplies and reference",
-        "vdd VDD 0 {vdd}",
-        "vddl VDDL 0 {vddl}",
-        "vref vref_src 0 3.3",
-        "rref vref_src VREF 100",
-        "",
-        "* logic outputs: enabled, positive",
-        "ven en 0 {vddl}",
-        "vdir dir 0 {vddl}",
-        "varmed armed 0 {vddl}",
-    ]
-    for bit in range(TRIM_BITS):
-        level = "{vddl}" if (TRIM_MIDDLE >> bit) & 1 else "0"
-        lines.append(f"vtrim{bit} trim{bit} 0 {level}")
+    ] + SUPPLY_LINES + ["", "* logic outputs: enabled, positive"] + ENABLE_LINES + trim_lines(TRIM_MIDDLE)
     lines += code_lines
-    lines += [
-        "",
-        "xdut VDD VDDL 0 VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
-        "+ dac_rst en dir armed trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l funistim",
-        "",
-        "* electrode, current probed at ELA",
-        "vprobe ELA ela_load 0",
-        f"rload ela_load ELB {ELECTRODE_OHM:g}",
-        "cload ela_load ELB 100p",
-        "rfloat ELB 0 100meg",
+    lines += [""] + DUT_LINES + [""] + electrode_lines(f"{ELECTRODE_OHM:g}") + [
         "",
         "* temperature monitor",
         "vmonitor monitor 0 1",
