@@ -39,6 +39,14 @@ xpb y b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 p
 xpc y c VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the inverter PFET
 .ends hb_nand3
 
+* two-input NOR, VDD domain
+.subckt hb_nor2 VDD VSS a b y
+xna y a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the inverter NFET
+xnb y b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the inverter NFET
+xpa mid a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2x for the series stack
+xpb y b mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2x for the series stack
+.ends hb_nor2
+
 * transmission gate
 .subckt hb_tg VDD VSS a b on onb
 xn a on b VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ carries the low side and the dump
@@ -52,9 +60,17 @@ xls_en VDD VDDL VSS en en_h en_hb lvlshift
 xls_dir VDD VDDL VSS dir dir_h dir_hb lvlshift
 xls_arm VDD VDDL VSS armed armed_h armed_hb lvlshift
 
+* Block the gate from any VDDL loss until ARMED has been seen low again. The
+* level shifters keep their last state while VDDL is absent, so a stale ARMED,
+* EN and CODE would otherwise drive the bridge for a moment as VDDL returns.
+xvl_not VDD VSS vddl_ok vddl_okn hb_inv
+xblk_r VDD VSS vddl_okn armed_h rearm hb_nor2
+xblk_q VDD VSS rearm blocked_n blocked hb_nor2
+xblk_qn VDD VSS vddl_okn blocked blocked_n hb_nor2
+
 * gate on bias, VDDL and the armed logic
 xok_nand VDD VSS bias_ok vddl_ok armed_h ok_n hb_nand3
-xok_inv VDD VSS ok_n arm_ok hb_inv
+xok_nor VDD VSS ok_n blocked arm_ok hb_nor2
 xen_nand VDD VSS en_h arm_ok en_okb hb_nand2
 xen_inv VDD VSS en_okb en_ok hb_inv
 

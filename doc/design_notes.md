@@ -13,6 +13,8 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Devices longer than 20 um have no model bin.** The start-up pull-up of the bias uses three 20 um PFETs in series.
 
 - **The bridge gate opened briefly at low VDD.** In the startup bench at tt, while VDD ramped up through about 1.6 V, bias_ok and vddl_ok read high and the ARMED level shifter was undefined, so arm_ok rose for a few nanoseconds and a low switch pulled both floating terminals from 0.47 V to VSS (116 uA for about 20 ns). This is open. bias_ok needs a VDD power-on condition.
+- **Stale level shifters after a VDDL loss.** The level shifters hold their last state while VDDL is absent, so as VDDL returns a stale ARMED, EN and CODE could open the gate for a moment before the reset logic's outputs reach them. The startup bench did not show such a pulse at tt, but nothing prevented it. The gate is now blocked from any VDDL loss until ARMED has been seen low again (an SR latch in the hbridge cell).
+- **A short common-mode spike as the gate re-arms.** After the 10 us VDDL dropout at tt both floating terminals sit near 1.0 V. When the re-armed logic closes the low switch of DIR = 0, that common-mode charge of the terminal capacitances flows through the probe as a spike of 1.19 mA lasting about a nanosecond (waveforms of the startup bench). No mirror current flows and EN stays low. The startup bench prints this peak, so read it as a charge of the order of a picocoulomb, not as a phase.
 - **A VREF current pulse while VDD ramps.** With VREF present, each bit's VREF-side PFET cannot turn off until VDD nears VREF while the VSS-side NFET already conducts, so VREF draws up to 0.6 to 0.9 mA while VDD passes 1 to 2.5 V (DAC block runs). No junction is forward biased. This is open; the startup bench prints the peak.
 
 ## Bias
