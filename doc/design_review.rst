@@ -35,7 +35,9 @@ Plan review
      - serious
      - The bridge closes only while bias_ok, a VDD-domain vddl_ok and ARMED
        hold. Otherwise the dump is closed and the DAC is forced into reset in
-       the VDD domain.
+       the VDD domain. After any VDDL loss a latch keeps the gate closed
+       until ARMED has been seen low again, because the level shifters hold
+       stale states while VDDL is absent.
      - startup bench (both supply orders, VDDL held off 100 us, VDDL dropped
        10 us in a full-scale pulse, peak electrode current of each)
    * - R3
