@@ -144,7 +144,14 @@ DNL_GAP_NS = 50.0
 def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str]) -> str:
     lines = [f"* {title}", GENERATED, ""]
     lines += driver_lines([step.frame for step in steps])
-    lines += ["", ".options method=gear", f".tran 10n {stop_us:g}u 0 50n", ""]
+    lines += [
+        "",
+        "* Keep every step below the 10 ns co-simulation tick, because Icarus cannot",
+        "* follow a rejected step back by more than one tick.",
+        ".options method=gear",
+        f".tran 10n {stop_us:g}u 0 9n",
+        "",
+    ]
     lines += extra
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -302,8 +309,9 @@ def startup_deck() -> str:
     lines += CORE_BLOCKS
     lines += [
         "",
+        "* Keep every step below the 10 ns co-simulation tick.",
         ".options method=gear",
-        f".tran 10n {STARTUP_STOP_US:g}u 0 100n",
+        f".tran 10n {STARTUP_STOP_US:g}u 0 9n",
         "",
         "* supply edges",
         ".meas tran t_a when v(VDD)=4 rise=1",
