@@ -14,7 +14,7 @@ xb5 pc nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 p
 xb6 pc pc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a quarter of xb0, one overdrive below ib
 
 * attenuator
-xota1 VDD VSS ib nb pc nc fb1 in g1 fold1 ota_rr
+xota1 VDD VSS ib nb pc nc pc fb1 in g1 fold1 ota_rr
 xm1 att g1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 38 uA at full scale with 1.2 V to spare
 xbleed att nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA, keeps xm1 conducting at low codes
 xcc1 fold1 att sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF into the folding node, 15 MHz at full scale
@@ -29,7 +29,7 @@ xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=1 l=37.3
 xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1 l=37.3
 
 * sense loop amplifier
-xota2 VDD VSS ib nb pc nc fb2 h pg fold ota_p
+xota2 VDD VSS ib nb pc nc pc fb2 h pg fold ota_p
 xcc2 fold t31 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, 2 to 4 MHz at full scale
 
 * sense and output mirror
@@ -72,7 +72,8 @@ xm5_15 iout vc d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48
 xm6 r6 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2
 xm7 r6 r6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror of the sense copy
 xm8 vc r6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xm7
-xm9 vc vc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ a sixth of xm2, holds xm3 about 0.2 V out of triode
+xm9 vc vc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7 l=2 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ widened for the floor current, vc at full scale within 10 mV of a bare replica
+xvf vc nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 10 uA floor, keeps the cascodes conducting at code 0
 
 * trim decode
 xls0 VDD VDDL VSS trim0 sel0 selb0 lvlshift

@@ -45,10 +45,12 @@ DUT_LINES = [
     "xdut VDD VDDL 0 VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
     "+ dac_rst en dir armed trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l funistim",
 ]
+# ARMED rises after a reset, as the logic drives it, because the bridge gate
+# stays blocked until it has seen ARMED low.
 ENABLE_LINES = [
     "ven en 0 {vddl}",
     "vdir dir 0 {vddl}",
-    "varmed armed 0 {vddl}",
+    "varmed armed 0 pwl(0 0 200n 0 202n {vddl})",
 ]
 
 
