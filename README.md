@@ -34,35 +34,36 @@ A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ig
 
 ## Results
 
-All figures come from schematic simulations with junction areas and estimated wire loads. No block is drawn yet, and nothing here comes from the model or an extracted layout. The run column names the `signoff` bench and corner that made the figure.
+All figures come from schematic simulations with junction areas and estimated wire loads, made by `signoff run signoff/funistim.toml` as `.ci/run` calls it. No block is drawn yet, and nothing here comes from the model or an extracted layout. The run column names the bench and the corners of that run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Full scale before trim, middle code (function_tt) | 190 to 210 uA at tt | 198.0 uA at tt; 179.0 uA at slow_cold and 222.8 uA at fast_hot (not held) | function, tt, slow_cold, fast_hot |
-| Frame errors of the function sequence (function) | 0 | 0 at tt and slow_cold; 1 at fast_hot (code 0 leaves 1.35 uA), pending | function, three corners |
+| Full scale before trim, middle code (function_tt) | 190 to 210 uA at tt | 198.0 uA at tt; 178.9 uA at slow_cold and 222.8 uA at fast_hot (not held) | function, three corners |
+| Frame errors of the function sequence (function) | 0 | 0 at tt and slow_cold; 1 at fast_hot (code 0 leaves 1.13 uA), pending | function, three corners |
+| Current at code 0 after a frame | 1 LSB (0.2 uA) | 0.068 uA (tt), 0.119 uA (slow_cold), 1.13 uA (fast_hot) | function, three corners |
 | Lowest terminal voltage | -0.3 V | -0.197 V (tt), -0.190 V (slow_cold), -0.204 V (fast_hot) | function, three corners |
-| Full-scale error after trim, worst of 4.5, 5.0, 5.5 V (trim) | 1% | 0.27% (tt, code 34), 0.26% (slow_cold, code 51), 0.07% (fast_hot, code 10) | trim, three corners |
-| Drift of the trimmed full scale over -20 to 85 C (trim_drift) | reported | 2.10% (tt), 2.10% (slow_cold), 2.07% (fast_hot) | trim, three corners |
+| Full-scale error after trim, worst of 4.5, 5.0, 5.5 V (trim) | 1% | 0.28% (tt, code 34), 0.25% (slow_cold, code 51), 0.30% (fast_hot, code 10) | trim, three corners |
+| Drift of the trimmed full scale over -20 to 85 C (trim_drift) | reported | 2.10% (tt), 2.09% (slow_cold), 2.07% (fast_hot) | trim, three corners |
 | Trim step around the chosen code |  | 0.63 to 0.64% (tt), 0.71 to 0.72% (slow_cold), 0.55 to 0.56% (fast_hot) | trim, three corners |
-| Settling to 1%, 0 to full scale, worse direction (settle) | 2 us (stretch 1 us) | 0.78 us (tt), 0.85 us (slow_cold), 0.63 us (fast_hot) | settle, three corners |
+| Settling to 1%, 0 to full scale, worse direction (settle) | 2 us (stretch 1 us) | 0.65 us (tt), 0.85 us (slow_cold), 0.58 us (fast_hot) | settle, three corners |
 | Positive against negative full scale (balance) | 0.5% | 0.015% at each corner | balance, three corners |
-| Net charge of a +FS, reversal, -FS pulse | reported | 8.3 pC, 0.43% of one phase (tt); 0.62% (slow_cold); 0.50% (fast_hot) | balance, three corners |
-| 15 kohm against 1 kohm at 4.5 V after trim (compliance) | 1% | 0.14% (tt), 0.31% (slow_cold), 0.13% (fast_hot) | compliance, three corners |
-| DNL of the 511 to 512 step, 30 fixed-seed samples (dnl) | 0.75 LSB | -0.29 to +0.18 LSB | dnl, tt, 30 samples |
+| Net charge of a +FS, reversal, -FS pulse | reported | 11.7 pC, 0.62% of one phase (tt); 0.61% (slow_cold); 0.43% (fast_hot) | balance, three corners |
+| 15 kohm against 1 kohm at 4.5 V after trim (compliance) | 1% | 0.14% (tt), 0.36% (slow_cold), 0.11% (fast_hot) | compliance, three corners |
+| DNL of the 511 to 512 step, 30 fixed-seed samples (dnl) | 0.75 LSB | -0.29 to +0.19 LSB | dnl, tt, 30 samples |
 | Buffer phase margin, worst input level (buffer_pm) | 55 deg | 78.9 (tt), 81.6 (slow_cold), 77.3 (fast_hot) | buffer_ac, three corners |
-| V-I sense loop phase margin, worst code and trim (vi_pm) | 55 deg | 60.7 (tt), 59.5 (slow_cold), 57.9 (fast_hot) | vi_ac, three corners |
-| V-I attenuator loop phase margin (vi_att_pm) | 55 deg | 79.7 (tt), 80.1 (slow_cold), 84.8 (fast_hot) | vi_ac, three corners |
-| Mirror output resistance at full scale | 5 Mohm (plan) | 9.7 (tt), 6.4 (slow_cold), 9.6 Mohm (fast_hot) | vi_ac, three corners |
+| V-I sense loop phase margin, worst code and trim (vi_pm) | 55 deg | 62.6 (tt), 63.4 (slow_cold), 58.4 (fast_hot) | vi_ac, three corners |
+| V-I attenuator loop phase margin (vi_att_pm) | 55 deg | 79.5 (tt), 79.9 (slow_cold), 84.4 (fast_hot) | vi_ac, three corners |
+| Mirror output resistance at full scale | 5 Mohm (plan) | 10.0 (tt), 5.6 (slow_cold), 11.4 Mohm (fast_hot) | vi_ac, three corners |
 | Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us at tt and slow_cold (already within 5% at 4 V), 0.75 us at fast_hot | startup, three corners |
-| Peak electrode current with VDDL held off 100 us, VDD first | no current | 0.003 uA (tt), 0.019 uA (slow_cold), 0.003 uA (fast_hot) | startup, three corners |
+| Peak electrode current with VDDL held off 100 us, VDD first | no current | 0.003 uA at each corner | startup, three corners |
 | Peak electrode current after VDD returns with no frame | no current | below 0.001 uA at each corner | startup, three corners |
-| Peak electrode current after a 10 us VDDL dropout in a pulse | no phase | 1.19 mA for about 1 ns at tt, the common-mode discharge of the floating terminals as the low switch re-arms (see the design notes); no phase starts | startup, three corners |
+| Peak electrode current after a 10 us VDDL dropout in a pulse | no phase | 1.19 mA (tt), 1.14 mA (slow_cold), 1.19 mA (fast_hot) for about 1 ns, the common-mode discharge of the floating terminals as the low switch re-arms (see the design notes); no phase starts | startup, three corners |
 | Peak VREF current while VDD ramps from 0 | reported | 0.76 mA (tt), 0.62 mA (slow_cold), 0.89 mA (fast_hot); 0.25 nA while VDD is 0 | startup, three corners |
-| Supply power at full scale less the output (power) | 3 mW | 1.76 mW | power, tt |
+| Supply power at full scale less the output (power) | 3 mW | 1.82 mW | power, tt |
 | DAC droop over 1 ms at 85 C (droop) | reported | -0.18 (tt), -0.09 (slow_cold), -0.39 LSB (fast_hot) | droop, three corners at 85 C |
 | Sequencer checks (sequencer, own row) | 0 failures | 0 of 16 checks failed | sequencer, Icarus |
 
-The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason.
+The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason. Three design points are open beyond the rows: a phase start overshoots at the terminal for about 100 ns, the bridge gate can open for a few nanoseconds while VDD passes about 1.6 V, and VREF draws up to 0.9 mA while VDD ramps. The design notes give the measurements.
 
 ## Using the project
 
