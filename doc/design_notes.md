@@ -51,6 +51,6 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Open: current at code 0 at fast_hot** (1.18 uA in the V-I block runs, 1.13 uA in the whole driver after the fix below). At code 0 the mirror is in weak inversion, so the sense and attenuator loops have no gain and every systematic OTA offset appears at the tap. Impact ionization in the OTAs' output NMOS cascodes sets most of it: at tt the cascode on the `pg` side carries 13.1 nA of substrate current against 3.6 nA on the other side, which is 0.95 mV over the 11.6 uS input gm and matches the tap error. At fast_hot the PMOS loads of OTA2 are near triode as well, and the tap sits 8.7 mV above ground (2.6 mV through the attenuator from OTA1, 6.1 mV from OTA2). A second NMOS cascode is now stacked in both OTAs. In block runs it cut OTA2's substrate current on the `pg` side from 13.1 to 0.55 nA and the code-0 current to 0.029 uA (tt), 0.090 uA (slow_cold) and 0.96 uA (fast_hot). At fast_hot both OTA outputs also stop near VDD - 0.73 V (the PMOS load cascode in triode), so OTA2 cannot turn the mirror fully off, and the 5 uA bleed cannot pull the attenuator node to 0 V, which leaves it 4 to 5 mV high.
 - **Zero-code and overshoot fixes pull against each other.** The harder the mirror is turned off at code 0, the longer OTA2 slews `pg` before the mirror conducts (150 to 200 ns at tt), and the further `pg` overshoots. A zero-code fix needs a clamp or pre-charge of `pg` with it.
 - **Benches that hold ARMED high from the start saw no current after the re-arm latch went in.** The trim, compliance and DNL benches drive the logic outputs directly, and with ARMED high at the operating point the latch settled blocked and never saw ARMED low, so every full scale read zero. These benches now raise ARMED 200 ns into the run, as the logic does after its reset.
-- **Overshoot at a phase start.** A 100 ns ramp of 0 to 3.3 V at the V-I input peaked the output at 2.8 (tt), 1.9 (slow_cold) and 3.3 (fast_hot) times full scale. The dead time came mostly from the cascode gate `vc`, which rose to about VDD - 0.9 V at code 0 and was pulled back only by the replica current through 1.7 pF of cascode gates. A 10 uA floor sink on `vc`, with its diode widened so that `vc` at full scale moves by about 10 mV, cut the peak to 1.29, 1.17 and 1.75 times full scale and the 1% settling of the V-I part to 401, 598 and 315 ns (V-I block runs). Fast_hot peak and slow_cold settling are still above the block targets of 1.3 times and 500 ns.
+- **Overshoot at a phase start.** A 100 ns ramp of 0 to 3.3 V at the V-I input peaked the output at 2.8 (tt), 1.9 (slow_cold) and 3.3 (fast_hot) times full scale. The dead time came mostly from the cascode gate `vc`, which rose to about VDD - 0.9 V at code 0 and was pulled back only by the replica current through 1.7 pF of cascode gates. A 10 uA floor sink on `vc`, with its diode widened so that `vc` at full scale moves by about 10 mV, cut the peak to 1.29, 1.17 and 1.75 times full scale and the 1% settling of the V-I part to 401, 598 and 315 ns (V-I block runs). Fast_hot peak and slow_cold settling are still above the block targets of 1.3 times and 500 ns. In the whole driver the terminal current peaks at 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns above 110% (settle bench), and settles to 1% in 0.65, 0.85 and 0.58 us.
 - **Stacked cascode pins swapped.** The first netlist of the stacked cascode passed its gate and the existing cascode gate to OTA2 in swapped order, so the stack sat in triode and did nothing. The port order was fixed.
 - **Smaller OTA1 sinks made the attenuator loop unstable.** At 7.5 uA the attenuator phase margin went negative. The sinks stay at 10 uA.
