@@ -96,12 +96,9 @@ def pin_source(name: str, pwl: str) -> list[str]:
     ]
 
 
-def driver_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -> list[str]:
-    """Supplies, reference, pins, controller and analog top with the electrode."""
-    lines = [".include ../cells/funistim.spice", ".include ctrl.inc", ""] + SUPPLY_LINES + [
-        "",
-        "* reset and SPI pins (the 20 MHz clock runs inside the controller co-simulation)",
-    ]
+def stimulus_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -> list[str]:
+    """Reset and SPI pins, static trim code and the controller."""
+    lines = ["* reset and SPI pins (the 20 MHz clock runs inside the controller co-simulation)"]
     lines += pin_source("RST_N", f"0 0 {reset_ns:g}n 0 {reset_ns + 2:g}n {{vddl}}")
     for name, wave in spi_waveforms(frames).items():
         lines += pin_source(name, wave.pwl("{vddl}"))
@@ -111,8 +108,15 @@ def driver_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -
         "* controller and driver",
         "xctrl VDDL 0 RST_N vddl_ok_l SCLK CS_N MOSI code0 code1 code2 code3 code4 code5 code6",
         "+ code7 code8 code9 dac_rst en dir armed ctrl",
-    ] + DUT_LINES + [""] + electrode_lines("15k")
+    ]
     return lines
+
+
+def driver_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -> list[str]:
+    """Supplies, reference, pins, controller and analog top with the electrode."""
+    lines = [".include ../cells/funistim.spice", ".include ctrl.inc", ""] + SUPPLY_LINES + [""]
+    lines += stimulus_lines(frames, trim, reset_ns)
+    return lines + DUT_LINES + [""] + electrode_lines("15k")
 
 
 # Step settling, one phase of each sign from idle
@@ -295,11 +299,10 @@ def startup_deck() -> str:
     c0, c1, c2, c3 = STARTUP_VDD_CYCLE_US
     pulse_b = STARTUP_STEPS[1].frame.start_ns / 1000.0
     lines = ["* startup bench", GENERATED, ""]
-    body = driver_lines([step.frame for step in STARTUP_STEPS], reset_ns=STARTUP_RESET_US * 1000)
-    body = [line for line in body if not line.startswith(("xdut", "+ dac_rst", ".include ../cells", "vdd ", "vddl "))]
-    lines += [".include ../cells/bias.spice", ".include ../cells/dac.spice", ".include ../cells/buffer.spice",
-              ".include ../cells/vi.spice", ".include ../cells/hbridge.spice"]
-    lines += body
+    lines += [f".include ../cells/{cell}.spice" for cell in ("bias", "dac", "buffer", "vi", "hbridge")]
+    lines += [".include ctrl.inc", "", "* reference", "vref vref_src 0 3.3", "rref vref_src VREF 100", ""]
+    lines += stimulus_lines([step.frame for step in STARTUP_STEPS], reset_ns=STARTUP_RESET_US * 1000)
+    lines += [""] + electrode_lines("15k")
     lines += [
         "",
         "* supply sequence",
