@@ -60,17 +60,17 @@ xsgp plate low_p VSS VREF sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 as={wp*0.29}
 .subckt dac VDD VDDL VSS VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 dac_rst arm_ok out
 
 * shift the inputs to VDD
-xls0 VDD VDDL VSS code0 c0 cb0 lvlshift
-xls1 VDD VDDL VSS code1 c1 cb1 lvlshift
-xls2 VDD VDDL VSS code2 c2 cb2 lvlshift
-xls3 VDD VDDL VSS code3 c3 cb3 lvlshift
-xls4 VDD VDDL VSS code4 c4 cb4 lvlshift
-xls5 VDD VDDL VSS code5 c5 cb5 lvlshift
-xls6 VDD VDDL VSS code6 c6 cb6 lvlshift
-xls7 VDD VDDL VSS code7 c7 cb7 lvlshift
-xls8 VDD VDDL VSS code8 c8 cb8 lvlshift
-xls9 VDD VDDL VSS code9 c9 cb9 lvlshift
-xlsr VDD VDDL VSS dac_rst rst_ls rstb_ls lvlshift
+xls0 VDD VDDL VSS code0 c0 cb0 dac_ls
+xls1 VDD VDDL VSS code1 c1 cb1 dac_ls
+xls2 VDD VDDL VSS code2 c2 cb2 dac_ls
+xls3 VDD VDDL VSS code3 c3 cb3 dac_ls
+xls4 VDD VDDL VSS code4 c4 cb4 dac_ls
+xls5 VDD VDDL VSS code5 c5 cb5 dac_ls
+xls6 VDD VDDL VSS code6 c6 cb6 dac_ls
+xls7 VDD VDDL VSS code7 c7 cb7 dac_ls
+xls8 VDD VDDL VSS code8 c8 cb8 dac_ls
+xls9 VDD VDDL VSS code9 c9 cb9 dac_ls
+xlsr VDD VDDL VSS dac_rst rst_ls rstb_ls dac_ls
 
 * force reset while arm_ok is low
 xarm VDD VSS rstb_ls arm_ok rst dac_nand2
@@ -185,3 +185,10 @@ xcb top_lsb out sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ exactly one unit, so code k
 cw_out out VSS 5f $ wire estimate, top-plate route of 32 units
 cw_lsb top_lsb VSS 1.5f $ wire estimate, top-plate route of 31 units
 .ends dac
+
+* level shifter with its wire loads in the schematic DAC
+.subckt dac_ls VDD VDDL VSS in out outb
+xls VDD VDDL VSS in out outb lvlshift
+cw_out out VSS 2f $ wire estimate
+cw_outb outb VSS 2f $ wire estimate
+.ends dac_ls

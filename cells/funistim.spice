@@ -19,4 +19,9 @@ xbuf VDD VSS ib_buf vdac vbuf vbuf buffer
 xvi VDD VDDL VSS ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi_tap vi_tap vi_att vi_att vi
 
 xhb VDD VDDL VSS en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge
+
+* routes between the drawn core and the pads
+cw_imirror imirror VSS 50f $ wire estimate, mirror to bridge
+cw_ela ELA VSS 100f $ wire estimate, bridge to pad
+cw_elb ELB VSS 100f $ wire estimate, bridge to pad
 .ends funistim

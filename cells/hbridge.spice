@@ -118,8 +118,4 @@ xvl_n vddl_okx vddl_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad
 xvl_pull vddl_okx VSS VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ sub-uA pull-up from VDDL
 xvl_in vddl_ok_l vddl_okx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter on VDDL
 xvl_ip vddl_ok_l vddl_okx VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, only 1.62 V of gate drive
-
-cw_iin iin VSS 50f $ wire estimate, mirror to bridge
-cw_ela ELA VSS 100f $ wire estimate, bridge to pad
-cw_elb ELB VSS 100f $ wire estimate, bridge to pad
 .ends hbridge

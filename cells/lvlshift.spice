@@ -16,7 +16,4 @@ xoutn out n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2
 xoutp out n1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x for the weaker PFET
 xoutbn outb n2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xoutn
 xoutbp outb n2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xoutp
-
-cw_n1 n1 VSS 2f $ wire estimate
-cw_n2 n2 VSS 2f $ wire estimate
 .ends lvlshift

@@ -158,13 +158,6 @@ xru60 t60 t61 VSS sky130_fd_pr__res_high_po w=1 l=1.4
 xru61 t61 t62 VSS sky130_fd_pr__res_high_po w=1 l=1.4
 xru62 t62 t63 VSS sky130_fd_pr__res_high_po w=1 l=1.4
 
-* wire loads
-cw_pg pg VSS 20f $ wire estimate, gate line across the mirror array
-cw_vc vc VSS 20f $ wire estimate
-cw_iout iout VSS 20f $ wire estimate
-cw_top t63 VSS 10f $ wire estimate
-cw_tap tap VSS 10f $ wire estimate
-
 * tap tree
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
 + t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49
