@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl decks check-decks test typical signoff clean
+.PHONY: all rtl decks check-decks test typical signoff crossings clean
 
 all: rtl decks
 
@@ -36,3 +36,8 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# Run each block's shortest bench at the crossings of the ranges (outside CI)
+CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
+crossings: rtl
+	signoff sim crossings/crossings.toml bias_start droop buffer_ac vi_ac --corner $(CROSSINGS) --schematic --out build/crossings -j 2

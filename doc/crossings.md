@@ -1,0 +1,32 @@
+# Crossings
+
+The signed-off corners pair slow devices with cold, 4.5 V and high passives (slow_cold), and fast devices with hot, 5.5 V and low passives (fast_hot). The crossings below pair the extremes the other way: fast and hot at the low supply, and each process with the opposite passives, and each block's shortest bench is run once at each of them on the schematic, outside CI. `make crossings` runs them through `crossings/crossings.toml`, which adds these corners to the driver's configuration.
+
+| Crossing | Process | VDD | Temperature | Resistors and capacitors | VDDL |
+|---|---|---|---|---|---|
+| ss_cold | ss | 4.5 V | -20 C | typical | 1.62 V |
+| ff_hot_low | ff | 4.5 V | 85 C | low | 1.62 V |
+| ss_low_rc | ss | 4.5 V | -20 C | low | 1.62 V |
+| ff_high_rc | ff | 4.5 V | 85 C | high | 1.62 V |
+
+| Block | Bench | Figure |
+|---|---|---|
+| bias | bias_start | every bias current within 5% of its final value from 20 us after VDD passes 4 V |
+| dac | droop | held output over 1 ms at 85 C (the row sets the temperature) |
+| buffer | buffer_ac | loop phase margin, worst of three input levels |
+| vi | vi_ac | phase margins of both loops, worst code and trim, and the output resistance |
+
+## First run
+
+Command: `signoff sim crossings/crossings.toml bias_start droop buffer_ac vi_ac --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic -j 1`, on the schematic cells as they stood before the repairs of the corners work (wire estimates already out of vi, hbridge and lvlshift).
+
+| Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
+|---|---|---|---|---|---|
+| bias_start.err_pct (bias current in uA) | 0.0 (8.04) | 0.0 (16.32) | 0.0 (10.97) | 0.0 (9.19) | 5 % |
+| droop.droop_lsb at 85 C | -0.10 | -0.39 | -0.11 | -0.29 | reported |
+| buffer_ac.pm_deg | 80.4 | 78.0 | 78.7 | 81.0 | 55 deg |
+| vi_ac.pm_deg | 64.6 | 59.1 | 61.7 | 65.9 | 55 deg |
+| vi_ac.att_pm_deg | 80.0 | **48.8** | 80.0 | 79.6 | 55 deg |
+| vi_ac.rout_mohm | 6.3 | 5.5 | **4.3** | 11.4 | 5 Mohm (plan) |
+
+Two results miss. The attenuator loop has 48.8 degrees of phase margin at ff_hot_low, below the 55 degrees of the vi_att_pm row, and the mirror's output resistance falls to 4.3 Mohm at ss_low_rc, below the plan's 5 Mohm.
