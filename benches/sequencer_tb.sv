@@ -54,21 +54,26 @@ module sequencer_tb;
     endtask
 
     int waited;
-    realtime opened;
+    realtime opened, loaded, released;
 
-    // Note when the bridge opens
+    // Note when the bridge opens and when the last frame ended
     always @(negedge en) opened = $realtime;
+    always @(posedge cs_n) loaded = $realtime;
 
     initial begin
-        // Reset and arm
+        // Release the reset; ARMED waits for the guard interval
         #500 rst_n = 1'b1;
+        released = $realtime;
         repeat (5) @(posedge clk);
-        check(armed && !en && dac_rst && code == 0, "idle after reset");
+        check(!armed && !en && dac_rst && code == 0, "idle and not armed after reset");
 
-        // Start a positive full-scale phase
+        // Send a frame before ARMED rises; it must wait for ARMED
         send(frame(1, 1, 10'd1023));
+        check(!en, "frame before ARMED held back");
+        wait (armed);
+        check($realtime - released >= 8000.0, $sformatf("ARMED %0.0f ns after reset release", $realtime - released));
         repeat (10) @(posedge clk);
-        check(en && dir && !dac_rst && code == 1023, "positive full scale loaded");
+        check(en && dir && !dac_rst && code == 1023, "positive full scale loaded once armed");
 
         // Reverse, which waits out the guard interval
         send(frame(1, 0, 10'd1023));
@@ -94,10 +99,11 @@ module sequencer_tb;
         cycles_until_enable(waited, 400);
         check($realtime - opened >= 8000.0, $sformatf("guard after EN = 0 of %0.0f ns", $realtime - opened));
 
-        // Time out a phase, then reverse at once
+        // Time out a phase within 1 ms of its load, leaving 200 ns for the bridge path
         send(frame(1, 1, 10'd1023));
-        repeat (21010) @(posedge clk);
-        check(!en, "phase timed out");
+        wait (!en);
+        check($realtime - loaded <= 999800.0 && $realtime - loaded >= 999000.0,
+              $sformatf("phase timed out %0.0f ns after its load", $realtime - loaded));
         send(frame(1, 0, 10'd1023));
         check(!en, "reversal after the timeout waits for the guard");
         cycles_until_enable(waited, 400);
@@ -110,8 +116,21 @@ module sequencer_tb;
         #10000;
         check(!en && !armed && dac_rst && code == 0, "reset while VDDL is absent");
         vddl_ok = 1'b1;
-        repeat (400) @(posedge clk);
+        repeat (100) @(posedge clk);
+        check(!en && !armed && dac_rst, "not armed during the guard after the dropout");
+        repeat (300) @(posedge clk);
         check(!en && armed && dac_rst, "no phase after the dropout without a frame");
+
+        // Pulse RST_N for 1 us in a phase: ARMED waits for the guard again
+        send(frame(1, 1, 10'd1023));
+        repeat (10) @(posedge clk);
+        check(en && dir && armed, "phase running before the reset pulse");
+        rst_n = 1'b0;
+        #1000 rst_n = 1'b1;
+        released = $realtime;
+        check(!en && !armed && dac_rst && code == 0, "reset pulse opens the bridge");
+        wait (armed);
+        check($realtime - released >= 8000.0, $sformatf("ARMED %0.0f ns after the reset pulse", $realtime - released));
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

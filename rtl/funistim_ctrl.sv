@@ -2,7 +2,7 @@
 
 module funistim_ctrl #(
     parameter int INTERPHASE_CYCLES = 160,
-    parameter int TIMEOUT_CYCLES    = 21000
+    parameter int TIMEOUT_CYCLES    = 19990
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -102,10 +102,15 @@ module funistim_ctrl #(
             pend_code   <= '0;
             last_dir    <= 1'b0;
             closed_once <= 1'b0;
-            guard       <= '0;
+            guard       <= 8'(INTERPHASE_CYCLES);
             reset_count <= '0;
             phase_time  <= '0;
+            armed       <= 1'b0;
         end else begin
+            // The electrode may still hold the charge of a phase that the reset
+            // cut short, so the bridge is armed only once the guard has run.
+            if (guard_done) armed <= 1'b1;
+
             if (!guard_done) guard <= guard - 8'd1;
             if (en) phase_time <= phase_time + 15'd1;
 
@@ -125,7 +130,7 @@ module funistim_ctrl #(
                     en    <= 1'b0;
                     guard <= 8'(INTERPHASE_CYCLES);
                     state <= INTERPHASE;
-                end else if (!en && !guard_done && opposite) begin
+                end else if (!armed || (!en && !guard_done && opposite)) begin
                     state <= INTERPHASE;
                 end else begin
                     en          <= 1'b1;
@@ -145,7 +150,7 @@ module funistim_ctrl #(
                 guard   <= 8'(INTERPHASE_CYCLES);
             end else begin
                 case (state)
-                    INTERPHASE: if (guard_done || pend_dir == last_dir) begin
+                    INTERPHASE: if (armed && (guard_done || pend_dir == last_dir)) begin
                         en          <= 1'b1;
                         dir         <= pend_dir;
                         last_dir    <= pend_dir;
@@ -168,13 +173,5 @@ module funistim_ctrl #(
             end
         end
     end
-
-    // Arm the bridge two cycles after reset release
-    logic [1:0] arm_sync;
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) arm_sync <= '0;
-        else          arm_sync <= {arm_sync[0], 1'b1};
-    end
-    assign armed = arm_sync[1];
 
 endmodule

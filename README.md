@@ -30,7 +30,7 @@ The DAC is a 10-bit split array on cap_mim_m3_1, reset and reloaded at every fra
 | TRIM[5:0] | input | VDDL | static full-scale trim, 32 is the middle, a larger code gives a larger full scale |
 | ELA, ELB | output | VDD | electrode terminals, positive current flows out of ELA |
 
-A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ignored bits and CODE (bits 9 to 0). It loads when CS_N rises after exactly 16 SCLK rising edges. A phase that reverses DIR, and any phase that closes the pair opposite to the last one, waits for a 160-cycle (8 us) interval after the bridge opened, and EN falls by itself 21,000 cycles after a load.
+A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ignored bits and CODE (bits 9 to 0). It loads when CS_N rises after exactly 16 SCLK rising edges. A phase that reverses DIR, and any phase that closes the pair opposite to the last one, waits for a 160-cycle (8 us) interval after the bridge opened. The same interval runs after every reset, and ARMED rises only when it has run, so a frame sent earlier waits for ARMED. EN falls by itself 19,990 cycles after a load, so a phase whose next frame is lost ends within 1 ms of the CS_N edge that loaded it, with 200 ns left for the path to the bridge.
 
 ## Results
 
