@@ -20,17 +20,21 @@ class Step:
     settle_us: float
 
 
+# The logic arms the bridge only after the guard interval from its reset, so
+# every sequence starts 8 us later than the reset alone would need.
+ARMED_NS = 8000
+
 # Function sequence at the middle trim code
 FUNCTION_STEPS = [
-    Step("fs_pos", Frame(1000, word(1, 1, 1023)), 1.0, 5.0),
-    Step("fs_neg", Frame(10000, word(1, 0, 1023)), -1.0, 14.0),
-    Step("half", Frame(27000, word(1, 0, 512)), -512 / 1023, 5.0),
-    Step("short", Frame(35000, word(1, 1, 100), 15), None, 4.0),
-    Step("long", Frame(42000, word(1, 1, 100), 17), None, 4.0),
-    Step("off", Frame(50000, word(0, 0, 0)), 0.0, 4.0),
-    Step("zero", Frame(57000, word(1, 1, 0)), 0.0, 13.0),
+    Step("fs_pos", Frame(1000 + ARMED_NS, word(1, 1, 1023)), 1.0, 5.0),
+    Step("fs_neg", Frame(10000 + ARMED_NS, word(1, 0, 1023)), -1.0, 14.0),
+    Step("half", Frame(27000 + ARMED_NS, word(1, 0, 512)), -512 / 1023, 5.0),
+    Step("short", Frame(35000 + ARMED_NS, word(1, 1, 100), 15), None, 4.0),
+    Step("long", Frame(42000 + ARMED_NS, word(1, 1, 100), 17), None, 4.0),
+    Step("off", Frame(50000 + ARMED_NS, word(0, 0, 0)), 0.0, 4.0),
+    Step("zero", Frame(57000 + ARMED_NS, word(1, 1, 0)), 0.0, 13.0),
 ]
-FUNCTION_STOP_US = 75.0
+FUNCTION_STOP_US = 83.0
 WINDOW_US = 0.5
 
 
@@ -96,10 +100,19 @@ def pin_source(name: str, pwl: str) -> list[str]:
     ]
 
 
-def stimulus_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -> list[str]:
-    """Reset and SPI pins, static trim code and the controller."""
+def stimulus_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0,
+                   reset_pulses: tuple[tuple[float, float], ...] = ()) -> list[str]:
+    """Reset and SPI pins, static trim code and the controller.
+
+    reset_pulses holds (start, end) in ns of further RST_N pulses after the release.
+    """
+    reset = Waveform(0)
+    reset.set(reset_ns, 1)
+    for start, end in reset_pulses:
+        reset.set(start, 0)
+        reset.set(end, 1)
     lines = ["* reset and SPI pins (the 20 MHz clock runs inside the controller co-simulation)"]
-    lines += pin_source("RST_N", f"0 0 {reset_ns:g}n 0 {reset_ns + 2:g}n {{vddl}}")
+    lines += pin_source("RST_N", reset.pwl("{vddl}") if reset_pulses else f"0 0 {reset_ns:g}n 0 {reset_ns + 2:g}n {{vddl}}")
     for name, wave in spi_waveforms(frames).items():
         lines += pin_source(name, wave.pwl("{vddl}"))
     lines += ["", "* static trim code"] + trim_lines(trim)
@@ -121,24 +134,24 @@ def driver_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0) -
 
 # Step settling, one phase of each sign from idle
 SETTLE_STEPS = [
-    Step("pos", Frame(1000, word(1, 1, 1023)), 1.0, 9.0),
-    Step("off", Frame(14000, word(0, 1, 0)), 0.0, 4.0),
-    Step("neg", Frame(27000, word(1, 0, 1023)), -1.0, 9.0),
+    Step("pos", Frame(1000 + ARMED_NS, word(1, 1, 1023)), 1.0, 9.0),
+    Step("off", Frame(14000 + ARMED_NS, word(0, 1, 0)), 0.0, 4.0),
+    Step("neg", Frame(27000 + ARMED_NS, word(1, 0, 1023)), -1.0, 9.0),
 ]
-SETTLE_STOP_US = 40.0
+SETTLE_STOP_US = 48.0
 
 # Balance: a +FS phase, a reversal and a -FS phase of the same length
 BALANCE_PHASE_US = 10.0
 BALANCE_STEPS = [
-    Step("pos", Frame(1000, word(1, 1, 1023)), 1.0, 9.5),
-    Step("neg", Frame(11000, word(1, 0, 1023)), -1.0, 17.5),
-    Step("off", Frame(11000 + 8000 + 10000, word(0, 0, 0)), 0.0, 8.0),
+    Step("pos", Frame(1000 + ARMED_NS, word(1, 1, 1023)), 1.0, 9.5),
+    Step("neg", Frame(11000 + ARMED_NS, word(1, 0, 1023)), -1.0, 17.5),
+    Step("off", Frame(11000 + ARMED_NS + 8000 + 10000, word(0, 0, 0)), 0.0, 8.0),
 ]
-BALANCE_STOP_US = 42.0
+BALANCE_STOP_US = 50.0
 
 # Power at full scale
-POWER_STEPS = [Step("fs", Frame(1000, word(1, 1, 1023)), 1.0, 8.0)]
-POWER_STOP_US = 13.0
+POWER_STEPS = [Step("fs", Frame(1000 + ARMED_NS, word(1, 1, 1023)), 1.0, 8.0)]
+POWER_STOP_US = 21.0
 
 # Codes of the DNL bench, each held 4.5 us after its reset
 DNL_CODES = [0, 32, 511, 512, 1023]
@@ -266,18 +279,32 @@ def dnl_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-# Start-up: VDD first with VDDL held off, a VDDL dropout in a pulse, then VDDL first
+# Start-up: VDD first with VDDL held off, then four +FS phases cut short by a
+# 10 us VDDL dropout, a 1 us RST_N pulse, a 1 us VDDL dropout and a VDD cycle
 STARTUP_VDD_UP_US = (1.0, 11.0)
-STARTUP_VDDL_UP_US = (111.0, 112.0)
-STARTUP_RESET_US = 118.0
-STARTUP_DROP_US = (140.0, 141.0, 150.0, 151.0)
-STARTUP_VDD_CYCLE_US = (170.0, 180.0, 195.0, 205.0)
+STARTUP_VDDL_UP_US = (21.0, 22.0)
+STARTUP_RESET_US = 25.0
+STARTUP_DROP_US = (46.0, 47.0, 56.0, 57.0)
+STARTUP_RESET_PULSE_US = (77.0, 78.0)
+STARTUP_SHORT_DROP_US = (98.0, 98.2, 98.8, 99.0)
+STARTUP_VDD_CYCLE_US = (119.0, 129.0, 144.0, 154.0)
 STARTUP_STEPS = [
-    Step("pulse_a", Frame(125000, word(1, 1, 1023)), 1.0, 6.0),
-    Step("pulse_b", Frame(160000, word(1, 1, 1023)), 1.0, 5.0),
+    Step("pulse_a", Frame(36000, word(1, 1, 1023)), 1.0, 6.0),
+    Step("pulse_b", Frame(67000, word(1, 1, 1023)), 1.0, 6.0),
+    Step("pulse_c", Frame(88000, word(1, 1, 1023)), 1.0, 6.0),
+    Step("pulse_d", Frame(109000, word(1, 1, 1023)), 1.0, 6.0),
 ]
-STARTUP_STOP_US = 240.0
-STARTUP_FINAL_US = {"a": 100.0, "b": 235.0}
+STARTUP_STOP_US = 166.0
+STARTUP_FINAL_US = {"a": 20.0, "b": 165.0}
+# Average the electrode current over 1 us while VDD rises, because the terminal
+# capacitances move femtocoulombs in spikes far shorter than any stimulation
+STARTUP_AVERAGE_US = 1.0
+STARTUP_RISE_US = [
+    (STARTUP_VDD_UP_US[0], STARTUP_VDD_UP_US[1] + 1.0),
+    (STARTUP_VDD_CYCLE_US[2], STARTUP_VDD_CYCLE_US[3] + 1.0),
+]
+# Leave the electrode 5 us to drain through the closed gate before a re-arm window opens
+STARTUP_DRAIN_US = 5.0
 
 # Blocks of the analog top, with ammeters in the bias lines
 CORE_BLOCKS = [
@@ -289,25 +316,36 @@ CORE_BLOCKS = [
     "xbuf VDD 0 ib_buf vdac vbuf vbuf buffer",
     "xvi VDD VDDL 0 ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi_tap vi_tap vi_att vi_att vi",
     "xhb VDD VDDL 0 en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge",
+    "",
+    "* routes between the core and the pads, as in the analog top",
+    "cw_imirror imirror 0 50f",
+    "cw_ela ELA 0 100f",
+    "cw_elb ELB 0 100f",
 ]
+# Vectors that the measures and the waveform file read
+STARTUP_SAVES = "v(VDD) v(ELA) v(ELB) i(vprobe) i(vref) i(vib_buf) i(vib_vi)"
 
 
 def startup_deck() -> str:
     up0, up1 = STARTUP_VDD_UP_US
     l0, l1 = STARTUP_VDDL_UP_US
     d0, d1, d2, d3 = STARTUP_DROP_US
+    r0, r1 = STARTUP_RESET_PULSE_US
+    s0, s1, s2, s3 = STARTUP_SHORT_DROP_US
     c0, c1, c2, c3 = STARTUP_VDD_CYCLE_US
-    pulse_b = STARTUP_STEPS[1].frame.start_ns / 1000.0
+    starts = [step.frame.start_ns / 1000.0 for step in STARTUP_STEPS]
     lines = ["* startup bench", GENERATED, ""]
     lines += [f".include ../cells/{cell}.spice" for cell in ("bias", "dac", "buffer", "vi", "hbridge")]
     lines += [".include ctrl.inc", "", "* reference", "vref vref_src 0 3.3", "rref vref_src VREF 100", ""]
-    lines += stimulus_lines([step.frame for step in STARTUP_STEPS], reset_ns=STARTUP_RESET_US * 1000)
+    lines += stimulus_lines([step.frame for step in STARTUP_STEPS], reset_ns=STARTUP_RESET_US * 1000,
+                            reset_pulses=((r0 * 1000, r1 * 1000),))
     lines += [""] + electrode_lines("15k")
     lines += [
         "",
         "* supply sequence",
         f"vdd VDD 0 pwl(0 0 {up0:g}u 0 {up1:g}u {{vdd}} {c0:g}u {{vdd}} {c1:g}u 0 {c2:g}u 0 {c3:g}u {{vdd}})",
-        f"vddl VDDL 0 pwl(0 0 {l0:g}u 0 {l1:g}u {{vddl}} {d0:g}u {{vddl}} {d1:g}u 0 {d2:g}u 0 {d3:g}u {{vddl}})",
+        *wrap(f"vddl VDDL 0 pwl(0 0 {l0:g}u 0 {l1:g}u {{vddl}} {d0:g}u {{vddl}} {d1:g}u 0 {d2:g}u 0 {d3:g}u {{vddl}}"
+              f" {s0:g}u {{vddl}} {s1:g}u 0 {s2:g}u 0 {s3:g}u {{vddl}})"),
         "",
         "* analog blocks",
     ]
@@ -327,29 +365,42 @@ def startup_deck() -> str:
     for case, final in STARTUP_FINAL_US.items():
         for name in ("buf", "vi"):
             lines.append(f".meas tran ib_{name}_{case} avg i(vib_{name}) from={final - 2:g}u to={final:g}u")
+    windows = {
+        "peak_vddl_off": (0.0, l1 + 2),
+        "peak_dropout": (d2, starts[1] - 1),
+        "peak_reset_pulse": (r0 + STARTUP_DRAIN_US, starts[2] - 1),
+        "peak_short_dropout": (s0 + STARTUP_DRAIN_US, starts[3] - 1),
+        "peak_vdd_off": (c0, c3),
+        "peak_vdd_return": (c3 + 1, STARTUP_STOP_US),
+        "peak_vdd_rise_a": STARTUP_RISE_US[0],
+        "peak_vdd_rise_b": STARTUP_RISE_US[1],
+    }
+    lines += ["", "* electrode current with no valid frame, while VDD is off and while it rises"]
+    for name, (begin, stop) in windows.items():
+        lines.append(f".meas tran {name}_max max i(vprobe) from={begin:g}u to={stop:g}u")
+        lines.append(f".meas tran {name}_min min i(vprobe) from={begin:g}u to={stop:g}u")
+    lines += ["", "* phase currents before each cut"]
+    for step, cut in zip(STARTUP_STEPS, (d0, r0, s0, c0)):
+        lines.append(f".meas tran i_{step.name} avg i(vprobe) from={cut - 1:g}u to={cut:g}u")
     lines += [
         "",
-        "* electrode current with no valid frame, and while VDD is off",
-        f".meas tran peak_vddl_off_max max i(vprobe) from=0 to={l1 + 2:g}u",
-        f".meas tran peak_vddl_off_min min i(vprobe) from=0 to={l1 + 2:g}u",
-        f".meas tran peak_dropout_max max i(vprobe) from={d1 + 1:g}u to={pulse_b - 1:g}u",
-        f".meas tran peak_dropout_min min i(vprobe) from={d1 + 1:g}u to={pulse_b - 1:g}u",
-        f".meas tran peak_vdd_off_max max i(vprobe) from={c0:g}u to={c3:g}u",
-        f".meas tran peak_vdd_off_min min i(vprobe) from={c0:g}u to={c3:g}u",
-        f".meas tran peak_vdd_return_max max i(vprobe) from={c3 + 1:g}u to={STARTUP_STOP_US:g}u",
-        f".meas tran peak_vdd_return_min min i(vprobe) from={c3 + 1:g}u to={STARTUP_STOP_US:g}u",
-        f".meas tran i_pulse_a avg i(vprobe) from={d0 - 1:g}u to={d0:g}u",
-        f".meas tran i_pulse_b avg i(vprobe) from={c0 - 1:g}u to={c0:g}u",
+        "* lowest terminal voltage over every case",
+        ".meas tran vmin_ela min v(ELA)",
+        ".meas tran vmin_elb min v(ELB)",
+        "",
+        "* VREF current while VDD is absent and while it rises",
         f".meas tran vref_peak_max max i(vref) from=0 to={up0:g}u",
         f".meas tran vref_peak_min min i(vref) from=0 to={up0:g}u",
         f".meas tran vref_ramp_max max i(vref) from=0 to={up1 + 1:g}u",
         f".meas tran vref_ramp_min min i(vref) from=0 to={up1 + 1:g}u",
         "",
+        "* Save only what the measures and the waveform file read, because a full",
+        "* save of this run takes about 1.8 GB.",
         ".control",
+        f"save {STARTUP_SAVES}",
         "set wr_singlescale",
         "run",
-        "linearize i(vib_buf) i(vib_vi)",
-        "wrdata startup.dat i(vib_buf) i(vib_vi)",
+        "wrdata startup.dat i(vib_buf) i(vib_vi) i(vprobe)",
         "quit",
         ".endc",
         ".end",

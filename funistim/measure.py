@@ -1,5 +1,6 @@
 """Measurements of the whole-driver benches."""
 
+import bisect
 import math
 import re
 
@@ -125,3 +126,51 @@ def dnl_lsb(zero: float, full: float, low: float, high: float) -> float:
     if lsb <= 0.0:
         raise MeasureError("full scale does not exceed zero scale")
     return (high - low) / lsb - 1.0
+
+
+def peak_ratio(times: list[float], values: list[float], start: float, stop: float, final: float) -> float:
+    """Largest value between start and stop as a multiple of the final value.
+
+    A final value of the other sign or of zero has no ratio, and an excursion of
+    the other sign counts as a ratio below zero.
+    """
+    if final == 0.0:
+        raise MeasureError("a zero final value has no peak ratio")
+    if len(times) != len(values):
+        raise MeasureError("waveform columns differ in length")
+    window = [value / final for time, value in zip(times, values) if start <= time <= stop]
+    if not window:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return max(window)
+
+
+def peak_average(times: list[float], values: list[float], start: float, stop: float, width: float) -> float:
+    """Largest magnitude of the mean of a waveform over any window of the given width inside start to stop."""
+    if width <= 0.0 or stop - start < width:
+        raise MeasureError(f"a {width:g} s window does not fit between {start:g} and {stop:g} s")
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform is empty or its columns differ in length")
+    if times[0] > start or times[-1] < stop:
+        raise MeasureError(f"waveform does not cover {start:g} to {stop:g} s")
+    charge = [0.0]
+    for index in range(1, len(times)):
+        step = times[index] - times[index - 1]
+        if step < 0.0:
+            raise MeasureError("waveform time runs backwards")
+        charge.append(charge[-1] + 0.5 * (values[index] + values[index - 1]) * step)
+
+    def integral(time: float) -> float:
+        index = bisect.bisect_right(times, time)
+        if index >= len(times):
+            return charge[-1]
+        left = index - 1
+        span = times[index] - times[left]
+        fraction = 0.0 if span == 0.0 else (time - times[left]) / span
+        value = values[left] + fraction * (values[index] - values[left])
+        return charge[left] + 0.5 * (values[left] + value) * (time - times[left])
+
+    # Try every sample as a window start and as a window end
+    edges = [start, stop - width]
+    edges += [time for time in times if start <= time <= stop - width]
+    edges += [time - width for time in times if start + width <= time <= stop]
+    return max(abs(integral(edge + width) - integral(edge)) for edge in edges) / width

@@ -10,6 +10,8 @@ from funistim.measure import (
     dnl_lsb,
     frame_errors,
     mismatch_pct,
+    peak_average,
+    peak_ratio,
     read_measures,
     require,
     settle_time,
@@ -48,7 +50,7 @@ def read_columns(path: Path, count: int) -> list[list[float]]:
 
 def settle_figures(values: dict[str, float], folder: Path) -> list[str]:
     times, currents = read_columns(folder / "settle.dat", 2)
-    lines, worst = [], 0.0
+    lines, worst, worst_ratio = [], 0.0, 0.0
     for step in decks.SETTLE_STEPS:
         if step.expect == 0.0:
             continue
@@ -59,7 +61,11 @@ def settle_figures(values: dict[str, float], folder: Path) -> list[str]:
         time = settle_time([t for t, _ in window], [i for _, i in window], start, final)
         lines.append(f"time_{step.name}_us = {time * 1e6:.4f}")
         worst = max(worst, time)
+        ratio = peak_ratio(times, currents, start, stop, final)
+        lines.append(f"peak_ratio_{step.name} = {ratio:.4f}")
+        worst_ratio = max(worst_ratio, ratio)
     lines.append(f"time_us = {worst * 1e6:.4f}")
+    lines.append(f"peak_ratio = {worst_ratio:.4f}")
     return lines
 
 
@@ -95,7 +101,7 @@ def dnl_figures(values: dict[str, float], folder: Path) -> list[str]:
 
 
 def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
-    times, buffer_bias, vi_bias = read_columns(folder / "startup.dat", 3)
+    times, buffer_bias, vi_bias, electrode = read_columns(folder / "startup.dat", 4)
     lines, worst = [], 0.0
     for case, final_us in decks.STARTUP_FINAL_US.items():
         start = require(values, f"t_{case}")
@@ -106,11 +112,20 @@ def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
                                tolerance=0.05, inside_at_start=True)
             lines.append(f"time_{name}_{case}_us = {time * 1e6:.4f}")
             worst = max(worst, time)
-    for name in ("peak_vddl_off", "peak_dropout", "peak_vdd_off", "peak_vdd_return"):
-        peak = max(abs(require(values, f"{name}_max")), abs(require(values, f"{name}_min")))
-        lines.append(f"{name}_ua = {peak * 1e6:.4f}")
-    for name in ("i_pulse_a", "i_pulse_b"):
-        lines.append(f"{name}_ua = {require(values, name) * 1e6:.4f}")
+    peaks = {}
+    for name in ("peak_vddl_off", "peak_dropout", "peak_reset_pulse", "peak_short_dropout", "peak_vdd_off",
+                 "peak_vdd_return", "peak_vdd_rise_a", "peak_vdd_rise_b"):
+        peaks[name] = max(abs(require(values, f"{name}_max")), abs(require(values, f"{name}_min")))
+        lines.append(f"{name}_ua = {peaks[name] * 1e6:.4f}")
+    rise = max(peaks["peak_vdd_rise_a"], peaks["peak_vdd_rise_b"])
+    lines.append(f"peak_vdd_rise_ua = {rise * 1e6:.4f}")
+    width = decks.STARTUP_AVERAGE_US * 1e-6
+    average = max(peak_average(times, electrode, begin * 1e-6, end * 1e-6, width) for begin, end in decks.STARTUP_RISE_US)
+    lines.append(f"vdd_rise_ua = {average * 1e6:.4f}")
+    for step in decks.STARTUP_STEPS:
+        lines.append(f"i_{step.name}_ua = {require(values, f'i_{step.name}') * 1e6:.4f}")
+    lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
+    lines.append(f"vmin_v = {lowest:.4f}")
     vref = max(abs(require(values, "vref_peak_max")), abs(require(values, "vref_peak_min")))
     lines.append(f"vref_peak_ma = {vref * 1e3:.4f}")
     ramp = max(abs(require(values, "vref_ramp_max")), abs(require(values, "vref_ramp_min")))

@@ -7,6 +7,8 @@ from funistim.measure import (
     dnl_lsb,
     frame_errors,
     mismatch_pct,
+    peak_average,
+    peak_ratio,
     read_measures,
     require,
     settle_time,
@@ -160,3 +162,87 @@ def test_settle_time_inside_at_start():
     with pytest.raises(MeasureError):
         settle_time(times, values, 5e-6, 200e-6)
     assert settle_time(times, values, 5e-6, 200e-6, inside_at_start=True) == 0.0
+
+
+def overshoot(final, peak, start=1e-6, stop=3e-6):
+    """A step to final that peaks at peak x final 100 ns after start."""
+    times = [k * 1e-8 for k in range(400)]
+    values = []
+    for time in times:
+        if time < start:
+            values.append(0.0)
+        elif time < start + 1e-7:
+            values.append(final * peak * (time - start) / 1e-7)
+        elif time < start + 3e-7:
+            values.append(final * (peak - (peak - 1.0) * (time - start - 1e-7) / 2e-7))
+        else:
+            values.append(final)
+    return times, values
+
+
+def test_peak_ratio_of_known_overshoot_both_signs():
+    times, values = overshoot(FS, 1.28)
+    assert peak_ratio(times, values, 1e-6, 3e-6, FS) == pytest.approx(1.28, abs=1e-3)
+    times, values = overshoot(-FS, 1.74)
+    assert peak_ratio(times, values, 1e-6, 3e-6, -FS) == pytest.approx(1.74, abs=1e-3)
+
+
+def test_peak_ratio_window_and_sign():
+    times, values = overshoot(FS, 1.5)
+    # the peak lies before this window, which sees only the final value
+    assert peak_ratio(times, values, 1.5e-6, 3e-6, FS) == pytest.approx(1.0)
+    # an excursion against the final sign is no overshoot
+    assert peak_ratio(times, [-v for v in values], 1e-6, 3e-6, FS) == pytest.approx(0.0)
+
+
+def test_peak_ratio_empty_window_or_zero_final_fails():
+    times, values = overshoot(FS, 1.2)
+    with pytest.raises(MeasureError):
+        peak_ratio(times, values, 5e-6, 6e-6, FS)
+    with pytest.raises(MeasureError):
+        peak_ratio(times, values, 1e-6, 3e-6, 0.0)
+    with pytest.raises(MeasureError):
+        peak_ratio(times, values[:-1], 1e-6, 3e-6, FS)
+
+
+def pulse_train(pulses, stop=10e-6):
+    """Zero current with pulses of (time, charge), 20 ns flat with 1 ns edges."""
+    rows = [(0.0, 0.0), (stop, 0.0)]
+    for at, charge in pulses:
+        rows += [(at, 0.0), (at + 1e-9, charge / 21e-9), (at + 21e-9, charge / 21e-9), (at + 22e-9, 0.0)]
+    rows.sort()
+    return [time for time, _ in rows], [value for _, value in rows]
+
+
+def test_peak_average_of_known_charge():
+    # 2 pC in 20 ns is 100 uA peak and 2 uA over 1 us
+    times, values = pulse_train([(3e-6, 2e-12)])
+    assert peak_average(times, values, 0.0, 10e-6, 1e-6) == pytest.approx(2e-6, rel=1e-3)
+    assert peak_average(times, values, 0.0, 10e-6, 2e-6) == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_peak_average_worst_in_either_order_and_sign():
+    times, values = pulse_train([(2e-6, 1e-12), (6e-6, -3e-12)])
+    assert peak_average(times, values, 0.0, 10e-6, 1e-6) == pytest.approx(3e-6, rel=1e-3)
+    times, values = pulse_train([(2e-6, -3e-12), (6e-6, 1e-12)])
+    assert peak_average(times, values, 0.0, 10e-6, 1e-6) == pytest.approx(3e-6, rel=1e-3)
+    # a pulse and its return within one window cancel
+    times, values = pulse_train([(2e-6, 1e-12), (2.5e-6, -1e-12)])
+    assert peak_average(times, values, 0.0, 10e-6, 1e-6) == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_peak_average_sees_only_its_span():
+    times, values = pulse_train([(2e-6, 1e-12), (8e-6, 4e-12)])
+    assert peak_average(times, values, 0.0, 5e-6, 1e-6) == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_peak_average_bad_input_fails():
+    times, values = pulse_train([(2e-6, 1e-12)])
+    with pytest.raises(MeasureError):
+        peak_average(times, values, 0.0, 0.5e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        peak_average(times, values, 0.0, 20e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        peak_average(times, values[:-1], 0.0, 10e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        peak_average(list(reversed(times)), values, 0.0, 10e-6, 1e-6)

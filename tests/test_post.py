@@ -56,12 +56,12 @@ def test_missing_log_fails(tmp_path, monkeypatch):
 def test_settle_from_waveform(tmp_path, monkeypatch, capsys):
     # first-order steps of 0.2 us (positive) and 0.4 us (negative): the worse is 4.6 x 0.4 us
     ends = {step.name: decks.measure_time_us(step) * 1e-6 for step in decks.SETTLE_STEPS}
-    starts = {"pos": 4.4e-6, "neg": 30.4e-6}
+    starts = {"pos": 12.4e-6, "neg": 38.4e-6}
     taus = {"pos": 0.2e-6, "neg": 0.4e-6}
     finals = {"pos": FS, "neg": -FS}
     rows = []
-    for k in range(40000):
-        time = k * 1e-9
+    for k in range(50000):
+        time = float(f"{k * 1e-9:e}")
         value = 0.0
         for name in ("pos", "neg"):
             if starts[name] <= time <= ends[name]:
@@ -73,10 +73,44 @@ def test_settle_from_waveform(tmp_path, monkeypatch, capsys):
     result = figures(capsys.readouterr().out.splitlines())
     assert result["time_us"] == pytest.approx(4.605 * 0.4, rel=0.02)
     assert result["time_pos_us"] == pytest.approx(4.605 * 0.2, rel=0.02)
+    assert result["peak_ratio"] == pytest.approx(1.0, abs=1e-3)
+
+
+def settle_run(tmp_path, peaks):
+    # steps that overshoot linearly to peak x final within 100 ns and fall back within 200 ns more
+    ends = {step.name: decks.measure_time_us(step) * 1e-6 for step in decks.SETTLE_STEPS}
+    starts = {"pos": 12.4e-6, "neg": 38.4e-6}
+    finals = {"pos": FS, "neg": -FS}
+    rows = []
+    for k in range(50000):
+        time = float(f"{k * 1e-9:e}")
+        value = 0.0
+        for name in ("pos", "neg"):
+            since = time - starts[name]
+            if 0 <= since and time <= ends[name]:
+                if since < 1e-7:
+                    scale = peaks[name] * since / 1e-7
+                elif since < 3e-7:
+                    scale = peaks[name] - (peaks[name] - 1.0) * (since - 1e-7) / 2e-7
+                else:
+                    scale = 1.0
+                value = finals[name] * scale
+        rows.append(f"{time:e} {value:e}")
+    log = f"i_pos = {FS:e}\ni_neg = {-FS:e}\nt_pos = {starts['pos']:e}\nt_neg = {starts['neg']:e}\n"
+    return run_folder(tmp_path, log, "\n".join(rows), "settle.dat")
+
+
+@pytest.mark.parametrize("peaks, worst", [({"pos": 1.28, "neg": 1.74}, 1.74), ({"pos": 1.6, "neg": 1.1}, 1.6)])
+def test_settle_peak_ratio_worse_direction(tmp_path, monkeypatch, capsys, peaks, worst):
+    monkeypatch.setenv("SIGNOFF_DIR", str(settle_run(tmp_path, peaks)))
+    assert post.main(["post", "settle"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["peak_ratio"] == pytest.approx(worst, abs=2e-3)
+    assert result["peak_ratio_pos"] == pytest.approx(peaks["pos"], abs=2e-3)
 
 
 def test_garbled_waveform_fails(tmp_path, monkeypatch):
-    log = f"i_pos = {FS:e}\ni_neg = {-FS:e}\nt_pos = 4e-6\nt_neg = 30e-6\n"
+    log = f"i_pos = {FS:e}\ni_neg = {-FS:e}\nt_pos = 12e-6\nt_neg = 38e-6\n"
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "1e-6 2e-4\n2e-6\n", "settle.dat")))
     assert post.main(["post", "settle"]) == 1
 
@@ -109,43 +143,87 @@ def test_power_figures(tmp_path, monkeypatch, capsys):
     assert figures(capsys.readouterr().out.splitlines())["supply_mw"] == pytest.approx(2.018)
 
 
-def test_startup_figures(tmp_path, monkeypatch, capsys):
-    # bias currents rise as first-order steps of 2 us (buffer) and 4 us (vi) from each 4 V crossing
-    starts = {"a": 9e-6, "b": 203e-6}
-    taus = {"buf": 2e-6, "vi": 4e-6}
-    rows = []
-    for k in range(0, 2400):
-        time = k * 1e-7
-        row = [time]
-        for name in ("buf", "vi"):
-            start = starts["b"] if time >= 180e-6 else starts["a"]
-            value = 0.0 if time < start else 10e-6 * (1 - math.exp(-(time - start) / taus[name]))
-            row.append(value)
-        rows.append(" ".join(f"{value:e}" for value in row))
+def startup_run(tmp_path, vmin_a=-0.05, vmin_b=-0.12, rise_a=3e-8, rise_b=-1.5e-7, pulses=((5e-6, 2e-12),)):
+    # bias currents rise as first-order steps of 1 us (buffer) and 2 us (vi) from each 4 V crossing;
+    # the electrode carries 20 ns pulses of the given charge at the given times
+    starts = {"a": 9e-6, "b": 152e-6}
+    taus = {"buf": 1e-6, "vi": 2e-6}
+    def bias(name, time):
+        start = starts["b"] if time >= 130e-6 else starts["a"]
+        return 0.0 if time < start else 10e-6 * (1 - math.exp(-(time - start) / taus[name]))
+
+    times = [k * 1e-7 for k in range(0, 1670)]
+    currents = [0.0] * len(times)
+    for at, charge in pulses:
+        times += [at, at + 1e-9, at + 21e-9, at + 22e-9]
+        currents += [0.0, charge / 21e-9, charge / 21e-9, 0.0]
+    rows = [[time, bias("buf", time), bias("vi", time), current] for time, current in zip(times, currents)]
+    rows.sort(key=lambda row: row[0])
+    text = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
     log = "".join([
-        "t_a = 9e-6\n", "t_b = 2.03e-4\n",
+        "t_a = 9e-6\n", "t_b = 1.52e-4\n",
         "ib_buf_a = 1e-5\n", "ib_vi_a = 1e-5\n", "ib_buf_b = 1e-5\n", "ib_vi_b = 1e-5\n",
         "peak_vddl_off_max = 1e-9\n", "peak_vddl_off_min = -3e-9\n",
         "peak_dropout_max = 2e-8\n", "peak_dropout_min = -1e-9\n",
+        "peak_reset_pulse_max = 4e-8\n", "peak_reset_pulse_min = -6e-8\n",
+        "peak_short_dropout_max = 7e-8\n", "peak_short_dropout_min = 0\n",
         "peak_vdd_off_max = 0\n", "peak_vdd_off_min = -1.5e-4\n",
         "peak_vdd_return_max = 0\n", "peak_vdd_return_min = -5e-6\n",
-        "i_pulse_a = 2e-4\n", "i_pulse_b = 2e-4\n",
+        f"peak_vdd_rise_a_max = {rise_a:e}\n", "peak_vdd_rise_a_min = 0\n",
+        "peak_vdd_rise_b_max = 0\n", f"peak_vdd_rise_b_min = {rise_b:e}\n",
+        "i_pulse_a = 2e-4\n", "i_pulse_b = 2e-4\n", "i_pulse_c = 1.9e-4\n", "i_pulse_d = 2.1e-4\n",
+        f"vmin_ela = {vmin_a:e} at= 1e-4\n", f"vmin_elb = {vmin_b:e} at= 1.2e-4\n",
         "vref_peak_max = 1e-6\n", "vref_peak_min = -2e-3\n",
         "vref_ramp_max = 1e-6\n", "vref_ramp_min = -9e-4\n",
     ])
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "\n".join(rows), "startup.dat")))
+    return run_folder(tmp_path, log, text, "startup.dat")
+
+
+def test_startup_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(startup_run(tmp_path)))
     assert post.main(["post", "startup"]) == 0
     result = figures(capsys.readouterr().out.splitlines())
     # 5% takes ln(20) = 3.0 time constants of the slower (vi) current
-    assert result["time_us"] == pytest.approx(3.0 * 4.0, rel=0.02)
-    assert result["time_buf_a_us"] == pytest.approx(3.0 * 2.0, rel=0.02)
+    assert result["time_us"] == pytest.approx(3.0 * 2.0, rel=0.02)
+    assert result["time_buf_a_us"] == pytest.approx(3.0 * 1.0, abs=0.11)
+    assert result["time_vi_b_us"] == pytest.approx(3.0 * 2.0, rel=0.02)
     assert result["peak_vddl_off_ua"] == pytest.approx(0.003)
+    assert result["peak_reset_pulse_ua"] == pytest.approx(0.06)
     assert result["peak_vdd_return_ua"] == pytest.approx(5.0)
+    assert result["peak_vdd_rise_ua"] == pytest.approx(0.15)
+    # 2 pC in the first ramp is 2 uA over 1 us
+    assert result["vdd_rise_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert result["i_pulse_c_ua"] == pytest.approx(190.0)
+    assert result["vmin_v"] == pytest.approx(-0.12)
     assert result["vref_peak_ma"] == pytest.approx(2.0)
     assert result["vref_ramp_peak_ma"] == pytest.approx(0.9)
 
 
+def test_startup_worst_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(startup_run(tmp_path, vmin_a=-0.4, vmin_b=0.01, rise_a=-2e-7, rise_b=1e-8,
+                                                       pulses=((5e-6, 1e-13), (150e-6, -3e-13)))))
+    assert post.main(["post", "startup"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["vmin_v"] == pytest.approx(-0.4)
+    assert result["peak_vdd_rise_ua"] == pytest.approx(0.2)
+    assert result["vdd_rise_ua"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_startup_charge_outside_the_ramps_is_not_counted(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(startup_run(tmp_path, pulses=((60e-6, 5e-12), (148e-6, 1e-13)))))
+    assert post.main(["post", "startup"]) == 0
+    assert figures(capsys.readouterr().out.splitlines())["vdd_rise_ua"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_startup_missing_vmin_fails(tmp_path, monkeypatch):
+    folder = startup_run(tmp_path)
+    log = (folder / "run.log").read_text()
+    (folder / "run.log").write_text("".join(line + "\n" for line in log.splitlines() if not line.startswith("vmin_elb")))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["post", "startup"]) == 1
+
+
 def test_startup_missing_column_fails(tmp_path, monkeypatch):
     log = "t_a = 9e-6\nt_b = 2.03e-4\n"
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "1e-6 1e-5\n", "startup.dat")))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "1e-6 1e-5 0\n", "startup.dat")))
     assert post.main(["post", "startup"]) == 1
