@@ -11,11 +11,16 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **The logic woke with a valid frame after VDD returned.** The first VDDL-domain copy of vddl_ok was an inverter from VDD, which reads high while VDD is absent, so the logic kept a running phase through a VDD loss. The copy is now pulled up from VDDL and pulled down only by a powered vddl_ok, so it is low whenever VDD or VDDL is missing.
 - **Text after `*` on a device line is not a comment in ngspice.** It was read as extra nodes. Inline reasons use `$`.
 - **Parameter expressions inside `.control` do not evaluate.** Measures that need `{vdd}` are written as netlist `.meas` lines.
+- **The phase timeout ran past 1 ms.** With 21,000 cycles a phase whose next frame was lost ran 1.05 ms. The timeout is now 19,990 cycles, and the sequencer testbench checks that EN falls between 999.0 and 999.8 us after the CS_N edge of the load, which leaves 200 ns for the level shifters and the bridge.
+- **Every sequence starts 8 us later.** Once ARMED waited for the guard from reset, the settle bench read 4.75 us for the positive step, because its first frame came at 1 us and waited until ARMED rose at about 8.6 us. Every whole-driver deck now sends its first frame 8 us later.
+- **A full save made the startup run take 1.8 GB.** Saving only the seven vectors that the measures and the waveform file read cut the run to 0.62 GB at tt. Its time did not fall as much, because the 20 MHz clock of the co-simulation puts a breakpoint on the analog solver every 25 ns and each one shortens the next step, so the run takes about 45,000 time points for 166 us whatever is saved.
 - **Devices longer than 20 um have no model bin.** The start-up pull-up of the bias uses three 20 um PFETs in series.
 
-- **The bridge gate opened briefly at low VDD.** In the startup bench at tt, while VDD ramped up through about 1.6 V, bias_ok and vddl_ok read high and the ARMED level shifter was undefined, so arm_ok rose for a few nanoseconds and a low switch pulled both floating terminals from 0.47 V to VSS (116 uA for about 20 ns). This is open. bias_ok needs a VDD power-on condition.
+- **The bridge gate opened briefly at low VDD.** In the startup bench at tt, while VDD ramped up through about 1.6 V, bias_ok and vddl_ok read high and the ARMED level shifter was undefined, so arm_ok rose for a few nanoseconds and a low switch pulled both floating terminals from 0.47 V to VSS (116 uA for about 20 ns, 2 pC). The gate now also needs a VDD level detector in the hbridge cell: three equal diode-connected PFETs, each in its own well, divide VDD by three at any current, and an NFET on the tap trips against a weak pull-up whose strength halves once it has tripped. In cell runs with a 10 us ramp it rises at 2.7 V (tt), 3.1 V (slow_cold) and 2.3 V (fast_hot), about 0.4 V higher with a 1 us ramp, and falls back 0.4 to 1 V lower. A gate capacitor holds its internal node at VDD on a fast ramp, because a first version with an NFET-stack load let the output follow VDD up to 1.5 V. The detector draws about 4 uA at 5 V.
 - **Stale level shifters after a VDDL loss.** The level shifters hold their last state while VDDL is absent, so as VDDL returns a stale ARMED, EN and CODE could open the gate for a moment before the reset logic's outputs reach them. The startup bench did not show such a pulse at tt, but nothing prevented it. The gate is now blocked from any VDDL loss until ARMED has been seen low again (an SR latch in the hbridge cell).
-- **A short common-mode spike as the gate re-arms.** After the 10 us VDDL dropout at tt both floating terminals sit near 1.0 V. When the re-armed logic closes the low switch of DIR = 0, that common-mode charge of the terminal capacitances flows through the probe as a spike of 1.19 mA lasting about a nanosecond (waveforms of the startup bench). No mirror current flows and EN stays low. The startup bench prints this peak, so read it as a charge of the order of a picocoulomb, not as a phase.
+- **A re-arm onto a charged electrode.** A 1 us RST_N pulse or VDDL dropout in a +FS phase into 15 kohm parallel 100 pF dropped ARMED, all four switches opened, and the logic came back with DIR = 0 and no guard, so 100 ns later the low switch of ELA closed while the electrode still held about 1.4 V. ELB fell to -0.85 V with a 5.3 mA spike at tt. Three changes remove it. The logic runs the 160-cycle guard from every reset and raises ARMED only after it, and a frame that arrives earlier waits for ARMED. The low switch chosen by DIR is held in a latch that is transparent only while the gate is open, so the last pair's low switch stays closed through a gate closure, and DIR reaches that latch through a dead-time delay, so the gate closes first when the reset clears both together. While the gate is closed a weak NFET (W/L = 1/2) drains each terminal. It carries about 250 uA, so the far terminal of a charged electrode only moves by that current times the on-resistance of the held low switch. With these the lowest terminal of every startup case is -0.039 V at tt (the 1 us VDDL dropout), schematic.
+- **A floating pair of terminals during the low-side change.** The low switches changed over break-before-make, so both terminals floated for the dead time. They now make before they break, which is safe because the pair changes only after the guard interval.
+- **Nanosecond spikes of the electrode probe.** Every switch event moves the common mode of both terminals by a few tens of millivolts, and the probe then reads the charge of the 100 fF route and junction capacitance of the far terminal, up to 180 uA for well under a nanosecond (peak figures of the startup bench). That is a charge of tens of femtocoulombs. The VDD-rise figure therefore averages the probe current over 1 us, which still reads 2 uA for the 2 pC of the low-VDD gate opening above.
 - **A VREF current pulse while VDD ramps.** With VREF present, each bit's VREF-side PFET cannot turn off until VDD nears VREF while the VSS-side NFET already conducts, so VREF draws up to 0.6 to 0.9 mA while VDD passes 1 to 2.5 V (DAC block runs). No junction is forward biased. This is open; the startup bench prints the peak.
 
 ## Bias
