@@ -19,14 +19,14 @@ xm1 att g1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 
 xbleed att nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA, keeps xm1 conducting at low codes
 xcc1 fold1 att sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF into the folding node, 15 MHz at full scale
 xcg1 VDD g1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, dominant pole at low codes
-xr1a att r1a VSS sky130_fd_pr__res_high_po w=1 l=37.3 $ 12.5 kohm unit
-xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=1 l=37.3
-xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=1 l=37.3
-xr1d r1c h VSS sky130_fd_pr__res_high_po w=1 l=37.3
-xr2a h r2a VSS sky130_fd_pr__res_high_po w=1 l=37.3
-xr2b r2a r2b VSS sky130_fd_pr__res_high_po w=1 l=37.3
-xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=1 l=37.3
-xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1 l=37.3
+xr1a att r1a VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12.2 kohm unit with both heads
+xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xr1d r1c h VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xr2a h r2a VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xr2b r2a r2b VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense loop amplifier
 xota2 VDD VSS ib nb pc nc pc fb2 h pg fold ota_p
@@ -94,69 +94,69 @@ xbase6 b6 b7 VSS vi_unit16
 xbase7 b7 t0 VSS vi_unit16
 
 * trim span, one unit per step
-xru0 t0 t1 VSS sky130_fd_pr__res_high_po w=1 l=1.4 $ about 835 ohm, 1.4 squares plus heads
-xru1 t1 t2 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru2 t2 t3 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru3 t3 t4 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru4 t4 t5 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru5 t5 t6 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru6 t6 t7 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru7 t7 t8 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru8 t8 t9 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru9 t9 t10 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru10 t10 t11 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru11 t11 t12 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru12 t12 t13 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru13 t13 t14 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru14 t14 t15 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru15 t15 t16 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru16 t16 t17 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru17 t17 t18 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru18 t18 t19 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru19 t19 t20 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru20 t20 t21 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru21 t21 t22 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru22 t22 t23 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru23 t23 t24 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru24 t24 t25 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru25 t25 t26 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru26 t26 t27 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru27 t27 t28 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru28 t28 t29 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru29 t29 t30 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru30 t30 t31 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru31 t31 t32 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru32 t32 t33 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru33 t33 t34 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru34 t34 t35 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru35 t35 t36 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru36 t36 t37 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru37 t37 t38 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru38 t38 t39 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru39 t39 t40 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru40 t40 t41 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru41 t41 t42 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru42 t42 t43 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru43 t43 t44 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru44 t44 t45 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru45 t45 t46 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru46 t46 t47 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru47 t47 t48 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru48 t48 t49 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru49 t49 t50 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru50 t50 t51 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru51 t51 t52 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru52 t52 t53 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru53 t53 t54 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru54 t54 t55 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru55 t55 t56 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru56 t56 t57 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru57 t57 t58 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru58 t58 t59 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru59 t59 t60 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru60 t60 t61 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru61 t61 t62 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xru62 t62 t63 VSS sky130_fd_pr__res_high_po w=1 l=1.4
+xru0 t0 t1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425 $ 822 ohm with both heads, a width the kit draws
+xru1 t1 t2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru2 t2 t3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru3 t3 t4 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru4 t4 t5 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru5 t5 t6 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru6 t6 t7 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru7 t7 t8 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru8 t8 t9 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru9 t9 t10 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru10 t10 t11 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru11 t11 t12 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru12 t12 t13 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru13 t13 t14 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru14 t14 t15 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru15 t15 t16 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru16 t16 t17 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru17 t17 t18 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru18 t18 t19 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru19 t19 t20 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru20 t20 t21 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru21 t21 t22 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru22 t22 t23 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru23 t23 t24 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru24 t24 t25 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru25 t25 t26 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru26 t26 t27 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru27 t27 t28 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru28 t28 t29 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru29 t29 t30 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru30 t30 t31 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru31 t31 t32 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru32 t32 t33 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru33 t33 t34 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru34 t34 t35 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru35 t35 t36 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru36 t36 t37 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru37 t37 t38 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru38 t38 t39 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru39 t39 t40 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru40 t40 t41 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru41 t41 t42 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru42 t42 t43 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru43 t43 t44 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru44 t44 t45 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru45 t45 t46 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru46 t46 t47 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru47 t47 t48 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru48 t48 t49 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru49 t49 t50 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru50 t50 t51 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru51 t51 t52 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru52 t52 t53 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru53 t53 t54 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru54 t54 t55 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru55 t55 t56 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru56 t56 t57 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru57 t57 t58 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru58 t58 t59 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru59 t59 t60 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru60 t60 t61 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru61 t61 t62 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xru62 t62 t63 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
 
 * tap tree
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
@@ -166,22 +166,22 @@ xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 
 .ends vi
 
 .subckt vi_unit16 a b VSS
-xr0 a n1 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr1 n1 n2 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr2 n2 n3 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr3 n3 n4 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr4 n4 n5 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr5 n5 n6 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr6 n6 n7 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr7 n7 n8 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr8 n8 n9 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr9 n9 n10 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr10 n10 n11 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr11 n11 n12 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr12 n12 n13 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr13 n13 n14 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr14 n14 n15 VSS sky130_fd_pr__res_high_po w=1 l=1.4
-xr15 n15 b VSS sky130_fd_pr__res_high_po w=1 l=1.4
+xr0 a n1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr1 n1 n2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr2 n2 n3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr3 n3 n4 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr4 n4 n5 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr5 n5 n6 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr6 n6 n7 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr7 n7 n8 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr8 n8 n9 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr9 n9 n10 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr10 n10 n11 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr11 n11 n12 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr12 n12 n13 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr13 n13 n14 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr14 n14 n15 VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
+xr15 n15 b VSS sky130_fd_pr__res_high_po w=1.41 l=2.425
 .ends vi_unit16
 
 .subckt vi_tree2 t0 t1 out s0 sb0 VSS

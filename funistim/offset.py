@@ -1,0 +1,58 @@
+"""Offset and code-0 current of the V-I transfer."""
+
+import os
+import sys
+from pathlib import Path
+
+from funistim.measure import MeasureError, read_measures, require
+
+LOW_CODE = 32
+HIGH_CODE = 1023
+LSB_UA = 200.0 / HIGH_CODE
+BLOCKS = ("buf", "att", "tap")
+
+
+def offset_lsb(low: float, high: float, low_code: int = LOW_CODE, high_code: int = HIGH_CODE) -> float:
+    """Current at code 0 of the line through two held codes, in LSB of that line."""
+    if not 0 <= low_code < high_code:
+        raise MeasureError(f"codes {low_code} and {high_code} do not span a line")
+    lsb = (high - low) / (high_code - low_code)
+    if lsb <= 0:
+        raise MeasureError(f"code {high_code} does not give more current than code {low_code}")
+    return low / lsb - low_code
+
+
+def zero_current(*currents: float) -> float:
+    """Largest magnitude of the currents read at code 0."""
+    if not currents:
+        raise MeasureError("no current at code 0")
+    return max(abs(current) for current in currents)
+
+
+def offset_figures(values: dict[str, float]) -> list[str]:
+    low = require(values, f"i_{LOW_CODE}")
+    high = require(values, f"i_{HIGH_CODE}")
+    zero = zero_current(require(values, "i_zero_first"), require(values, "i_zero_last"))
+    return [
+        f"fs_ua = {high * 1e6:.4f}",
+        f"lsb_na = {(high - low) / (HIGH_CODE - LOW_CODE) * 1e9:.4f}",
+        f"offset_lsb = {offset_lsb(low, high):.4f}",
+        f"zero_ua = {zero * 1e6:.4f}",
+        f"zero_lsb = {zero * 1e6 / LSB_UA:.4f}",
+    ] + [f"{name}_mv = {require(values, f'e_{name}_{LOW_CODE}') * 1e3:.4f}" for name in BLOCKS]
+
+
+def main(argv: list[str]) -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = read_measures((folder / "run.log").read_text())
+        for line in offset_figures(values):
+            print(line)
+    except (OSError, MeasureError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
