@@ -4,14 +4,22 @@
 vdd VDD 0 {vdd}
 vl VDDL 0 {vddl}
 xbias VDD VDDL 0 ib_buf ib_vi bias_ok vddl_ok bias
-rvi ib_vi VDD 100k $ stands in for the V-I bias diode
 
 * input from the DAC node, output into the V-I input
 vin in0 0 1.65
 rin in0 inp 1k
 cdac inp 0 3.2p
 x1 VDD 0 ib_buf inp inn out buffer
-cl out 0 0.5p
+
+* the V-I converter as the load, middle trim, its mirror into a 1 kohm electrode
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 0
+vt5 trim5 0 {vddl}
+xvi VDD VDDL 0 ib_vi out trim0 trim1 trim2 trim3 trim4 trim5 iout tap tap att att vi
+rel iout 0 1k
 
 * break the loop with a voltage injection
 vinj inn out dc 0 ac 1

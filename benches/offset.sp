@@ -5,9 +5,10 @@ vdd VDD 0 {vdd}
 vddl VDDL 0 {vddl}
 xbias VDD VDDL 0 ib_buf ib_vi bias_ok vddl_ok bias
 
-* The DAC output as a source: codes 0, 32, 1023 and 0 again, each held 3 us, with
-* the array's 3.2 pF behind 1 kohm. Code 0 is read both before and after full scale.
-vcode src 0 pwl(0 0 3u 0 3.02u {3.3*32/1023} 6u {3.3*32/1023} 6.02u 3.3 9u 3.3 9.02u 0)
+* The DAC output as a source: codes 0, 32, 1023 and 0 again, with the array's 3.2 pF
+* behind 1 kohm. Code 0 is read both before and after full scale. Code 32 is held 7 us,
+* because the sense loop takes up to 4 us to turn the mirror on from code 0.
+vcode src 0 pwl(0 0 3u 0 3.02u {3.3*32/1023} 10u {3.3*32/1023} 10.02u 3.3 13u 3.3 13.02u 0)
 rsrc src vdac 1k
 cdac vdac 0 3.2p
 
@@ -42,16 +43,16 @@ rfloat ELB 0 100meg
 
 .options method=gear
 .save i(vprobe) v(vdac) v(vbuf) v(att) v(xvi.h) v(tap)
-.tran 10n 13u 0 50n
+.tran 10n 16u 0 50n
 
 * held currents
 .meas tran i_zero_first avg i(vprobe) from=2.5u to=3u
-.meas tran i_32 avg i(vprobe) from=5.5u to=6u
-.meas tran i_1023 avg i(vprobe) from=8.5u to=9u
-.meas tran i_zero_last avg i(vprobe) from=12.5u to=13u
+.meas tran i_32 avg i(vprobe) from=9.5u to=10u
+.meas tran i_1023 avg i(vprobe) from=12.5u to=13u
+.meas tran i_zero_last avg i(vprobe) from=15.5u to=16u
 
 * block errors at code 32
-.meas tran e_buf_32 avg par('v(vbuf)-v(vdac)') from=5.5u to=6u
-.meas tran e_att_32 avg par('v(att)-v(vbuf)') from=5.5u to=6u
-.meas tran e_tap_32 avg par('v(tap)-v(xvi.h)') from=5.5u to=6u
+.meas tran e_buf_32 avg par('v(vbuf)-v(vdac)') from=9.5u to=10u
+.meas tran e_att_32 avg par('v(att)-v(vbuf)') from=9.5u to=10u
+.meas tran e_tap_32 avg par('v(tap)-v(xvi.h)') from=9.5u to=10u
 .end

@@ -27,11 +27,20 @@ iinj2 0 tap dc 0 ac {ai2}
 vinj1 fb1 att dc 0 ac {av1}
 iinj1 0 att dc 0 ac {ai1}
 
-* bridge stand-in and electrode
-rbr iout elx 250
-vel elx el dc 0 ac {ae}
-rel el 0 15k
-cel el 0 100p
+* Bridge switches of the hbridge cell with the positive pair closed, and the electrode.
+* The cell itself cannot be used here: its re-arm latch is bistable at the operating
+* point, and every operating point of this deck needs gmin stepping, which leaves the
+* latch blocked whatever .nodeset or earlier ARMED level is given.
+.include ../cells/hbridge.spice
+von on 0 {vdd}
+xah vdd 0 iout ela on 0 hb_tg
+xbl vdd 0 elb 0 on 0 hb_tg
+xbh vdd 0 iout elb 0 on hb_tg
+xal vdd 0 ela 0 0 on hb_tg
+xdump vdd 0 iout 0 0 on hb_tg
+vel ela elx dc 0 ac {ae}
+rel elx elb 15k
+cel elx elb 100p
 
 .control
 set worst2 = 999
@@ -132,17 +141,25 @@ alterparam ae = 1
 reset
 ac dec 20 10 100
 let zs = 1/abs(i(vel))
-let rout = (zs[0] - 15250)/1e6
+let rout = (zs[0] - 15000)/1e6
 echo output resistance $&rout Mohm
 if rout < 0
   set ok = 0
 end
-let rout_mohm = rout
+set rout_mohm = "$&rout"
+
+* check that the bridge is closed
+op
+let iel = v(elx, elb)/15k
+echo electrode current at full scale $&iel A
+if iel < 100e-6
+  set ok = 0
+end
 if $ok = 1
   echo pm_deg = $worst2
   echo att_pm_deg = $worst1
   echo ugf_mhz = $ugf2
-  print rout_mohm
+  echo rout_mohm = $rout_mohm
 else
   echo a measurement failed, no figures printed
 end

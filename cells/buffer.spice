@@ -11,13 +11,29 @@ xbp2 vbn ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58
 xbn1 vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit, 0.32 V overdrive
 xbn2 vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 
+* degenerated sink bias
+xdp vbd ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
+xdn vbd vbd sd VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one sink unit
+xrd1 sd rd1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 49 kohm in four, four times the resistor of a sink group
+xrd2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrd3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrd4 rd3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+
 * cascode bias
 * Keep these diodes long. They leave 0.4 to 0.55 V across the sinks and the top mirror,
 * and a shorter diode starved the cascodes at slow_cold or fast_hot.
 xcnp vcn ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
-xcn vcn vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sets the sink drains near 0.48 V
+xcn vcn vcn scn VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sets the sink drains near 0.48 V above the sink resistors
+xrcn1 scn rcn1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 49 kohm in four, follows the sink resistors
+xrcn2 rcn1 rcn2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrcn3 rcn2 rcn3 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrcn4 rcn3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xcpn vcp vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xcp vcp vcp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets 0.54 V across the top mirror
+xcp vcp vcp scp VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets 0.54 V across the top mirror below its resistors
+xrcp1 VDD rcp1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 49 kohm in four, follows the mirror resistors
+xrcp2 rcp1 rcp2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrcp3 rcp2 rcp3 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrcp4 rcp3 scp VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * class-ab bias stacks
 xrpn vabp vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
@@ -35,15 +51,23 @@ xtn2 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58
 xtn3 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 
 * pmos input pair
-xip1 foldn1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ well on the source, no body effect
-xip2 foldn2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as xip1
+xip1 foldn1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ well on the source, large for the offset at low codes
+xip2 foldn2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as xip1
 xtp1 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
 xtp2 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
 xtp3 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
 
-* top mirror
-xp1 foldp1 mir VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 20 uA, 0.36 V overdrive
-xp2 foldp2 mir VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xp1
+* degenerated top mirror
+xp1 foldp1 mir dp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 20 uA, long for matching
+xp2 foldp2 mir dp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xp1
+xrp1a VDD rp1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12 kohm in four, halves the mirror gm
+xrp1b rp1 dp1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrp1c VDD rp1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrp1d rp1 dp1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrp2a VDD rp2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrp1a
+xrp2b rp2 dp2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrp2c VDD rp2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrp2d rp2 dp2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xpc1 mir vcp foldp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ long, for output resistance
 xpc2 gp vcp foldp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xpc1
 
@@ -51,17 +75,25 @@ xpc2 gp vcp foldp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=
 xfp na vabp mir mir sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xabp
 xfn mir vabn na VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of xabn
 
-* bottom sinks
+* degenerated bottom sinks
 xnc1 na vcn foldn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ long, for output resistance
 xnc2 gn vcn foldn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xnc1
-xsa1 foldn1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsa2 foldn1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsa3 foldn1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsa4 foldn1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsb1 foldn2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsb2 foldn2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsb3 foldn2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsb4 foldn2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsa1 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsa2 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsa3 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsa4 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsb1 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsb2 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsb3 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsb4 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xrsa1 sa rsa VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12 kohm in four, 0.25 V cuts the sink gm 3 times
+xrsa2 rsa VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrsa3 sa rsa VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrsa4 rsa VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrsb1 sb rsb VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrsa1
+xrsb2 rsb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrsb3 sb rsb VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrsb4 rsb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * class-ab control
 xabp gn vabp gp gp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half the branch current, 0.25 V overdrive

@@ -1,52 +1,70 @@
 * vi amplifiers
 
 * rail-to-rail input folded cascode
-.subckt ota_rr VDD VSS pb nb pc nc hc inp inn out fold
+.subckt ota_rr VDD VSS pb nb nd pc nc hc inp inn out fold
 
 * PMOS input pair
 xpt tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, unit of the bias mirror
-xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.3 V overdrive keeps the gm low
-xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xp1
+xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ large for matching, the gm of w=4 l=2
+xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ as xp1
 
 * NMOS input pair
 xnt tn nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 10 uA
-xn1 g1 inp tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ carries the top of the 0 to 3.3 V range
-xn2 g2 inn tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xn1
+xn1 g1 inp tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ carries the top of the 0 to 3.3 V range, large for matching
+xn2 g2 inn tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as xn1
 
-* folding sinks and cascodes
-xs1 f1 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, long for output resistance
-xs2 fold nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xs1
+* degenerated folding sinks and cascodes
+xs1 f1 nd ds1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, long for output resistance
+xs2 fold nd ds2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xs1
+xrs1a ds1 rs1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrs1b, as in ota_p
+xrs1b rs1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrs2a ds2 rs2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrs1a
+xrs2b rs2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xc1 s1 nc f1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ short, keeps the fold pole above 100 MHz
 xc2 s2 nc fold VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xc1
 xh1 m1 hc s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ stacked on xc1, halves its drain-source voltage against impact ionization at code 0
 xh2 out hc s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xh1
 
-* wide-swing PMOS load
-xl1 g1 m1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ low saturation voltage, out reaches VDD - 0.6 V
-xl2 g2 m1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as xl1
+* degenerated wide-swing PMOS load
+xrl1a VDD rl1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrl1b, as in ota_p
+xrl1b rl1 dl1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrl2a VDD rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrl1a
+xrl2b rl2 dl2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xl1 g1 m1 dl1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ short, keeps the mirror pole of the attenuator loop high
+xl2 g2 m1 dl2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as xl1
 xk1 m1 pc g1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 0.2 V overdrive at 5 to 10 uA
 xk2 out pc g2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xk1
 .ends ota_rr
 
 * PMOS input folded cascode
+* The sinks expect a gate from a diode with the same source resistor, so nb must come
+* from such a diode.
 .subckt ota_p VDD VSS pb nb pc nc hc inp inn out fold
 
 * PMOS input pair
 xpt tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, sets the slew current
-xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.7 V overdrive, 12 uS for the sense loop bandwidth
-xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xp1
+xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ large for matching, 20 uS against 12 uS of sinks and loads
+xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xp1
 
-* folding sinks and cascodes
-xs1 f1 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, long for output resistance
-xs2 fold nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xs1
+* degenerated folding sinks and cascodes
+xs1 f1 nb ds1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, long for output resistance
+xs2 fold nb ds2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xs1
+xrs1a ds1 rs1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrs1b, 0.27 V cuts the sink gm 2.5 times
+xrs1b rs1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrs2a ds2 rs2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrs1a
+xrs2b rs2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xc1 s1 nc f1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ long, less impact ionization
 xc2 s2 nc fold VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xc1
 xh1 m1 hc s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ stacked on xc1, halves its drain-source voltage against impact ionization at code 0
 xh2 out hc s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xh1
 
-* wide-swing PMOS load
-xl1 g1 m1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ low saturation voltage, out reaches VDD - 0.6 V
-xl2 g2 m1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as xl1
+* degenerated wide-swing PMOS load
+xrl1a VDD rl1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrl1b, 0.13 V halves the load gm
+xrl1b rl1 dl1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrl2a VDD rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrl1a
+xrl2b rl2 dl2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xl1 g1 m1 dl1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ short, keeps the mirror pole of the sense loop high
+xl2 g2 m1 dl2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as xl1
 xk1 m1 pc g1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 0.2 V overdrive at 5 uA
 xk2 out pc g2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xk1
 .ends ota_p

@@ -12,9 +12,13 @@ xb3 nc ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 
 xb4 nc nc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long diode, keeps the folding sinks saturated
 xb5 pc nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit of xb2
 xb6 pc pc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a quarter of xb0, one overdrive below ib
+xb7 nd ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit of xb0
+xb8 nd nd db8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ diode of the degenerated OTA sinks
+xrb8a db8 rb8 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as the sink resistors
+xrb8b rb8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * attenuator
-xota1 VDD VSS ib nb pc nc pc fb1 in g1 fold1 ota_rr
+xota1 VDD VSS ib nb nd pc nc pc fb1 in g1 fold1 ota_rr
 xm1 att g1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 38 uA at full scale with 1.2 V to spare
 xbleed att nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA, keeps xm1 conducting at low codes
 xcc1 fold1 att sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF into the folding node, 15 MHz at full scale
@@ -29,8 +33,9 @@ xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense loop amplifier
-xota2 VDD VSS ib nb pc nc pc fb2 h pg fold ota_p
-xcc2 fold t31 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, 2 to 4 MHz at full scale
+xota2 VDD VSS ib nd pc nc pc fb2 h pg fold ota_p
+xcc2 fold t31 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 2 to 3 MHz at full scale
+xcg2 VDD pg sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF, dominant pole at low codes, below the string pole that xcc2 sets
 
 * sense and output mirror
 xm2 d2 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.2 V overdrive at 12.5 uA, long for output resistance
