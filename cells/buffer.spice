@@ -14,20 +14,14 @@ xbn2 vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.5
 * degenerated sink bias
 xdp vbd ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
 xdn vbd vbd sd VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one sink unit
-xrd1 sd rd1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 49 kohm in four, four times the resistor of a sink group
-xrd2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrd3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrd4 rd3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrd1 sd rd1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm in two, four times the resistor of a sink group
+xrd2 rd1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * cascode bias
 * Keep these diodes long. They leave 0.4 to 0.55 V across the sinks and the top mirror,
 * and a shorter diode starved the cascodes at slow_cold or fast_hot.
 xcnp vcn ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
-xcn vcn vcn scn VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sets the sink drains near 0.48 V above the sink resistors
-xrcn1 scn rcn1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 49 kohm in four, follows the sink resistors
-xrcn2 rcn1 rcn2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrcn3 rcn2 rcn3 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrcn4 rcn3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xcn vcn vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sets the sink drains near 0.45 V, 0.3 V above the sink resistors
 xcpn vcp vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 xcp vcp vcp scp VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets 0.54 V across the top mirror below its resistors
 xrcp1 VDD rcp1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 49 kohm in four, follows the mirror resistors
@@ -76,8 +70,8 @@ xfp na vabp mir mir sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58
 xfn mir vabn na VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of xabn
 
 * degenerated bottom sinks
-xnc1 na vcn foldn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ long, for output resistance
-xnc2 gn vcn foldn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xnc1
+xnc1 na vcn foldn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide, saturated under the class-AB node at fast_hot
+xnc2 gn vcn foldn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xnc1
 xsa1 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 xsa2 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 xsa3 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
@@ -86,14 +80,10 @@ xsb1 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4
 xsb2 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 xsb3 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 xsb4 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xrsa1 sa rsa VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12 kohm in four, 0.25 V cuts the sink gm 3 times
-xrsa2 rsa VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrsa3 sa rsa VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrsa4 rsa VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrsb1 sb rsb VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrsa1
-xrsb2 rsb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrsb3 sb rsb VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrsb4 rsb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrsa1 sa VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 6 kohm in two, 0.12 V halves the sink gm and leaves room for the cascode at fast_hot
+xrsa2 sa VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrsb1 sb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrsa1
+xrsb2 sb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * class-ab control
 xabp gn vabp gp gp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half the branch current, 0.25 V overdrive
