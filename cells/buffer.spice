@@ -13,7 +13,7 @@ xbn2 vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.5
 
 * degenerated sink bias
 xdp vbd ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
-xdn vbd vbd sd VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one sink unit
+xdn vbd vbd sd VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one sink unit
 xrd1 sd rd1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm in two, four times the resistor of a sink group
 xrd2 rd1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
@@ -45,8 +45,8 @@ xtn2 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58
 xtn3 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 
 * pmos input pair
-xip1 foldn1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ well on the source, large for the offset at low codes
-xip2 foldn2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as xip1
+xip1 foldn1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ well on the source, large for the offset at low codes
+xip2 foldn2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xip1
 xtp1 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
 xtp2 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
 xtp3 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
@@ -72,14 +72,14 @@ xfn mir vabn na VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58
 * degenerated bottom sinks
 xnc1 na vcn foldn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide, saturated under the class-AB node at fast_hot
 xnc2 gn vcn foldn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xnc1
-xsa1 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsa2 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsa3 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsa4 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsb1 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsb2 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsb3 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
-xsb4 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
+xsa1 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 5 uA unit, large for matching
+xsa2 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 5 uA unit, large for matching
+xsa3 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 5 uA unit, large for matching
+xsa4 foldn1 vbd sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 5 uA unit, large for matching
+xsb1 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 5 uA unit, large for matching
+xsb2 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 5 uA unit, large for matching
+xsb3 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 5 uA unit, large for matching
+xsb4 foldn2 vbd sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 5 uA unit, large for matching
 xrsa1 sa VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 6 kohm in two, 0.12 V halves the sink gm and leaves room for the cascode at fast_hot
 xrsa2 sa VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xrsb1 sb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrsa1

@@ -14,8 +14,8 @@ xn1 g1 inp tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 
 xn2 g2 inn tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as xn1
 
 * degenerated folding sinks and cascodes
-xs1 f1 nd ds1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, long for output resistance
-xs2 fold nd ds2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xs1
+xs1 f1 nd ds1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 uA, large for matching
+xs2 fold nd ds2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xs1
 xrs1a ds1 rs1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrs1b, as in ota_p
 xrs1b rs1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xrs2a ds2 rs2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrs1a
@@ -47,8 +47,8 @@ xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd
 xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xp1
 
 * degenerated folding sinks and cascodes
-xs1 f1 nb ds1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, long for output resistance
-xs2 fold nb ds2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xs1
+xs1 f1 nb ds1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 uA, large for matching
+xs2 fold nb ds2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xs1
 xrs1a ds1 rs1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrs1b, 0.27 V cuts the sink gm 2.5 times
 xrs1b rs1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xrs2a ds2 rs2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrs1a

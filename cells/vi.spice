@@ -13,7 +13,7 @@ xb4 nc nc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7 as=0.29 ad=0.29 ps=2.58 p
 xb5 pc nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit of xb2
 xb6 pc pc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a quarter of xb0, one overdrive below ib
 xb7 nd ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit of xb0
-xb8 nd nd db8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ diode of the degenerated OTA sinks
+xb8 nd nd db8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ diode of the degenerated OTA sinks
 xrb8a db8 rb8 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as the sink resistors
 xrb8b rb8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
