@@ -5,8 +5,8 @@
 
 * PMOS input pair
 xpt tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, unit of the bias mirror
-xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ large for matching, the gm of w=4 l=2
-xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ as xp1
+xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ large for matching, the gm of w=4 l=2
+xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xp1
 
 * NMOS input pair
 xnt tn nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 10 uA
