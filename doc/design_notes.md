@@ -38,6 +38,9 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Sinks in triode at slow_cold.** The first shortening went too far. The NMOS diode is now L = 6 um and the PMOS L = 5.5 um.
 - **Input capacitance swing of 9 fF at slow_cold.** The PMOS tail stops following near 3 V, so its gate is no longer bootstrapped. Smaller input gates halved the swing.
 - **Open: 1.85 mV of offset at 0.01 V and fast_hot.** Near 0 V the output NMOS is in triode and only the PMOS pair works. Longer cascodes and a wider output NMOS did not help.
+- **Offset under mismatch of 20 mV.** The offset bench (30 fixed-seed samples at tt, buffer, V-I converter and bridge driven from a source through 1 kohm) put the buffer's error at code 32 between -26 and +61 mV (standard deviation 19.7 mV). The kit models mismatch as threshold only (8.2 mV um for the NMOS, 12 mV um for the PMOS), and near 0 V only the small PMOS pair works against folding sinks of 20 uA. The sinks now have 6 kohm source resistors fed from a diode with the same resistor, the sink units are 6 by 6 um, the top mirror is L = 4 um over 12 kohm, and the PMOS pair is 10 by 5 um. The buffer's error fell to a deviation of 4.5 mV (offset bench, tt).
+- **Bottom cascodes in triode at fast_hot.** With 12 kohm under the sinks and the cascode diode raised to match, the bottom cascodes had 0.1 V across them at fast_hot, because the class-AB node above them sits near 1 V, and the buffer kept 18 mV of offset at 0.1 V. The sink resistors were halved to 6 kohm, the cascodes widened to 16 um and the cascode diode shortened to L = 4 um (operating points at tt, slow_cold and fast_hot, 0.1 and 3.3 V).
+- **Open: 2.8 mV of systematic offset at 0.1 V at fast_hot.** The output NMOS is in triode near 0 V and the gain at 0.05 V is 41 dB (buffer_ac, fast_hot). At code 0 this offset passes to the attenuator node.
 
 ## V-I converter
 
@@ -54,3 +57,11 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Overshoot at a phase start.** A 100 ns ramp of 0 to 3.3 V at the V-I input peaked the output at 2.8 (tt), 1.9 (slow_cold) and 3.3 (fast_hot) times full scale. The dead time came mostly from the cascode gate `vc`, which rose to about VDD - 0.9 V at code 0 and was pulled back only by the replica current through 1.7 pF of cascode gates. A 10 uA floor sink on `vc`, with its diode widened so that `vc` at full scale moves by about 10 mV, cut the peak to 1.29, 1.17 and 1.75 times full scale and the 1% settling of the V-I part to 401, 598 and 315 ns (V-I block runs). Fast_hot peak and slow_cold settling are still above the block targets of 1.3 times and 500 ns. In the whole driver the terminal current peaks at 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns above 110% (settle bench), and settles to 1% in 0.65, 0.85 and 0.58 us.
 - **Stacked cascode pins swapped.** The first netlist of the stacked cascode passed its gate and the existing cascode gate to OTA2 in swapped order, so the stack sat in triode and did nothing. The port order was fixed.
 - **Smaller OTA1 sinks made the attenuator loop unstable.** At 7.5 uA the attenuator phase margin went negative. The sinks stay at 10 uA.
+- **Offset under mismatch of -32 to +31 LSB.** At code 32 the offset bench (30 fixed-seed samples at tt) gave errors with deviations of 19.7 mV (buffer), 8.2 mV (OTA1 at the attenuator node) and 20.1 mV (OTA2 at the tap). In OTA2 the 11.6 uS pair faced 10 uA folding sinks and PMOS loads of about 60 uS each, so a threshold mismatch of 1.5 to 2 mV in either became 8 to 10 mV at the input. The sinks of both OTAs now have 24 kohm source resistors, fed from a diode with the same resistor (xb8), and are 16 by 8 um. The loads have 24 kohm source resistors. The pairs are larger (OTA1 16 by 8 um, OTA2 10 by 8 um), and OTA2's pair gives about 20 uS. With the buffer changes the offset over the same 30 samples is -5.98 to +4.16 LSB, and one sample (4) is outside 5 LSB. The deviations are 4.5 mV (buffer), 2.8 mV (OTA1) and 2.8 mV (OTA2).
+- **A faster OTA2 pair left no compensation that holds at every code.** The loop's second pole at low codes is the string node loaded by the compensation capacitor, and it falls to about the full-scale crossover divided by OTA2's gm times the tap resistance. At 58 uS the pair's current crossed the capacitor straight into the string, and the loop gain stayed near 0 dB up to 100 MHz (code 1023, trim 0). At 29 uS the margin at code 16 was 38 degrees. OTA2's pair now gives about 20 uS, the capacitor is 1.6 pF, and 2.1 pF from VDD to `pg` sets the dominant pole at low codes. vi_pm is 59.7 to 61.7 degrees over the three corners.
+- **Large compensation made low codes start slowly.** A 4.1 pF capacitor with 8.5 pF on `pg` gave 55 to 58 degrees, but code 32 did not settle within 3 us of code 0 in some mismatch samples. At code 0 `pg` sits at OTA2's ceiling, and a low code pulls it down with only the pair's gm times a small error (about 1 uA at code 32). This is open with the smaller capacitors too, where it takes up to 4 us in the worst samples, and the offset bench holds code 32 for 7 us. A clamp of `pg` below the ceiling would also help the phase-start overshoot.
+- **Long loads cost phase margin.** L = 4 um loads in either OTA lowered the pole of the load mirror, and the attenuator margin fell to 57 degrees at tt. The loads stay at L = 2 um, with the source resistors only.
+- **More load degeneration broke OTA1 at full scale.** 49 kohm under OTA1's loads left them unable to carry the NMOS pair's current at slow_cold, and code 1023 gave 243 uA against 181 uA with 2.7 Mohm of output resistance (vi_ac). The loads keep 24 kohm.
+- **Open: current at code 0 at fast_hot is 0.88 uA in the offset bench.** OTA2's output stops 0.72 V below VDD at fast_hot, and the mirror still conducts there. The load resistors take 0.22 V of that headroom at fast_hot, since the bias currents are 1.72 times typical. After a full-scale code the same bench reads 0.023 uA.
+- **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
+- **The bridge cell cannot be closed at an operating point.** vi_ac needs gmin stepping for every operating point, which leaves the bridge's re-arm latch blocked with ARMED high, whatever .nodeset is given and whether or not an operating point with ARMED low comes first. vi_ac therefore loads the mirror with the bridge's own switch cells (hb_tg), the positive pair closed and the other pair and the dump open, and checks that the electrode carries the full scale.
