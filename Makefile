@@ -1,9 +1,10 @@
 # Funistim build
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl decks check-decks test typical signoff clean
+.PHONY: all rtl decks check-decks test typical layout signoff clean
 
 all: rtl decks
 
@@ -24,6 +25,10 @@ check-decks:
 	$(PYTHON) -m funistim.decks build/decks
 	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 
+# Draw the core from the cell netlists, with Magic's device cells under build/magic
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py --out build/gds --work build/magic
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -31,7 +36,7 @@ test:
 typical: rtl
 	signoff sim signoff/funistim.toml function --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -1,0 +1,166 @@
+# Funistim core layout
+
+import argparse
+import re
+import sys
+import time
+from fnmatch import fnmatch
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import klayout.db as db
+
+from devices import Device, DeviceCell, flatten, generate, read_subcircuits, variant_name, variant_of
+from wiring import Floorplan
+
+# Placement groups, in order from the bottom, with the device kinds that each may take
+ANY = ("nfet", "pfet", "res", "cap")
+GROUPS = {
+    "hbridge": [
+        ("switches", ["xtg_*"], ANY),
+        ("shifters", ["xls_*"], ANY),
+        ("logic", ["*"], ANY),
+    ],
+    "vi": [
+        ("tree", ["xtree.*"], ANY),
+        ("string", ["xbase*", "xru*"], ANY),
+        ("shifters", ["xls*"], ANY),
+        ("mirror", ["xm2", "xm3_*", "xm6", "xm4", "xm5_*"], ANY),
+        ("replica", ["xm7", "xm8", "xm9", "xvf"], ANY),
+        ("bias", ["xb*"], ANY),
+        ("attenuator", ["xm1", "xbleed", "xr1*", "xr2*"], ANY),
+        ("amplifiers", ["xota*"], ("nfet", "pfet", "res")),
+        ("logic", ["*"], ("nfet", "pfet", "res")),
+        ("capacitors", ["*"], ("cap",)),
+    ],
+}
+ROW_WIDTH = {"hbridge": 160.0, "vi": 260.0}
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def group(cell, devices):
+    taken = set()
+    groups = []
+    for label, patterns, kinds in GROUPS[cell]:
+        members = [d for d in devices if d.name not in taken and d.kind.startswith(kinds)
+                   and any(fnmatch(d.name, p) for p in patterns)]
+        taken.update(d.name for d in members)
+        groups.append((label, members))
+    left = [d for d in devices if d.name not in taken]
+    if left:
+        raise RuntimeError(f"{cell}: no group for {', '.join(d.name for d in left)}")
+    return groups
+
+
+def common_centroid(members):
+    """Mirror in two rows: M3 units either side of M2 and M6, M5 units either side of M4,
+    a dummy at each end and one under M6."""
+    by_name = {d.name: d for d in members}
+    units = sorted((d for d in members if fnmatch(d.name, "xm3_*")), key=lambda d: natural(d.name))
+    cascodes = sorted((d for d in members if fnmatch(d.name, "xm5_*")), key=lambda d: natural(d.name))
+    reference = by_name["xm2"]
+    supply = reference.nets[3]
+
+    def dummy(name, like):
+        return Device(name, like.model, [supply] * 4, dict(like.params))
+
+    half = len(units) // 2
+    mirror = ([dummy("dummy_m0", reference)] + units[:half] + [by_name["xm2"], by_name["xm6"]]
+              + units[half:] + [dummy("dummy_m1", reference)])
+    half = len(cascodes) // 2
+    cascode = by_name["xm4"]
+    stack = ([dummy("dummy_c0", cascode)] + cascodes[:half] + [cascode, dummy("dummy_c1", cascode)]
+             + cascodes[half:] + [dummy("dummy_c2", cascode)])
+    return [mirror, stack]
+
+
+def rows_of(cell, groups):
+    rows = []
+    for label, members in groups:
+        if not members:
+            continue
+        if cell == "vi" and label == "mirror":
+            rows.extend(common_centroid(members))
+        else:
+            rows.append(members)
+    return rows
+
+
+def draw(cell, netlist, cells_by_variant, layout):
+    top = layout.create_cell(cell)
+    ports, devices = netlist
+    rows = rows_of(cell, group(cell, devices))
+    for row in rows:
+        for device in row:
+            device.variant = variant_of(device)
+    plan = Floorplan(layout, top, cells_by_variant, ports, ROW_WIDTH[cell])
+    plan.add_rows(rows)
+    plan.build()
+    return top, sum(len(row) for row in plan.rows), len(plan.rows)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cells", default="cells", help="folder of the cell netlists")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--work", default="build/magic", help="folder for Magic's device cells")
+    parser.add_argument("names", nargs="*", default=["hbridge", "vi"])
+    args = parser.parse_args()
+    start = time.time()
+
+    # Read and flatten the netlists
+    netlists = {}
+    for name in args.names:
+        netlists[name] = flatten(read_subcircuits(Path(args.cells) / f"{name}.spice"), name)
+        print(f"{name}: {len(netlists[name][1])} devices, ports {' '.join(netlists[name][0])}")
+
+    # Generate every device variant in Magic
+    failed = []
+    variants = set()
+    for name in list(netlists):
+        try:
+            variants |= {variant_of(d) for d in netlists[name][1]}
+        except ValueError as error:
+            print(f"{name}: not drawn, {error}")
+            (Path(args.out) / f"{name}.gds").unlink(missing_ok=True)
+            failed.append(name)
+            del netlists[name]
+    print(f"generating {len(variants)} device variants in {args.work}")
+    generate(variants, args.work)
+
+    # Map the terminals and draw each cell
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in netlists:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cells = {variant: DeviceCell(layout, variant, args.work) for variant in variants}
+        write_terminal_map(cells, Path(args.work) / "terminals.txt")
+        top, count, row_count = draw(name, netlists[name], cells, layout)
+        for device_cell in cells.values():
+            if device_cell.cell.parent_cells() == 0:
+                layout.delete_cell_rec(device_cell.cell.cell_index())
+        layout.write(str(out / f"{name}.gds"))
+        size = top.dbbox()
+        print(f"{name}: {count} devices in {row_count} rows, {size.width():.1f} x {size.height():.1f} um,"
+              f" written to {out / (name + '.gds')}")
+    print(f"layout done in {time.time() - start:.1f} s")
+    if failed:
+        sys.exit(f"not drawn: {' '.join(failed)}")
+
+
+def write_terminal_map(cells, path):
+    lines = []
+    for variant, cell in sorted(cells.items()):
+        pins = ", ".join(f"{p.terminal} ({p.x:.3f}, {p.y:.3f}) {'up' if p.up else 'down'}" for p in cell.pins)
+        lines.append(f"{variant_name(variant)}: {pins}")
+    path.write_text("\n".join(lines) + "\n")
+    print(f"terminal map in {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,205 @@
+# Device rows and their wiring channels
+
+from collections import defaultdict
+
+import klayout.db as db
+
+from devices import M2, M3, M4, VIA2, VIA3, box, terminal_nets
+
+GAP = 2.0
+TRACK_PITCH = 0.7
+SPINE_PITCH = 0.8
+LABEL = {M3: (70, 5), M4: (71, 5)}
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+class Floorplan:
+    """Rows of devices. Every pin leaves on a vertical metal2 stub into the channel
+    above its row (up) or below it (down), where each net has one metal3 track.
+    Nets with tracks in more than one channel are joined by a vertical metal4 spine."""
+
+    def __init__(self, layout, top, cells, ports, width):
+        self.layout = layout
+        self.top = top
+        self.cells = cells
+        self.ports = ports
+        self.width = width
+        self.rows = []
+
+    # Rows
+
+    def add_rows(self, rows):
+        for devices in rows:
+            current = []
+            x = 0.0
+            for device in devices:
+                cell = self.cells[device.variant]
+                if current and x + cell.bbox.width() > self.width:
+                    self.rows.append(current)
+                    current, x = [], 0.0
+                current.append((device, snap(x - cell.bbox.left)))
+                x += cell.bbox.width() + GAP
+            if current:
+                self.rows.append(current)
+
+    def build(self):
+        pins = self.collect_pins()
+        tracks = self.choose_tracks(pins)
+        spines = self.place_spines(tracks)
+        lanes = self.pack_tracks(tracks, spines)
+        heights = self.place_rows(lanes)
+        self.draw(pins, tracks, spines, lanes, heights)
+        return self
+
+    def collect_pins(self):
+        # Channel 2r lies below row r and channel 2r + 1 above it
+        pins = defaultdict(lambda: defaultdict(list))
+        for index, row in enumerate(self.rows):
+            for device, x in row:
+                cell = self.cells[device.variant]
+                nets = terminal_nets(device)
+                for pin in cell.pins:
+                    channel = 2 * index + (1 if pin.up else 0)
+                    pins[channel][nets[pin.terminal]].append((snap(x + pin.x), pin.y, device))
+        return pins
+
+    def choose_tracks(self, pins):
+        count = defaultdict(int)
+        channels = defaultdict(set)
+        for channel, nets in pins.items():
+            for net, members in nets.items():
+                count[net] += len(members)
+                channels[net].add(channel)
+        tracks = {}
+        for channel, nets in pins.items():
+            for net, members in nets.items():
+                if count[net] > 1 or net in self.ports:
+                    tracks[channel, net] = [x for x, _, _ in members]
+        self.net_channels = channels
+        return tracks
+
+    def place_spines(self, tracks):
+        spread = defaultdict(list)
+        for (channel, net), xs in tracks.items():
+            spread[net].append((channel, xs))
+        used = defaultdict(list)
+        spines = {}
+        for net in sorted(spread, key=lambda n: -len(spread[n])):
+            if len(spread[net]) < 2:
+                continue
+            low = min(channel for channel, _ in spread[net])
+            high = max(channel for channel, _ in spread[net])
+            xs = sorted(x for _, members in spread[net] for x in members)
+            wanted = round(xs[len(xs) // 2] / SPINE_PITCH)
+            for step in range(4000):
+                slot = wanted + (step + 1) // 2 * (1 if step % 2 else -1)
+                if all(high < a or low > b for a, b in used[slot]):
+                    break
+            else:
+                raise RuntimeError(f"no spine slot for {net}")
+            used[slot].append((low, high))
+            spines[net] = (snap(slot * SPINE_PITCH), low, high)
+        return spines
+
+    def pack_tracks(self, tracks, spines):
+        # Left-edge packing of each channel's track spans
+        lanes = {}
+        spans = defaultdict(list)
+        for (channel, net), xs in tracks.items():
+            points = list(xs) + ([spines[net][0]] if net in spines else [])
+            left, right = min(points) - 0.3, max(points) + 0.3
+            if right - left < 1.2:
+                right = left + 1.2
+            spans[channel].append((left, right, net))
+        self.spans = {}
+        self.lane_count = {}
+        for channel, items in spans.items():
+            ends = []
+            for left, right, net in sorted(items):
+                for lane, end in enumerate(ends):
+                    if end + 0.4 < left:
+                        break
+                else:
+                    lane = len(ends)
+                    ends.append(None)
+                ends[lane] = right
+                lanes[channel, net] = lane
+                self.spans[channel, net] = (left, right)
+            self.lane_count[channel] = len(ends)
+        return lanes
+
+    def place_rows(self, lanes):
+        counts = self.lane_count
+        y = 0.0
+        footprint_top = None
+        self.channel_base = {}
+        self.row_base = []
+        for index, row in enumerate(self.rows):
+            bottom = min(self.cells[d.variant].bbox.bottom for d, _ in row)
+            height = max(self.cells[d.variant].bbox.top for d, _ in row) - bottom
+            below = counts.get(2 * index, 0)
+            if footprint_top is not None:
+                y = max(y, footprint_top + GAP - below * TRACK_PITCH - 0.6)
+            y = snap(y)
+            self.channel_base[2 * index] = y
+            y = snap(y + below * TRACK_PITCH + 0.6)
+            self.row_base.append(snap(y - bottom))
+            footprint_top = y + height
+            y = snap(footprint_top + 0.6)
+            self.channel_base[2 * index + 1] = y
+            y += counts.get(2 * index + 1, 0) * TRACK_PITCH + 0.3
+        return y
+
+    def track_y(self, channel, lane):
+        return snap(self.channel_base[channel] + 0.35 + lane * TRACK_PITCH)
+
+    # Drawing
+
+    def shape(self, layer, shape):
+        self.top.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def draw(self, pins, tracks, spines, lanes, height):
+        for index, row in enumerate(self.rows):
+            for device, x in row:
+                cell = self.cells[device.variant].cell
+                self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, self.row_base[index])))
+
+        track_at = {}
+        for (channel, net), lane in lanes.items():
+            y = self.track_y(channel, lane)
+            track_at[channel, net] = y
+            left, right = self.spans[channel, net]
+            self.shape(M3, box(left, y - 0.2, right, y + 0.2))
+
+        # Stubs from the pins to their tracks
+        for channel, nets in pins.items():
+            row = channel // 2
+            for net, members in nets.items():
+                if (channel, net) not in track_at:
+                    continue
+                y = track_at[channel, net]
+                for x, pin_y, _ in members:
+                    start = self.row_base[row] + pin_y
+                    self.shape(M2, box(x - 0.1, start, x + 0.1, y))
+                    self.shape(M2, box(x - 0.14, y - 0.185, x + 0.14, y + 0.185))
+                    self.shape(VIA2, box(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+        # Spines between the channels of a net
+        for net, (x, low, high) in spines.items():
+            ys = [y for (channel, name), y in track_at.items() if name == net]
+            self.shape(M4, box(x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2))
+            for y in ys:
+                self.shape(VIA3, box(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+        # Port labels on the lowest track of each port
+        for port in self.ports:
+            found = sorted((y, channel) for (channel, net), y in track_at.items() if net == port)
+            if not found:
+                raise RuntimeError(f"port {port} has no track")
+            y, channel = found[0]
+            left, _ = self.spans[channel, port]
+            text = db.DText(port, db.DTrans(left + 0.3, y))
+            self.top.shapes(self.layout.layer(*LABEL[M3])).insert(text)
