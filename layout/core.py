@@ -23,8 +23,7 @@ GROUPS = {
         ("logic", ["*"], ANY),
     ],
     "vi": [
-        ("tree", ["xtree.*"], ANY),
-        ("string", ["xbase*", "xru*"], ANY),
+        ("string", ["xbase*", "xru*", "xtree.*"], ANY),
         ("shifters", ["xls*"], ANY),
         ("mirror", ["xm2", "xm3_*", "xm6", "xm4", "xm5_*"], ANY),
         ("replica", ["xm7", "xm8", "xm9", "xvf"], ANY),
@@ -78,7 +77,25 @@ def common_centroid(members):
     return [mirror, stack]
 
 
-def rows_of(cell, groups):
+def signal_nets(devices, limit=8):
+    count = {}
+    for device in devices:
+        for net in set(device.nets):
+            count[net] = count.get(net, 0) + 1
+    return {net for net, number in count.items() if number <= limit}
+
+
+def chain_order(members, signals):
+    """Each device goes right after the last one placed that shares a signal net with it."""
+    order = []
+    for device in members:
+        nets = signals.intersection(device.nets)
+        after = [index for index, placed in enumerate(order) if nets.intersection(placed.nets)]
+        order.insert(after[-1] + 1 if after else len(order), device)
+    return order
+
+
+def rows_of(cell, groups, signals):
     rows = []
     for label, members in groups:
         if not members:
@@ -86,18 +103,19 @@ def rows_of(cell, groups):
         if cell == "vi" and label == "mirror":
             rows.extend(common_centroid(members))
         else:
-            rows.append(members)
+            rows.append(chain_order(members, signals))
     return rows
 
 
 def draw(cell, netlist, cells_by_variant, layout):
     top = layout.create_cell(cell)
     ports, devices = netlist
-    rows = rows_of(cell, group(cell, devices))
+    signals = signal_nets(devices)
+    rows = rows_of(cell, group(cell, devices), signals)
     for row in rows:
         for device in row:
             device.variant = variant_of(device)
-    plan = Floorplan(layout, top, cells_by_variant, ports, ROW_WIDTH[cell])
+    plan = Floorplan(layout, top, cells_by_variant, ports, ROW_WIDTH[cell], signals)
     plan.add_rows(rows)
     plan.build()
     return top, sum(len(row) for row in plan.rows), len(plan.rows)

@@ -7,6 +7,20 @@ import klayout.db as db
 from devices import M2, M3, M4, VIA2, VIA3, box, terminal_nets
 
 GAP = 2.0
+CLOSE_GAP = 0.75
+
+
+def gap(left, right):
+    """Space between two devices in a row: wide enough for any well, unless neither
+    has an n-well and both have the same gate oxide."""
+    if left is None:
+        return 0.0
+    kinds = (left.kind, right.kind)
+    if any(kind.startswith(("pfet", "cap")) for kind in kinds):
+        return GAP
+    if ("01v8" in kinds[0]) != ("01v8" in kinds[1]):
+        return GAP
+    return CLOSE_GAP
 TRACK_PITCH = 0.7
 SPINE_PITCH = 0.8
 LABEL = {M3: (70, 5), M4: (71, 5)}
@@ -21,7 +35,8 @@ class Floorplan:
     above its row (up) or below it (down), where each net has one metal3 track.
     Nets with tracks in more than one channel are joined by a vertical metal4 spine."""
 
-    def __init__(self, layout, top, cells, ports, width):
+    def __init__(self, layout, top, cells, ports, width, signals):
+        self.signals = signals
         self.layout = layout
         self.top = top
         self.cells = cells
@@ -33,17 +48,49 @@ class Floorplan:
 
     def add_rows(self, rows):
         for devices in rows:
-            current = []
-            x = 0.0
+            split = []
+            current, x = [], 0.0
             for device in devices:
                 cell = self.cells[device.variant]
+                x += gap(current[-1] if current else None, device)
                 if current and x + cell.bbox.width() > self.width:
-                    self.rows.append(current)
+                    split.append(current)
                     current, x = [], 0.0
-                current.append((device, snap(x - cell.bbox.left)))
-                x += cell.bbox.width() + GAP
+                current.append(device)
+                x += cell.bbox.width()
             if current:
-                self.rows.append(current)
+                split.append(current)
+
+            # Run every other row backwards, so that a chain turns at the row ends
+            for index, members in enumerate(split):
+                if index % 2:
+                    members = members[::-1]
+                self.rows.append(self.orient(members))
+
+    def orient(self, members):
+        """Place a row from the left, each device mirrored or not so that more of its
+        signal nets leave on the side where the row already has them."""
+        row = []
+        sides = defaultdict(set)
+        x = 0.0
+        previous = None
+        for device in members:
+            x += gap(previous, device)
+            previous = device
+            cell = self.cells[device.variant]
+            nets = terminal_nets(device)
+            choices = [False] if device.kind.startswith("cap") else [False, True]
+            scores = []
+            for flip in choices:
+                score = sum(1 for pin in cell.pins if nets[pin.terminal] in self.signals
+                            and (pin.up != flip) in sides[nets[pin.terminal]])
+                scores.append(score)
+            flip = choices[scores.index(max(scores))]
+            for pin in cell.pins:
+                sides[nets[pin.terminal]].add(pin.up != flip)
+            row.append((device, snap(x - cell.bbox.left), flip))
+            x += cell.bbox.width()
+        return row
 
     def build(self):
         pins = self.collect_pins()
@@ -58,12 +105,14 @@ class Floorplan:
         # Channel 2r lies below row r and channel 2r + 1 above it
         pins = defaultdict(lambda: defaultdict(list))
         for index, row in enumerate(self.rows):
-            for device, x in row:
+            for device, x, flip in row:
                 cell = self.cells[device.variant]
                 nets = terminal_nets(device)
                 for pin in cell.pins:
-                    channel = 2 * index + (1 if pin.up else 0)
-                    pins[channel][nets[pin.terminal]].append((snap(x + pin.x), pin.y, device))
+                    up = pin.up != flip
+                    y = cell.bbox.bottom + cell.bbox.top - pin.y if flip else pin.y
+                    channel = 2 * index + (1 if up else 0)
+                    pins[channel][nets[pin.terminal]].append((snap(x + pin.x), y, device))
         return pins
 
     def choose_tracks(self, pins):
@@ -138,8 +187,8 @@ class Floorplan:
         self.channel_base = {}
         self.row_base = []
         for index, row in enumerate(self.rows):
-            bottom = min(self.cells[d.variant].bbox.bottom for d, _ in row)
-            height = max(self.cells[d.variant].bbox.top for d, _ in row) - bottom
+            bottom = min(self.cells[d.variant].bbox.bottom for d, _, _ in row)
+            height = max(self.cells[d.variant].bbox.top for d, _, _ in row) - bottom
             below = counts.get(2 * index, 0)
             if footprint_top is not None:
                 y = max(y, footprint_top + GAP - below * TRACK_PITCH - 0.6)
@@ -163,9 +212,13 @@ class Floorplan:
 
     def draw(self, pins, tracks, spines, lanes, height):
         for index, row in enumerate(self.rows):
-            for device, x in row:
-                cell = self.cells[device.variant].cell
-                self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, self.row_base[index])))
+            for device, x, flip in row:
+                cell = self.cells[device.variant]
+                if flip:
+                    place = db.DTrans(db.DTrans.M0, x, self.row_base[index] + cell.bbox.bottom + cell.bbox.top)
+                else:
+                    place = db.DTrans(x, self.row_base[index])
+                self.top.insert(db.DCellInstArray(cell.cell.cell_index(), place))
 
         track_at = {}
         for (channel, net), lane in lanes.items():
