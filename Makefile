@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl decks check-decks test typical layout signoff clean
+.PHONY: all rtl decks check-decks test typical layout layout-picture signoff clean
 
 all: rtl decks
 
@@ -28,6 +28,10 @@ check-decks:
 # Draw the core from the cell netlists, with Magic's device cells under build/magic
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py --out build/gds --work build/magic
+
+# Picture of the drawn core for the README
+layout-picture: layout
+	$(KLAYOUT_PYTHON) layout/render.py --gds build/gds --out doc/core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

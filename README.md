@@ -34,7 +34,7 @@ A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ig
 
 ## Results
 
-All figures come from schematic simulations with junction areas and estimated wire loads, made by `signoff run signoff/funistim.toml` as `.ci/run` calls it. No block is drawn yet, and nothing here comes from the model or an extracted layout. The run column names the bench and the corners of that run.
+All figures come from schematic simulations with junction areas and estimated wire loads, made by `signoff run signoff/funistim.toml` as `.ci/run` calls it. Nothing here comes from the model or an extracted layout. The drawn core has its own figures under Layout. The run column names the bench and the corners of that run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -64,6 +64,24 @@ All figures come from schematic simulations with junction areas and estimated wi
 | Sequencer checks (sequencer, own row) | 0 failures | 0 of 16 checks failed | sequencer, Icarus |
 
 The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason. Three design points are open beyond the rows: a phase start overshoots at the terminal to 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns (settle bench), the bridge gate can open for a few nanoseconds while VDD passes about 1.6 V, and VREF draws up to 0.9 mA while VDD ramps. The design notes give the measurements.
+
+## Layout
+
+![The drawn core, vi on the left and hbridge on the right](doc/core_layout.png)
+
+`make layout` draws the core from the cell netlists into `build/gds/vi.gds` and `build/gds/hbridge.gds`. The script `layout/core.py` flattens each cell, has Magic generate every device size once (under `build/magic`, where `terminals.txt` lists the pins of each generated device) and places the devices in rows by groups of instance names. Sizes and nets always come from the netlist, so a changed size or an added gate needs no edit of the script. Each pin leaves on a vertical metal2 stub into the channel above or below its row, each net has one metal3 track in a channel, and nets in more than one channel are joined by a vertical metal4 spine. Every port is labelled on metal3 in the top cell. `make layout-picture` renders the picture above.
+
+In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units) either side of M4 in the row below, with a dummy at each end and one under M6. The dummies have every terminal at VDD. M4 and each M5 unit have their own n-well, tied to d2 and d3 as in the netlist. The sense string, its taps and the tap tree share one group that is ordered along its signal nets. hbridge has rows of switches, level shifters and drive logic.
+
+`signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. The figures below are from that run on a copy of vi whose res_high_po are 1.41 um wide with each l scaled by 1.41, because the committed vi netlist still has 1 um resistors, which the kit does not draw. On that netlist `make layout` draws hbridge only and fails.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| vi_pm, sense loop phase margin | at least 55 deg | 47.0 | 53.0 | 42.2 (not met) |
+| vi_att_pm, attenuator loop phase margin | at least 55 deg | 77.9 | 78.3 | 83.8 |
+| balance, positive against negative full scale | at most 0.5% | 0.015 | 0.012 | 0.015 |
+
+Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. The sense loop loses 12 to 19 degrees to the capacitance of the string taps and the tree nodes (see the design notes, Layout).
 
 ## Using the project
 
@@ -96,6 +114,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | startup | VDD first with VDDL held off 100 us, VDDL dropped 10 us in a pulse, VDDL first, bias start-up time and peak electrode currents |
 | dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs into 1 kohm parallel 100 pF, under mismatch |
 | buffer_ac, vi_ac | loop gain of the buffer and of both V-I loops, with the V-I output resistance |
+| bridge | V-I converter and H-bridge at full scale, trim 32, 2.5 us in each direction, for the core's balance row |
 | droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S |
 | trim, compliance | the trim procedure (`funistim/trim.py`), then full scale against 200 uA, or 15 kohm against 1 kohm at 4.5 V |
 | sequencer | the RTL sequencer in Icarus: guard interval after any bridge opening, reset while VDDL is absent |

@@ -54,3 +54,15 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Overshoot at a phase start.** A 100 ns ramp of 0 to 3.3 V at the V-I input peaked the output at 2.8 (tt), 1.9 (slow_cold) and 3.3 (fast_hot) times full scale. The dead time came mostly from the cascode gate `vc`, which rose to about VDD - 0.9 V at code 0 and was pulled back only by the replica current through 1.7 pF of cascode gates. A 10 uA floor sink on `vc`, with its diode widened so that `vc` at full scale moves by about 10 mV, cut the peak to 1.29, 1.17 and 1.75 times full scale and the 1% settling of the V-I part to 401, 598 and 315 ns (V-I block runs). Fast_hot peak and slow_cold settling are still above the block targets of 1.3 times and 500 ns. In the whole driver the terminal current peaks at 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns above 110% (settle bench), and settles to 1% in 0.65, 0.85 and 0.58 us.
 - **Stacked cascode pins swapped.** The first netlist of the stacked cascode passed its gate and the existing cascode gate to OTA2 in swapped order, so the stack sat in triode and did nothing. The port order was fixed.
 - **Smaller OTA1 sinks made the attenuator loop unstable.** At 7.5 uA the attenuator phase margin went negative. The sinks stay at 10 uA.
+
+## Layout
+
+The core is drawn by `make layout`, which reads the cell netlists, has Magic generate each device size once and places the devices in rows. Every pin leaves on metal2 into the channel above or below its row, each net has one metal3 track per channel, and nets in more than one channel are joined by a metal4 spine. The figures below are from `signoff run` on a copy of vi with its res_high_po at w = 1.41 um and each l scaled by 1.41.
+
+- **Metal1 area of the unused gate contacts.** Magic's generator draws a gate contact above and below each transistor. On the 01v8 devices the top one is 0.29 by 0.23 um, under the 0.083 um² minimum (m1.6 in KLayout, met1.6 in Magic). The transistors are now generated with `topc 0`, and the gate is taken from the bottom contact.
+- **Metal3 next to a MIM bottom plate.** The metal3 pad under the top-plate via sat 0.7 um from the bottom plate, which needs 1.2 um in KLayout (capm.2b_a) and 1.34 um in Magic (capm.11). The pad now starts 1.45 um below the plate.
+- **Thick-oxide marker spacing.** With 0.6 um between NMOS devices, the edges of their hvi shapes were 0.6 um apart against the 0.7 um of hvi.2a. Devices without an n-well now sit 0.75 um apart, and any pair with an n-well, a capacitor or two different gate oxides sits 2 um apart.
+- **No drawn width for w = 1 um.** res_high_po exists only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The script stops on any other width and draws nothing for that cell, so the vi cell is drawn only once its resistors are 1.41 um wide.
+- **The bias block was missing in the block benches.** The core configuration lists only vi and hbridge, so `xbias` was an unknown subcircuit. The configuration now includes the bias netlist for every simulation.
+- **A `.meas` line gave no vector in `.control`.** The bridge deck's averages came out in the log but were not visible to the `.control` block that prints the mismatch. The averages are now taken with `meas` inside `.control`.
+- **Open: the sense loop loses 12 to 19 degrees after extraction.** The extracted vi_ac bench gives 47.0 (tt), 53.0 (slow_cold) and 42.2 deg (fast_hot) against 65.0, 65.9 and 61.3 deg on the schematic, below the 55 deg of the specification. The string and the tap tree are high-impedance nodes inside the loop. With the capacitance of the 64 taps, the tree nodes, `tap` and `fb2` removed from the extracted netlist, tt recovers to 61.5 deg, and the taps and the tree share the loss about equally. The first layout had about 50 fF on each tap and gave 44.3 deg at tt. Ordering each group along its signal nets, mirroring devices so that a chain connects on one side, and closer spacing cut the taps to about 10 fF and the tree nodes to about 10 fF (32 fF at most), which gave the figures above. Closing the row needs several times less capacitance on these nodes or more phase margin in the schematic.
