@@ -70,3 +70,15 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Open: current at code 0 at fast_hot is 0.88 uA in the offset bench.** OTA2's output stops 0.72 V below VDD at fast_hot, and the mirror still conducts there. The load resistors take 0.22 V of that headroom at fast_hot, since the bias currents are 1.72 times typical. After a full-scale code the same bench reads 0.023 uA.
 - **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
 - **The bridge cell cannot be closed at an operating point.** vi_ac needs gmin stepping for every operating point, which leaves the bridge's re-arm latch blocked with ARMED high, whatever .nodeset is given and whether or not an operating point with ARMED low comes first. vi_ac therefore loads the mirror with the bridge's own switch cells (hb_tg), the positive pair closed and the other pair and the dump open, and checks that the electrode carries the full scale.
+
+## Layout
+
+The core is drawn by `make layout`, which reads the cell netlists, has Magic generate each device size once and places the devices in rows. Every pin leaves on metal2 into the channel above or below its row, each net has one metal3 track per channel, and nets in more than one channel are joined by a metal4 spine. The figures below are from `signoff run` on a copy of vi with its res_high_po at w = 1.41 um and each l scaled by 1.41.
+
+- **Metal1 area of the unused gate contacts.** Magic's generator draws a gate contact above and below each transistor. On the 01v8 devices the top one is 0.29 by 0.23 um, under the 0.083 um² minimum (m1.6 in KLayout, met1.6 in Magic). The transistors are now generated with `topc 0`, and the gate is taken from the bottom contact.
+- **Metal3 next to a MIM bottom plate.** The metal3 pad under the top-plate via sat 0.7 um from the bottom plate, which needs 1.2 um in KLayout (capm.2b_a) and 1.34 um in Magic (capm.11). The pad now starts 1.45 um below the plate.
+- **Thick-oxide marker spacing.** With 0.6 um between NMOS devices, the edges of their hvi shapes were 0.6 um apart against the 0.7 um of hvi.2a. Devices without an n-well now sit 0.75 um apart, and any pair with an n-well, a capacitor or two different gate oxides sits 2 um apart.
+- **No drawn width for w = 1 um.** res_high_po exists only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The script stops on any other width and draws nothing for that cell, so the vi cell is drawn only once its resistors are 1.41 um wide.
+- **The bias block was missing in the block benches.** The core configuration lists only vi and hbridge, so `xbias` was an unknown subcircuit. The configuration now includes the bias netlist for every simulation.
+- **A `.meas` line gave no vector in `.control`.** The bridge deck's averages came out in the log but were not visible to the `.control` block that prints the mismatch. The averages are now taken with `meas` inside `.control`.
+- **Open: the sense loop loses 12 to 19 degrees after extraction.** The extracted vi_ac bench gives 47.0 (tt), 53.0 (slow_cold) and 42.2 deg (fast_hot) against 65.0, 65.9 and 61.3 deg on the schematic, below the 55 deg of the specification. The string and the tap tree are high-impedance nodes inside the loop. With the capacitance of the 64 taps, the tree nodes, `tap` and `fb2` removed from the extracted netlist, tt recovers to 61.5 deg, and the taps and the tree share the loss about equally. The first layout had about 50 fF on each tap and gave 44.3 deg at tt. Ordering each group along its signal nets, mirroring devices so that a chain connects on one side, and closer spacing cut the taps to about 10 fF and the tree nodes to about 10 fF (32 fF at most), which gave the figures above. Closing the row needs several times less capacitance on these nodes or more phase margin in the schematic.
