@@ -16,6 +16,7 @@ RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p7
 M1, M2, M3, M4 = (68, 20), (69, 20), (70, 20), (71, 20)
 VIA1, VIA2, VIA3 = (68, 44), (69, 44), (70, 44)
 POLY, DIFF, TAP, LICON, CAPM = (66, 20), (65, 20), (65, 44), (66, 44), (89, 44)
+MIM_SIDE_MAX = 30
 
 
 @dataclass
@@ -121,6 +122,8 @@ def variant_of(device):
             raise ValueError(f"{device.name}: res_high_po has no drawn width {p['w']}")
         return (kind + "_" + RES_WIDTHS[width], width, round(p["l"], 3))
     if kind == "cap_mim_m3_1":
+        if max(p["w"], p["l"]) > MIM_SIDE_MAX:
+            raise ValueError(f"{device.name}: cap_mim_m3_1 wider than the generator's {MIM_SIDE_MAX} um")
         return (kind, round(p["w"], 3), round(p["l"], 3))
     raise ValueError(f"{device.name}: no generator for {device.model}")
 
