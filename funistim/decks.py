@@ -92,12 +92,13 @@ def wrap(text: str, width: int = 100) -> list[str]:
 
 
 def pin_source(name: str, pwl: str) -> list[str]:
-    """A logic pin driven through 50 ohm and 2 pF."""
+    """A logic pin driven through 50 ohm.
+
+    The pin has no capacitor, because only the co-simulated logic reads it. A
+    2 pF pin behind 50 ohm held the solver to 30 ps steps after every SPI edge.
+    """
     low = name.lower()
-    return wrap(f"v{low} {low}_src 0 pwl({pwl})") + [
-        f"r{low} {low}_src {name} 50",
-        f"c{low} {name} 0 2p",
-    ]
+    return wrap(f"v{low} {low}_src 0 pwl({pwl})") + [f"r{low} {low}_src {name} 50"]
 
 
 def stimulus_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0,
