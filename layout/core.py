@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import klayout.db as db
 
-from devices import Device, DeviceCell, flatten, generate, read_subcircuits, variant_name, variant_of
+from devices import (Device, DeviceCell, flatten, generate, read_subcircuits, terminal_nets, variant_name,
+                     variant_of)
 from wiring import Floorplan
 
 # Placement groups, in order from the bottom, with the device kinds that each may take
@@ -35,6 +36,12 @@ GROUPS = {
     ],
 }
 ROW_WIDTH = {"hbridge": 160.0, "vi": 260.0}
+
+# High-impedance nets inside the sense loop: the channel nets of the string and tap
+# tree, and the inputs and outputs of the sense amplifier
+QUIET = {
+    "vi": {"channel": ["xbase*", "xru*", "xtree.*"], "nets": ["tap", "fb2", "h", "pg", "fold"]},
+}
 
 
 def natural(name):
@@ -85,6 +92,15 @@ def signal_nets(devices, limit=8):
     return {net for net, number in count.items() if number <= limit}
 
 
+def quiet_nets(cell, devices, signals):
+    patterns = QUIET.get(cell, {})
+    nets = set(patterns.get("nets", []))
+    for device in devices:
+        if any(fnmatch(device.name, pattern) for pattern in patterns.get("channel", [])):
+            nets.update(net for terminal, net in terminal_nets(device).items() if terminal not in ("g", "b", "body"))
+    return nets & signals
+
+
 def chain_order(members, signals):
     """Each device goes right after the last one placed that shares a signal net with it."""
     order = []
@@ -115,7 +131,8 @@ def draw(cell, netlist, cells_by_variant, layout):
     for row in rows:
         for device in row:
             device.variant = variant_of(device)
-    plan = Floorplan(layout, top, cells_by_variant, ports, ROW_WIDTH[cell], signals)
+    plan = Floorplan(layout, top, cells_by_variant, ports, ROW_WIDTH[cell], signals,
+                     quiet_nets(cell, devices, signals))
     plan.add_rows(rows)
     plan.build()
     return top, sum(len(row) for row in plan.rows), len(plan.rows)

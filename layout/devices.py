@@ -194,6 +194,7 @@ class DeviceCell:
         self.cell = layout.create_cell(variant_name(variant))
         self.cell.copy_tree(source.top_cell())
         self.pins = []
+        self.alternates = {}
         kind = variant[0]
         if kind.startswith(("nfet", "pfet")):
             self.map_mos()
@@ -214,7 +215,7 @@ class DeviceCell:
         dbu = self.layout.dbu
         return [polygon.bbox().to_dtype(dbu) for polygon in region.each()]
 
-    def via1_pin(self, terminal, metal, up, top=True):
+    def via1_pin(self, terminal, metal, up, top=True, alternate=False):
         # Via pad of 0.26 by 0.32, inside the stripe at the end the stub leaves from
         x = round(metal.center().x, 3)
         if top:
@@ -228,7 +229,10 @@ class DeviceCell:
         self.draw(M1, pad)
         self.draw(M2, pad)
         self.draw(VIA1, box(x - 0.075, y - 0.075, x + 0.075, y + 0.075))
-        self.pins.append(Pin(terminal, x, y, up))
+        if alternate:
+            self.alternates[terminal] = Pin(terminal, x, y, up)
+        else:
+            self.pins.append(Pin(terminal, x, y, up))
 
     def body_pin(self, ring, terminal):
         x = round(ring.left + 0.16, 3)
@@ -253,9 +257,21 @@ class DeviceCell:
     def map_mos(self):
         gates, stripes, ring = self.classify_metal1()
         self.body_pin(ring[0], "b")
-        for index, stripe in enumerate(sorted(stripes, key=lambda b: b.left)):
-            self.via1_pin("d" if index % 2 == 0 else "s", stripe, True)
         bottom = min(gate.bottom for gate in gates)
+        gate_xs = [gate.center().x for gate in gates if abs(gate.bottom - bottom) < 0.01]
+
+        # Source and drain may also leave downwards where the stub clears the gate pads, from
+        # a pad of its own at the lower end of a long stripe
+        for index, stripe in enumerate(sorted(stripes, key=lambda b: b.left)):
+            terminal = "d" if index % 2 == 0 else "s"
+            self.via1_pin(terminal, stripe, True)
+            if min(abs(stripe.center().x - x) for x in gate_xs) < 0.37:
+                continue
+            if stripe.height() >= 0.8:
+                self.via1_pin(terminal, stripe, False, top=False, alternate=True)
+            else:
+                pin = self.pins[-1]
+                self.alternates[terminal] = Pin(terminal, pin.x, pin.y, False)
         for gate in gates:
             if abs(gate.bottom - bottom) < 0.01:
                 self.via1_pin("g", gate, False, top=True)

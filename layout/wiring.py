@@ -35,8 +35,9 @@ class Floorplan:
     above its row (up) or below it (down), where each net has one metal3 track.
     Nets with tracks in more than one channel are joined by a vertical metal4 spine."""
 
-    def __init__(self, layout, top, cells, ports, width, signals):
+    def __init__(self, layout, top, cells, ports, width, signals, quiet=()):
         self.signals = signals
+        self.quiet = set(quiet)
         self.layout = layout
         self.top = top
         self.cells = cells
@@ -70,27 +71,53 @@ class Floorplan:
     def orient(self, members):
         """Place a row from the left, each device mirrored or not so that more of its
         signal nets leave on the side where the row already has them."""
-        row = []
-        sides = defaultdict(set)
+        placed = []
+        sides = defaultdict(lambda: {True: 0, False: 0})
         x = 0.0
         previous = None
         for device in members:
             x += gap(previous, device)
             previous = device
             cell = self.cells[device.variant]
-            nets = terminal_nets(device)
-            choices = [False] if device.kind.startswith("cap") else [False, True]
-            scores = []
-            for flip in choices:
-                score = sum(1 for pin in cell.pins if nets[pin.terminal] in self.signals
-                            and (pin.up != flip) in sides[nets[pin.terminal]])
-                scores.append(score)
-            flip = choices[scores.index(max(scores))]
-            for pin in cell.pins:
-                sides[nets[pin.terminal]].add(pin.up != flip)
-            row.append((device, snap(x - cell.bbox.left), flip))
+            flip, chosen = self.choose(device, sides)
+            self.count(device, flip, chosen, sides, 1)
+            placed.append([device, snap(x - cell.bbox.left), flip, chosen])
             x += cell.bbox.width()
-        return row
+
+        # Revisit each device once the whole row is known, since a later chain may have
+        # settled a net on the other side
+        for _ in range(2):
+            for entry in placed:
+                device, _, flip, chosen = entry
+                self.count(device, flip, chosen, sides, -1)
+                entry[2], entry[3] = self.choose(device, sides)
+                self.count(device, entry[2], entry[3], sides, 1)
+        return [tuple(entry) for entry in placed]
+
+    def count(self, device, flip, chosen, sides, step):
+        nets = terminal_nets(device)
+        for pin in chosen:
+            sides[nets[pin.terminal]][pin.up != flip] += step
+
+    def choose(self, device, sides):
+        # A source or drain pin may leave from the other end of its stripe
+        cell = self.cells[device.variant]
+        nets = terminal_nets(device)
+        choices = [False] if device.kind.startswith("cap") else [False, True]
+        options = []
+        for flip in choices:
+            score, chosen = 0, []
+            for pin in cell.pins:
+                net = nets[pin.terminal]
+                other = cell.alternates.get(pin.terminal)
+                if net in self.signals and not sides[net][pin.up != flip] and other is not None \
+                        and sides[net][other.up != flip]:
+                    pin = other
+                score += net in self.signals and sides[net][pin.up != flip] > 0
+                chosen.append(pin)
+            options.append((score, -len(options), flip, chosen))
+        _, _, flip, chosen = max(options, key=lambda option: option[:2])
+        return flip, chosen
 
     def build(self):
         pins = self.collect_pins()
@@ -104,13 +131,24 @@ class Floorplan:
     def collect_pins(self):
         # Channel 2r lies below row r and channel 2r + 1 above it
         pins = defaultdict(lambda: defaultdict(list))
+        self.lift = {}
         for index, row in enumerate(self.rows):
-            for device, x, flip in row:
+            top = max(self.cells[d.variant].bbox.top for d, _, _, _ in row)
+            for device, x, flip, chosen in row:
                 cell = self.cells[device.variant]
                 nets = terminal_nets(device)
-                for pin in cell.pins:
+
+                # Raise a short device to the top of its row when that shortens the stubs of its
+                # quiet nets, or for a device without them, of its other signals
+                room = snap(top - cell.bbox.top)
+                quiet = [pin.up != flip for pin in chosen if nets[pin.terminal] in self.quiet]
+                others = [pin.up != flip for pin in chosen if nets[pin.terminal] in self.signals]
+                ups = quiet if quiet else others
+                lift = room if 2 * sum(ups) > len(ups) else 0.0
+                self.lift[device.name] = lift
+                for pin in chosen:
                     up = pin.up != flip
-                    y = cell.bbox.bottom + cell.bbox.top - pin.y if flip else pin.y
+                    y = lift + (cell.bbox.bottom + cell.bbox.top - pin.y if flip else pin.y)
                     channel = 2 * index + (1 if up else 0)
                     pins[channel][nets[pin.terminal]].append((snap(x + pin.x), y, device))
         return pins
@@ -166,18 +204,19 @@ class Floorplan:
         self.spans = {}
         self.lane_count = {}
         for channel, items in spans.items():
-            ends = []
-            for left, right, net in sorted(items):
-                for lane, end in enumerate(ends):
-                    if end + 0.4 < left:
+            # Quiet nets take the lanes next to the row first, so their stubs are short
+            occupied = []
+            for left, right, net in sorted(items, key=lambda item: (item[2] not in self.quiet, item[0])):
+                for lane, taken in enumerate(occupied):
+                    if all(right + 0.4 < start or end + 0.4 < left for start, end in taken):
                         break
                 else:
-                    lane = len(ends)
-                    ends.append(None)
-                ends[lane] = right
+                    lane = len(occupied)
+                    occupied.append([])
+                occupied[lane].append((left, right))
                 lanes[channel, net] = lane
                 self.spans[channel, net] = (left, right)
-            self.lane_count[channel] = len(ends)
+            self.lane_count[channel] = len(occupied)
         return lanes
 
     def place_rows(self, lanes):
@@ -187,8 +226,8 @@ class Floorplan:
         self.channel_base = {}
         self.row_base = []
         for index, row in enumerate(self.rows):
-            bottom = min(self.cells[d.variant].bbox.bottom for d, _, _ in row)
-            height = max(self.cells[d.variant].bbox.top for d, _, _ in row) - bottom
+            bottom = min(self.cells[d.variant].bbox.bottom for d, _, _, _ in row)
+            height = max(self.cells[d.variant].bbox.top for d, _, _, _ in row) - bottom
             below = counts.get(2 * index, 0)
             if footprint_top is not None:
                 y = max(y, footprint_top + GAP - below * TRACK_PITCH - 0.6)
@@ -203,6 +242,9 @@ class Floorplan:
         return y
 
     def track_y(self, channel, lane):
+        # Lane 0 lies next to the row: at the bottom of a channel above it, at the top below it
+        if channel % 2 == 0:
+            lane = self.lane_count[channel] - 1 - lane
         return snap(self.channel_base[channel] + 0.35 + lane * TRACK_PITCH)
 
     # Drawing
@@ -212,12 +254,13 @@ class Floorplan:
 
     def draw(self, pins, tracks, spines, lanes, height):
         for index, row in enumerate(self.rows):
-            for device, x, flip in row:
+            for device, x, flip, _ in row:
                 cell = self.cells[device.variant]
+                base = self.row_base[index] + self.lift[device.name]
                 if flip:
-                    place = db.DTrans(db.DTrans.M0, x, self.row_base[index] + cell.bbox.bottom + cell.bbox.top)
+                    place = db.DTrans(db.DTrans.M0, x, base + cell.bbox.bottom + cell.bbox.top)
                 else:
-                    place = db.DTrans(x, self.row_base[index])
+                    place = db.DTrans(x, base)
                 self.top.insert(db.DCellInstArray(cell.cell.cell_index(), place))
 
         track_at = {}
