@@ -174,7 +174,8 @@ class Floorplan:
             spread[net].append((channel, xs))
         used = defaultdict(list)
         spines = {}
-        for net in sorted(spread, key=lambda n: -len(spread[n])):
+        # Quiet nets choose their slots first, next to their pins
+        for net in sorted(spread, key=lambda n: (n not in self.quiet, -len(spread[n]))):
             if len(spread[net]) < 2:
                 continue
             low = min(channel for channel, _ in spread[net])
