@@ -27,6 +27,9 @@ check-decks:
 
 # Draw the core from the cell netlists, with Magic's device cells under build/magic
 layout:
+	@command -v magic >/dev/null || { echo "layout: Magic is not on PATH" >&2; exit 1; }
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null \
+		|| { echo "layout: $(KLAYOUT_PYTHON) cannot import klayout.db, set KLAYOUT_PYTHON" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/core.py --out build/gds --work build/magic
 
 # Picture of the drawn core for the README
@@ -49,4 +52,4 @@ clean:
 # Run each block's shortest bench at the crossings of the ranges (outside CI)
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 crossings: rtl
-	signoff sim crossings/crossings.toml bias_start droop buffer_ac vi_ac --corner $(CROSSINGS) --schematic --out build/crossings -j 2
+	signoff sim crossings/crossings.toml bias_start droop buffer_ac vi_ac bridge --corner $(CROSSINGS) --schematic --out build/crossings -j 2

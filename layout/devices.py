@@ -161,6 +161,8 @@ def generate(variants, folder):
     lines.append("quit -noprompt")
     (folder / "gen.tcl").write_text("\n".join(lines) + "\n")
     rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if not rcfile.exists():
+        raise RuntimeError(f"no Magic setup for sky130A at {rcfile}, check PDK_ROOT")
     with open(folder / "magic.log", "w") as log:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "gen.tcl"],
                        cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
