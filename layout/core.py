@@ -13,7 +13,7 @@ import klayout.db as db
 
 from devices import (Device, DeviceCell, flatten, generate, read_subcircuits, terminal_nets, variant_name,
                      variant_of)
-from wiring import Floorplan
+from wiring import Floorplan, gap
 
 # Placement groups, in order from the bottom, with the device kinds that each may take
 ANY = ("nfet", "pfet", "res", "cap")
@@ -36,6 +36,7 @@ GROUPS = {
     ],
 }
 ROW_WIDTH = {"hbridge": 160.0, "vi": 260.0}
+ROW_STEP = 20.0
 
 # High-impedance nets inside the sense loop: the channel nets of the string and tap
 # tree, and the inputs and outputs of the sense amplifier
@@ -111,7 +112,7 @@ def chain_order(members, signals):
     return order
 
 
-def rows_of(cell, groups, signals):
+def rows_of(cell, groups, signals, improve=lambda order: order):
     rows = []
     for label, members in groups:
         if not members:
@@ -119,20 +120,73 @@ def rows_of(cell, groups, signals):
         if cell == "vi" and label == "mirror":
             rows.extend(common_centroid(members))
         else:
-            rows.append(chain_order(members, signals))
+            rows.append(improve(chain_order(members, signals)))
     return rows
+
+
+def shorten(order, quiet, signals, widths, row_width, reach=6, sweeps=4):
+    """Move single devices a few places along the row while that shortens the quiet nets,
+    measured along the folded rows with a change of row costing ROW_STEP. Only a group made
+    mostly of devices on quiet nets is reordered."""
+    if 2 * sum(1 for device in order if quiet.intersection(device.nets)) < len(order):
+        return order
+    weight = {net: 1.0 if net in quiet else 0.1 for net in signals}
+    nets_of = {device.name: [net for net in set(device.nets) if net in weight] for device in order}
+
+    def cost(order):
+        places = {}
+        x, row, previous = 0.0, 0, None
+        for device in order:
+            width = widths[device.name]
+            x += gap(previous, device)
+            if previous is not None and x + width > row_width:
+                x, row = 0.0, row + 1
+            previous = device
+            centre = x + width / 2
+            places[device.name] = (row, centre if row % 2 == 0 else row_width - centre)
+            x += width
+        ends = {}
+        for device in order:
+            row, centre = places[device.name]
+            for net in nets_of[device.name]:
+                low, high, first, last = ends.get(net, (centre, centre, row, row))
+                ends[net] = (min(low, centre), max(high, centre), min(first, row), max(last, row))
+        return sum(weight[net] * (high - low + ROW_STEP * (last - first))
+                   for net, (low, high, first, last) in ends.items())
+
+    best = cost(order)
+    for _ in range(sweeps):
+        moved = False
+        for device in list(order):
+            index = order.index(device)
+            rest = order[:index] + order[index + 1:]
+            for place in range(max(0, index - reach), min(len(order), index + reach + 1)):
+                if place == index:
+                    continue
+                trial = rest[:place] + [device] + rest[place:]
+                value = cost(trial)
+                if value < best - 1e-6:
+                    best, order, index, moved = value, trial, place, True
+                    rest = order[:index] + order[index + 1:]
+        if not moved:
+            break
+    return order
 
 
 def draw(cell, netlist, cells_by_variant, layout):
     top = layout.create_cell(cell)
     ports, devices = netlist
     signals = signal_nets(devices)
-    rows = rows_of(cell, group(cell, devices), signals)
+    quiet = quiet_nets(cell, devices, signals)
+    for device in devices:
+        device.variant = variant_of(device)
+    widths = {device.name: cells_by_variant[device.variant].bbox.width() for device in devices}
+    rows = rows_of(cell, group(cell, devices), signals,
+                   lambda order: shorten(order, quiet, signals, widths, ROW_WIDTH[cell]))
     for row in rows:
         for device in row:
             device.variant = variant_of(device)
-    plan = Floorplan(layout, top, cells_by_variant, ports, ROW_WIDTH[cell], signals,
-                     quiet_nets(cell, devices, signals))
+    plan = Floorplan(layout, top, cells_by_variant, ports, ROW_WIDTH[cell], signals, quiet)
     plan.add_rows(rows)
     plan.build()
     return top, sum(len(row) for row in plan.rows), len(plan.rows)
