@@ -15,6 +15,7 @@ The signed-off corners pair slow devices with cold, 4.5 V and high passives (slo
 | dac | droop | held output over 1 ms at 85 C (the row sets the temperature) |
 | buffer | buffer_ac | loop phase margin, worst of three input levels |
 | vi | vi_ac | phase margins of both loops, worst code and trim, and the output resistance |
+| hbridge | bridge | positive against negative full scale through the closed bridge into 15 kohm parallel 100 pF |
 
 ## First run
 
@@ -30,3 +31,7 @@ Command: `signoff sim crossings/crossings.toml bias_start droop buffer_ac vi_ac 
 | vi_ac.rout_mohm | 6.3 | 5.5 | **4.3** | 11.4 | 5 Mohm (plan) |
 
 Two results miss. The attenuator loop has 48.8 degrees of phase margin at ff_hot_low, below the 55 degrees of the vi_att_pm row, and the mirror's output resistance falls to 4.3 Mohm at ss_low_rc, below the plan's 5 Mohm.
+
+## Bridge
+
+The bridge bench was added to the crossings later. Run alone with `signoff sim crossings/crossings.toml bridge --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic -j 1` on the schematic cells, it gives a mismatch of 0.0083% (ss_cold), 0.0132% (ff_hot_low), 0.0089% (ss_low_rc) and 0.0146% (ff_high_rc) against the 0.5% of the balance row, at full-scale currents of 205.6, 224.3, 239.1 and 169.5 uA.

@@ -73,7 +73,7 @@ Each note is a failure that was met while the driver was designed, with its caus
 
 ## Layout
 
-The core is drawn by `make layout`, which reads the cell netlists, has Magic generate each device size once and places the devices in rows. Every pin leaves on metal2 into the channel above or below its row, each net has one metal3 track per channel, and nets in more than one channel are joined by a metal4 spine. The figures below are from `signoff run` on a copy of vi with its res_high_po at w = 1.41 um and each l scaled by 1.41.
+The core is drawn by `make layout`, which reads the cell netlists, has Magic generate each device size once and places the devices in rows. Every pin leaves on metal2 into the channel above or below its row, each net has one metal3 track per channel, and nets in more than one channel are joined by a metal4 spine. The early figures below are from `signoff run` on a copy of vi with its res_high_po at w = 1.41 um and each l scaled by 1.41, and the later ones from `signoff run signoff/core.toml` on the committed netlists.
 
 - **Metal1 area of the unused gate contacts.** Magic's generator draws a gate contact above and below each transistor. On the 01v8 devices the top one is 0.29 by 0.23 um, under the 0.083 um² minimum (m1.6 in KLayout, met1.6 in Magic). The transistors are now generated with `topc 0`, and the gate is taken from the bottom contact.
 - **Metal3 next to a MIM bottom plate.** The metal3 pad under the top-plate via sat 0.7 um from the bottom plate, which needs 1.2 um in KLayout (capm.2b_a) and 1.34 um in Magic (capm.11). The pad now starts 1.45 um below the plate.
@@ -81,4 +81,9 @@ The core is drawn by `make layout`, which reads the cell netlists, has Magic gen
 - **No drawn width for w = 1 um.** res_high_po exists only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The script stops on any other width and draws nothing for that cell, so the vi cell is drawn only once its resistors are 1.41 um wide.
 - **The bias block was missing in the block benches.** The core configuration lists only vi and hbridge, so `xbias` was an unknown subcircuit. The configuration now includes the bias netlist for every simulation.
 - **A `.meas` line gave no vector in `.control`.** The bridge deck's averages came out in the log but were not visible to the `.control` block that prints the mismatch. The averages are now taken with `meas` inside `.control`.
-- **Open: the sense loop loses 12 to 19 degrees after extraction.** The extracted vi_ac bench gives 47.0 (tt), 53.0 (slow_cold) and 42.2 deg (fast_hot) against 65.0, 65.9 and 61.3 deg on the schematic, below the 55 deg of the specification. The string and the tap tree are high-impedance nodes inside the loop. With the capacitance of the 64 taps, the tree nodes, `tap` and `fb2` removed from the extracted netlist, tt recovers to 61.5 deg, and the taps and the tree share the loss about equally. The first layout had about 50 fF on each tap and gave 44.3 deg at tt. Ordering each group along its signal nets, mirroring devices so that a chain connects on one side, and closer spacing cut the taps to about 10 fF and the tree nodes to about 10 fF (32 fF at most), which gave the figures above. Closing the row needs several times less capacitance on these nodes or more phase margin in the schematic.
+- **The sense loop lost 12 to 19 degrees after extraction.** The extracted vi_ac bench gives 47.0 (tt), 53.0 (slow_cold) and 42.2 deg (fast_hot) against 65.0, 65.9 and 61.3 deg on the schematic, below the 55 deg of the specification. The string and the tap tree are high-impedance nodes inside the loop. With the capacitance of the 64 taps, the tree nodes, `tap` and `fb2` removed from the extracted netlist, tt recovers to 61.5 deg, and the taps and the tree share the loss about equally. The first layout had about 50 fF on each tap and gave 44.3 deg at tt. Ordering each group along its signal nets, mirroring devices so that a chain connects on one side, and closer spacing cut the taps to about 10 fF and the tree nodes to about 10 fF (32 fF at most), which gave the figures above. Closing the row needs several times less capacitance on these nodes or more phase margin in the schematic. On the committed netlists the same layout gave 51.8 (tt), 52.5 (slow_cold) and 47.1 deg (fast_hot) with 8.7 fF on a tap on average and 10.4 fF on a tree node (core run at 0ad2336).
+- **Quiet nets far from their pins.** The lanes of a channel were packed from the bottom in the order of their left ends, so in a channel below a row the tap tracks often sat in the farthest lane and their stubs crossed up to eleven other tracks. The string, tree and sense-amplifier nets (`QUIET` in `layout/core.py`) now take the lanes next to the row first, and their spines choose their slots first.
+- **Taps split over both channels of a row.** Source and drain left only from the top of their stripes, while the resistor chain puts every other tap at the bottom, so many taps and tree nodes had a track above and below the row and a spine between them. Source and drain may now leave from the lower end of the stripe as well, and every device is oriented again once its row is known. The first version placed a second via pad at the lower end of every stripe, which merged with the upper pad on short stripes (via.1a_b in KLayout, 196 places). A stripe shorter than 0.8 um now uses its one pad for either direction, and no stripe closer than 0.37 um to a gate pad leaves downwards.
+- **Long stubs from short devices.** The tree switches are 3 um tall in rows of 8 um resistors and were aligned at the bottom, so their upward stubs were 6 to 8 um long. A device whose quiet pins mostly leave upwards is now raised to the top of its row. Counting every signal first raised OTA2's input pair by 46 um and put a 48 um stub on `h` (10.5 to 14.5 fF), so only the quiet pins decide where a device has them.
+- **Pulling tree switches between their branches did not help.** Sorting the string group by the mean position of each device's neighbours halved the spans of the upper tree nodes (`tap` 13.4 to 8.2 fF), but lengthened the lower ones, and the tree rose from 491 to 616 fF in total. Because every tree node hangs on some tap through closed switches, the total counts, so this was dropped. A search that moves single devices up to six places while the summed length of the quiet nets falls was kept, but only for the string group. Applied to every group it also reordered the attenuator and doubled `h` to 21.6 fF for no gain in margin.
+- **Open: the sense loop still misses 55 deg at slow_cold and fast_hot.** The core run now gives vi_pm of 55.6 (tt), 54.8 (slow_cold) and 51.3 deg (fast_hot), against 61.7, 59.7 and 60.7 deg on the schematic (vi_ac). The worst point is code 512 and trim 32 at tt and fast_hot, and code 16 and trim 32 at slow_cold. The taps carry 5.5 fF on average (347 fF in all, less `t31`, which holds the bottom plate of the compensation capacitor), the tree nodes 6.4 fF (399 fF) and `tap` 4.8 fF. Removing the remaining capacitance of the taps from the extracted netlist recovers 3.7 deg at fast_hot (vi_ac at trim 32 only, 50.5 deg as extracted), that of the tree, `tap` and `fb2` 2.9 deg, and both together 6.8 deg, so even a layout with no wiring on these nodes would stay near 57 deg there. A base string node, which joins two resistor heads over a short track, holds 2.3 to 2.7 fF, so the generated devices alone leave about half of a tap's present capacitance. Closing the row needs more phase margin in the schematic.
