@@ -205,19 +205,35 @@ class Floorplan:
         self.spans = {}
         self.lane_count = {}
         for channel, items in spans.items():
-            # Quiet nets take the lanes next to the row first, so their stubs are short
+            # Quiet nets take the lanes next to the row first, so their stubs are short, and
+            # no other track runs beside them
             occupied = []
+            beside = []
             for left, right, net in sorted(items, key=lambda item: (item[2] not in self.quiet, item[0])):
-                for lane, taken in enumerate(occupied):
-                    if all(right + 0.4 < start or end + 0.4 < left for start, end in taken):
-                        break
-                else:
-                    lane = len(occupied)
+                quiet = net in self.quiet
+
+                def free(lane):
+                    if lane >= len(occupied):
+                        return True
+                    clear = [(start, end) for start, end in occupied[lane]]
+                    if not quiet:
+                        clear += beside[lane]
+                    return all(right + 0.4 < start or end + 0.4 < left for start, end in clear)
+
+                lane = 0
+                while not free(lane):
+                    lane += 1
+                while len(occupied) <= lane + 1:
                     occupied.append([])
+                    beside.append([])
                 occupied[lane].append((left, right))
+                if quiet:
+                    beside[lane + 1].append((left, right))
+                    if lane:
+                        beside[lane - 1].append((left, right))
                 lanes[channel, net] = lane
                 self.spans[channel, net] = (left, right)
-            self.lane_count[channel] = len(occupied)
+            self.lane_count[channel] = max(lane for (number, _), lane in lanes.items() if number == channel) + 1
         return lanes
 
     def place_rows(self, lanes):
