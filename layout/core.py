@@ -124,7 +124,7 @@ def rows_of(cell, groups, signals, improve=lambda order: order):
     return rows
 
 
-def shorten(order, quiet, signals, widths, row_width, reach=6, sweeps=4):
+def shorten(order, quiet, signals, widths, row_width, reach=4, sweeps=3):
     """Move single devices a few places along the row while that shortens the quiet nets,
     measured along the folded rows with a change of row costing ROW_STEP. Only a group made
     mostly of devices on quiet nets is reordered."""
