@@ -15,7 +15,9 @@ from devices import (Device, DeviceCell, flatten, generate, read_subcircuits, te
                      variant_of)
 from wiring import Floorplan, gap
 
-# Placement groups, in order from the bottom, with the device kinds that each may take
+# Placement groups, in order from the bottom, with the device kinds that each may take.
+# The capacitors must stay the top row, because a metal4 spine that crosses a row would
+# touch the MIM top plates and their metal4 leads.
 ANY = ("nfet", "pfet", "res", "cap")
 GROUPS = {
     "hbridge": [

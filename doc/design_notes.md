@@ -88,4 +88,5 @@ The core is drawn by `make layout`, which reads the cell netlists, has Magic gen
 - **Pulling tree switches between their branches did not help.** Sorting the string group by the mean position of each device's neighbours halved the spans of the upper tree nodes (`tap` 13.4 to 8.2 fF), but lengthened the lower ones, and the tree rose from 491 to 616 fF in total. Because every tree node hangs on some tap through closed switches, the total counts, so this was dropped. A search that moves single devices up to four places while the summed length of the quiet nets falls was kept, but only for the string group. Applied to every group it also reordered the attenuator and doubled `h` to 21.6 fF for no gain in margin.
 - **Tap tracks beside trim select lines.** With the quiet tracks in the lanes next to the row, the select lines filled the next lanes, and an odd tap coupled about 2 fF to `selb0` over 15 um of metal3 at the minimum spacing. No other track may now run in a lane beside a quiet track where the two overlap, which cut the taps from 347 to 327 fF in all (less `t31`).
 - **Wiring on `pg` costs margin at mid codes.** At code 512 the compensation into OTA2's folding node makes `pg` the second pole, so its 298 fF of wiring (158 fF of it to VDD, mostly the gates of the mirror row and the metal4 spine up to OTA2 and the capacitors) lowers the margin. Removing the capacitance from `pg` to the supplies in the extracted netlist recovers 0.8 deg at fast_hot. It is left as drawn.
+- **Capacitor row moved down.** To shorten `pg`, the capacitor row was placed next to the mirror and then at the bottom of vi. LVS failed both times (VDD shorted to VSS, then `fold` and `fold1` to VDD), because the metal4 spines of nets in the channels on either side crossed the MIM top plates and their metal4 leads. The capacitors stay in the top row, where no spine crosses them.
 - **Open: the sense loop misses 55 deg at fast_hot.** The core run now gives vi_pm of 55.9 (tt), 55.0 (slow_cold) and 51.6 deg (fast_hot), against 61.7, 59.7 and 60.7 deg on the schematic (vi_ac). The worst point is code 512 and trim 32 at tt and fast_hot, and code 16 and trim 32 at slow_cold. The taps carry 4.9 fF on average (less `t31`, which holds the bottom plate of the compensation capacitor, and `t63` at 23.4 fF, which reaches the mirror), the tree nodes 6.4 fF (396 fF in all) and `tap` 4.8 fF, against 8.4, 10.4 and 14.9 fF before this work. With vi_ac at trim 32 only (50.8 deg as extracted, fast_hot), removing the remaining capacitance of the taps recovers 3.4 deg, that of the tree, `tap` and `fb2` 2.9 deg, and both together 6.5 deg, so even a layout with no wiring on these nodes would stay near 57 deg there. A base string node, which joins two resistor heads over a short track, holds 2.3 to 2.7 fF, so the generated devices alone leave about half of a tap's present capacitance. Closing the row needs more phase margin in the schematic.
