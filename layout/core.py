@@ -100,7 +100,8 @@ def quiet_nets(cell, devices, signals):
     nets = set(patterns.get("nets", []))
     for device in devices:
         if any(fnmatch(device.name, pattern) for pattern in patterns.get("channel", [])):
-            nets.update(net for terminal, net in terminal_nets(device).items() if terminal not in ("g", "b", "body"))
+            nets.update(net for terminal, net in terminal_nets(device).items()
+                        if terminal not in ("g", "b", "body"))
     return nets & signals
 
 
@@ -180,9 +181,7 @@ def draw(cell, netlist, cells_by_variant, layout):
     ports, devices = netlist
     signals = signal_nets(devices)
     quiet = quiet_nets(cell, devices, signals)
-    for device in devices:
-        device.variant = variant_of(device)
-    widths = {device.name: cells_by_variant[device.variant].bbox.width() for device in devices}
+    widths = {device.name: cells_by_variant[variant_of(device)].bbox.width() for device in devices}
     rows = rows_of(cell, group(cell, devices), signals,
                    lambda order: shorten(order, quiet, signals, widths, ROW_WIDTH[cell]))
     for row in rows:

@@ -215,9 +215,7 @@ class Floorplan:
                 def free(lane):
                     if lane >= len(occupied):
                         return True
-                    clear = [(start, end) for start, end in occupied[lane]]
-                    if not quiet:
-                        clear += beside[lane]
+                    clear = occupied[lane] + ([] if quiet else beside[lane])
                     return all(right + 0.4 < start or end + 0.4 < left for start, end in clear)
 
                 lane = 0
@@ -233,7 +231,7 @@ class Floorplan:
                         beside[lane - 1].append((left, right))
                 lanes[channel, net] = lane
                 self.spans[channel, net] = (left, right)
-            self.lane_count[channel] = max(lane for (number, _), lane in lanes.items() if number == channel) + 1
+            self.lane_count[channel] = 1 + max(lanes[channel, net] for _, _, net in items)
         return lanes
 
     def place_rows(self, lanes):
