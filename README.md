@@ -71,7 +71,7 @@ The power figure does not yet include the logic's own switching, because the log
 
 `make layout` draws the core from the cell netlists into `build/gds/vi.gds` and `build/gds/hbridge.gds`. The script `layout/core.py` flattens each cell, has Magic generate every device size once (under `build/magic`, where `terminals.txt` lists the pins of each generated device) and places the devices in rows by groups of instance names. Sizes and nets always come from the netlist, so a changed size or an added gate needs no edit of the script. Each pin leaves on a vertical metal2 stub into the channel above or below its row, each net has one metal3 track in a channel, and nets in more than one channel are joined by a vertical metal4 spine. Every port is labelled on metal3 in the top cell. `make layout-picture` renders the picture above.
 
-In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units) either side of M4 in the row below, with a dummy at each end and one under M6. The dummies have every terminal at VDD. M4 and each M5 unit have their own n-well, tied to d2 and d3 as in the netlist. The sense string, its taps and the tap tree share one group that is ordered along its signal nets and then reordered device by device while that shortens its high-impedance nets. These nets (the taps, the tree nodes, `tap`, `fb2`, `h`, `pg` and `fold`, set in `QUIET` in `layout/core.py`) take the lanes next to their row and their spine slots first, leave each transistor from whichever end of its source or drain stripe faces their track, raise a short transistor to the top of its row when they leave upwards, and have no other track in the lanes beside them. The reordering makes `make layout` take about 20 s. hbridge has rows of switches, level shifters and drive logic.
+In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units) either side of M4 in the row below, with a dummy at each end and one under M6. The dummies have every terminal at VDD. M4 and each M5 unit have their own n-well, tied to d2 and d3 as in the netlist. The sense string, its taps and the tap tree share one group that is ordered along its signal nets and then reordered device by device while that shortens its high-impedance nets. These nets (the taps, the tree nodes, `tap`, `fb2`, `h`, `pg` and `fold`, set in `QUIET` in `layout/core.py`) take the lanes next to their row and their spine slots first, leave each transistor from whichever end of its source or drain stripe faces their track, raise a short transistor to the top of its row when they leave upwards, and have no other track in the lanes beside them. The reordering adds about 5 s to `make layout`. hbridge has rows of switches, level shifters and drive logic.
 
 `signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. The figures below are from that run.
 
