@@ -84,9 +84,9 @@ The core is drawn by `make layout`, which reads the cell netlists, has Magic gen
 - **The sense loop lost 12 to 19 degrees after extraction.** The extracted vi_ac bench gives 47.0 (tt), 53.0 (slow_cold) and 42.2 deg (fast_hot) against 65.0, 65.9 and 61.3 deg on the schematic, below the 55 deg of the specification. The string and the tap tree are high-impedance nodes inside the loop. With the capacitance of the 64 taps, the tree nodes, `tap` and `fb2` removed from the extracted netlist, tt recovers to 61.5 deg, and the taps and the tree share the loss about equally. The first layout had about 50 fF on each tap and gave 44.3 deg at tt. Ordering each group along its signal nets, mirroring devices so that a chain connects on one side, and closer spacing cut the taps to about 10 fF and the tree nodes to about 10 fF (32 fF at most), which gave the figures above. Closing the row needs several times less capacitance on these nodes or more phase margin in the schematic. On the committed netlists the same layout gave 51.8 (tt), 52.5 (slow_cold) and 47.1 deg (fast_hot) with 8.7 fF on a tap on average and 10.4 fF on a tree node (core run at 0ad2336).
 - **Quiet nets far from their pins.** The lanes of a channel were packed from the bottom in the order of their left ends, so in a channel below a row the tap tracks often sat in the farthest lane and their stubs crossed up to eleven other tracks. The string, tree and sense-amplifier nets (`QUIET` in `layout/core.py`) now take the lanes next to the row first, and their spines choose their slots first.
 - **Taps split over both channels of a row.** Source and drain left only from the top of their stripes, while the resistor chain puts every other tap at the bottom, so many taps and tree nodes had a track above and below the row and a spine between them. Source and drain may now leave from the lower end of the stripe as well, and every device is oriented again once its row is known. The first version placed a second via pad at the lower end of every stripe, which merged with the upper pad on short stripes (via.1a_b in KLayout, 196 places). A stripe shorter than 0.8 um now uses its one pad for either direction, and no stripe closer than 0.37 um to a gate pad leaves downwards.
-- **Long stubs from short devices.** The tree switches are 3 um tall in rows of 8 um resistors and were aligned at the bottom, so their upward stubs were 6 to 8 um long. A device whose quiet pins mostly leave upwards is now raised to the top of its row. Counting every signal first raised OTA2's input pair by 46 um and put a 48 um stub on `h` (10.5 to 14.5 fF), so only the quiet pins decide where a device has them.
+- **Long stubs from short devices.** The tree switches are 3 um tall in rows of 8 um resistors and were aligned at the bottom, so their upward stubs were 6 to 8 um long. A device whose quiet pins mostly leave upwards is now raised to the top of its row. Counting every signal pin raised OTA2's input pair and lengthened the gate stubs of `fb2` (5.6 to 9.7 fF) and `h` (10.5 to 14.5 fF), and weighting the quiet pins more still raised one input transistor by 46 um with a 48 um stub on `h`. Only the quiet pins now decide, and a tie leaves the device at the bottom.
 - **Pulling tree switches between their branches did not help.** Sorting the string group by the mean position of each device's neighbours halved the spans of the upper tree nodes (`tap` 13.4 to 8.2 fF), but lengthened the lower ones, and the tree rose from 491 to 616 fF in total. Because every tree node hangs on some tap through closed switches, the total counts, so this was dropped. A search that moves single devices up to four places while the summed length of the quiet nets falls was kept, but only for the string group. Applied to every group it also reordered the attenuator and doubled `h` to 21.6 fF for no gain in margin.
 - **Tap tracks beside trim select lines.** With the quiet tracks in the lanes next to the row, the select lines filled the next lanes, and an odd tap coupled about 2 fF to `selb0` over 15 um of metal3 at the minimum spacing. No other track may now run in a lane beside a quiet track where the two overlap, which cut the taps from 347 to 327 fF in all (less `t31`).
-- **Wiring on `pg` costs margin at mid codes.** At code 512 the compensation into OTA2's folding node makes `pg` the second pole, so its 298 fF of wiring (158 fF of it to VDD, mostly the gates of the mirror row and the metal4 spine up to OTA2 and the capacitors) lowers the margin. Removing the capacitance from `pg` to the supplies in the extracted netlist recovers 0.8 deg at fast_hot. It is left as drawn.
+- **Wiring on `pg` costs margin at mid codes.** At code 512 the compensation into OTA2's folding node makes `pg` the second pole, so its 298 fF of wiring (158 fF of it to VDD), which runs along the mirror row and up a metal4 spine to OTA2 and the capacitors in the top row, lowers the margin. Removing the capacitance from `pg` to the supplies in the extracted netlist recovers 0.8 deg at fast_hot. It is left as drawn.
 - **Capacitor row moved down.** To shorten `pg`, the capacitor row was placed next to the mirror and then at the bottom of vi. LVS failed both times (VDD shorted to VSS, then `fold` and `fold1` to VDD), because the metal4 spines of nets in the channels on either side crossed the MIM top plates and their metal4 leads. The capacitors stay in the top row, where no spine crosses them.
-- **Open: the sense loop misses 55 deg at fast_hot.** The core run now gives vi_pm of 55.9 (tt), 55.0 (slow_cold) and 51.6 deg (fast_hot), against 61.7, 59.7 and 60.7 deg on the schematic (vi_ac). The worst point is code 512 and trim 32 at tt and fast_hot, and code 16 and trim 32 at slow_cold. The taps carry 4.9 fF on average (less `t31`, which holds the bottom plate of the compensation capacitor, and `t63` at 23.4 fF, which reaches the mirror), the tree nodes 6.4 fF (396 fF in all) and `tap` 4.8 fF, against 8.4, 10.4 and 14.9 fF before this work. With vi_ac at trim 32 only (50.8 deg as extracted, fast_hot), removing the remaining capacitance of the taps recovers 3.4 deg, that of the tree, `tap` and `fb2` 2.9 deg, and both together 6.5 deg, so even a layout with no wiring on these nodes would stay near 57 deg there. A base string node, which joins two resistor heads over a short track, holds 2.3 to 2.7 fF, so the generated devices alone leave about half of a tap's present capacitance. Closing the row needs more phase margin in the schematic.
+- **Open: the sense loop misses 55 deg at fast_hot.** The core run now gives vi_pm of 55.9 (tt), 55.0 (slow_cold) and 51.6 deg (fast_hot), against 61.7, 59.7 and 60.7 deg on the schematic (vi_ac). The worst point is code 512 and trim 32 at tt and fast_hot, and code 16 and trim 32 at slow_cold. The taps carry 4.9 fF on average (less `t31`, which holds the bottom plate of the compensation capacitor, and `t63` at 23.4 fF, which reaches the mirror), the tree nodes 6.4 fF (396 fF in all) and `tap` 4.8 fF, against 8.4, 10.4 and 14.9 fF in the core run at 0ad2336. With vi_ac at trim 32 only (50.8 deg as extracted, fast_hot), removing the remaining capacitance of the taps recovers 3.4 deg, that of the tree, `tap` and `fb2` 2.9 deg, and both together 6.5 deg, so even a layout with no wiring on these nodes would stay near 57 deg there. A base string node, which joins two resistor heads over a short track, holds 2.3 to 2.7 fF, so the generated devices alone leave about half of a tap's present capacitance. Closing the row needs more phase margin in the schematic.
