@@ -177,3 +177,95 @@ Found during design
        VDD) so that the gate stays closed below the level where the level
        shifters are valid.
      - startup bench (peak currents while VDD is off and after it returns)
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - In a +FS phase into 15 kohm parallel 100 pF, a 1 us RST_N pulse or a
+       1 us VDDL dropout dropped ARMED and opened all four switches. The
+       logic came back with DIR = 0 and no guard, so the low switch of ELA
+       closed while the electrode still held about 1.4 V, and ELB fell to
+       -0.85 V with a 5.3 mA spike (tt).
+     - serious
+     - The guard interval runs from every reset and ARMED rises only after
+       it. The low switch of the last pair is held in a latch while the gate
+       is closed, and a weak NFET drains each terminal then.
+     - startup bench, cases of a 1 us RST_N pulse and a 1 us VDDL dropout
+       in a +FS phase; row startup_vmin (-0.3 V) at every corner
+   * - E2
+     - Code 0 left 1.13 uA at fast_hot, and under mismatch the transfer's
+       offset spread from -18 to +44 LSB (dnl bench, 30 samples at tt).
+     - serious
+     - Degenerated current sources and larger input pairs in the buffer and
+       both OTAs. @E2FIX@
+     - offset bench, rows offset (5 LSB in each of 30 samples at tt) and
+       zero_code (1 LSB at every corner); function row at every corner
+   * - E3
+     - While VDD ramped through about 1.6 V the bridge gate opened for
+       nanoseconds and 116 uA (2 pC) flowed into the electrode.
+     - serious
+     - The gate also needs a VDD level detector in the hbridge cell (a
+       three-PFET divider and a trip NFET with hysteresis).
+     - startup bench, row startup_vdd_rise at every corner
+   * - E4
+     - The terminal current overshot to 1.28 to 1.74 times full scale for 80
+       to 140 ns at each phase start.
+     - minor
+     - @E4FIX@
+     - settle bench, stretch row overshoot (peak ratio 1.1)
+   * - E5
+     - The 21,000-cycle phase timeout let a phase whose next frame was lost
+       run 1.05 ms.
+     - minor
+     - The timeout is 19,990 cycles, so EN falls 999.0 to 999.8 us after the
+       loading CS_N edge.
+     - sequencer testbench (Icarus), row sequencer
+   * - E6
+     - The sense string, R1 and R2 were res_high_po 1 um wide, which the kit
+       does not draw.
+     - minor
+     - The units are 1.41 um wide with lengths that keep their resistance
+       at tt (822 ohm and 12.2 kohm). The layout script refuses any other
+       width.
+     - trim bench (step around the chosen code); LVS of vi
+   * - E7
+     - Estimated wire capacitors sat inside vi, hbridge and the lvlshift that
+       the schematic DAC shares.
+     - minor
+     - The drawn cells hold kit devices only. The whole-driver netlist keeps
+       its estimates for the mirror output and the electrode lines, and the
+       DAC's own wrapper of lvlshift keeps its 2 fF outputs.
+     - LVS of vi and hbridge
+   * - E8
+     - vi_ac loaded the mirror with 250 ohm in place of the H-bridge, and
+       buffer_ac loaded the buffer with 0.5 pF and 100 kohm.
+     - minor
+     - buffer_ac drives the vi cell's input. vi_ac loads the mirror with the
+       bridge's own switch cells, the positive pair closed, into the
+       electrode. The whole hbridge cell cannot be used there, because every
+       operating point of it is found by gmin stepping, which leaves its
+       re-arm latch blocked. The bridge bench runs the whole drawn hbridge
+       in transient.
+     - vi_ac, buffer_ac and bridge
+   * - E9
+     - The startup run needed over 8 minutes and about 1.8 GB at fast_hot.
+     - minor
+     - The bench saves only the vectors its figures read. @E9FIX@
+     - CI time printed by .ci/run
+   * - E10
+     - A polarisable electrode keeps charge between phases, and a second
+       phase can drive its far terminal below VSS.
+     - minor
+     - Open. The datasheet will state the condition on phase length and
+       electrode values, with a bench that shows it.
+     - not built yet (datasheet)
