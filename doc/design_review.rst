@@ -38,8 +38,9 @@ Plan review
        the VDD domain. After any VDDL loss a latch keeps the gate closed
        until ARMED has been seen low again, because the level shifters hold
        stale states while VDDL is absent.
-     - startup bench (both supply orders, VDDL held off 100 us, VDDL dropped
-       10 us in a full-scale pulse, peak electrode current of each)
+     - startup bench (both supply orders, VDDL held off for 10 us after VDD
+       is up, VDDL dropped 10 us in a full-scale pulse, peak electrode
+       current of each)
    * - R3
      - Untrimmed at fast_hot the full scale is about 227 uA, so the
        electrode takes 3.41 V at 4.5 V and the output cascode leaves
@@ -173,7 +174,8 @@ Found during design
        floating terminals from 0.47 V to VSS (116 uA for about 20 ns, 2 pC).
        The mirror cannot source current at that supply.
      - minor
-     - Open. bias_ok needs a supply-level condition (a power-on reset of
-       VDD) so that the gate stays closed below the level where the level
-       shifters are valid.
-     - startup bench (peak currents while VDD is off and after it returns)
+     - A VDD level detector in the hbridge cell holds the gate closed until
+       VDD reaches 2.3 to 3.1 V (10 us ramp, cell runs at the three
+       corners), above the level where the level shifters are valid.
+     - startup bench, row startup_vdd_rise (electrode current averaged over
+       1 us while VDD rises, with VDDL absent and present)

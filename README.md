@@ -34,7 +34,7 @@ A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ig
 
 ## Results
 
-All figures come from schematic simulations with junction areas and estimated wire loads, made by `signoff run signoff/funistim.toml` as `.ci/run` calls it. Nothing here comes from the model or an extracted layout. The drawn core has its own figures under Layout. The run column names the bench and the corners of that run.
+All figures come from schematic simulations with junction areas and estimated wire loads, made by `signoff run signoff/funistim.toml` as `.ci/run` calls it. Nothing here comes from the model, and only the startup rows come from an extracted layout (vi and hbridge extracted, the other blocks schematic). The drawn core has its own figures under Layout. The run column names the bench and the corners of that run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -54,14 +54,17 @@ All figures come from schematic simulations with junction areas and estimated wi
 | V-I sense loop phase margin, worst code and trim (vi_pm) | 55 deg | 62.6 (tt), 63.4 (slow_cold), 58.4 (fast_hot) | vi_ac, three corners |
 | V-I attenuator loop phase margin (vi_att_pm) | 55 deg | 79.5 (tt), 79.9 (slow_cold), 84.4 (fast_hot) | vi_ac, three corners |
 | Mirror output resistance at full scale | 5 Mohm (plan) | 10.0 (tt), 5.6 (slow_cold), 11.4 Mohm (fast_hot) | vi_ac, three corners |
-| Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us at tt and slow_cold (already within 5% at 4 V), 0.75 us at fast_hot | startup, three corners |
-| Peak electrode current with VDDL held off 100 us, VDD first | no current | 0.003 uA at each corner | startup, three corners |
-| Peak electrode current after VDD returns with no frame | no current | below 0.001 uA at each corner | startup, three corners |
-| Peak electrode current after a 10 us VDDL dropout in a pulse | no phase | 1.19 mA (tt), 1.14 mA (slow_cold), 1.19 mA (fast_hot) for about 1 ns, the common-mode discharge of the floating terminals as the low switch re-arms (see the design notes); no phase starts | startup, three corners |
-| Peak VREF current while VDD ramps from 0 | reported | 0.76 mA (tt), 0.62 mA (slow_cold), 0.89 mA (fast_hot); 0.25 nA while VDD is 0 | startup, three corners |
+| Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us at tt and slow_cold (already within 5% at 4 V), 0.75 us at fast_hot | startup, three corners, extracted |
+| Lowest terminal voltage over every startup case (startup_vmin) | -0.3 V | -0.040 V (tt), -0.034 V (slow_cold), -0.050 V (fast_hot) | startup, three corners, extracted |
+| Electrode current over any 1 us while VDD rises (startup_vdd_rise) | 0.2 uA | 0.076 (tt), 0.039 (slow_cold), 0.076 uA (fast_hot) | startup, three corners, extracted |
+| Raw peak electrode current while VDD rises | reported | 115 (tt), 110 (slow_cold), 122 uA (fast_hot), in spikes of about 1 ns that carry about 50 fC each and almost no net charge | startup, three corners, extracted |
+| Peak electrode current with VDDL held off, VDD first | no phase | 5.1 (tt), 7.4 (slow_cold), 3.8 uA (fast_hot) for about 2 ns as VDD passes 1.2 to 1.5 V | startup, three corners, extracted |
+| Peak electrode current after VDD returns with no frame | no current | below 0.001 uA at each corner | startup, three corners, extracted |
+| Peak electrode current after a 10 us VDDL dropout in a pulse | no phase | 119 (tt), 110 (slow_cold), 135 uA (fast_hot) for about 1 ns as the gate re-arms after the guard (see the design notes); no phase starts | startup, three corners, extracted |
+| Peak VREF current while VDD ramps from 0 | reported | 0.76 mA (tt), 0.62 mA (slow_cold), 0.89 mA (fast_hot); 0.25 (tt), 0.17 (slow_cold) and 4.6 nA (fast_hot) while VDD is 0 | startup, three corners, extracted |
 | Supply power at full scale less the output (power) | 3 mW | 1.82 mW | power, tt |
 | DAC droop over 1 ms at 85 C (droop) | reported | -0.18 (tt), -0.09 (slow_cold), -0.39 LSB (fast_hot) | droop, three corners at 85 C |
-| Sequencer checks (sequencer, own row) | 0 failures | 0 of 16 checks failed | sequencer, Icarus |
+| Sequencer checks (sequencer, own row) | 0 failures | 0 of 22 checks failed | sequencer, Icarus |
 
 The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason. Three design points are open beyond the rows: a phase start overshoots at the terminal to 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns (settle bench), the bridge gate can open for a few nanoseconds while VDD passes about 1.6 V, and VREF draws up to 0.9 mA while VDD ramps. The design notes give the measurements.
 
@@ -111,7 +114,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | settle | a 0 to full-scale step from idle in each direction, 1% band from the CS_N edge |
 | balance | a +FS phase, a reversal and a -FS phase of the same length, with the net charge |
 | power | supply power at full scale, less the delivered current |
-| startup | VDD first with VDDL held off 100 us, VDDL dropped 10 us in a pulse, VDDL first, bias start-up time and peak electrode currents |
+| startup | VDD first with VDDL held off for 10 us after VDD is up, VDDL dropped 10 us and 1 us and a 1 us RST_N pulse in +FS pulses, VDD cycled with VDDL present, bias start-up time, lowest terminal voltage and electrode currents |
 | dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs into 1 kohm parallel 100 pF, under mismatch |
 | buffer_ac, vi_ac | loop gain of the buffer and of both V-I loops, with the V-I output resistance |
 | bridge | V-I converter and H-bridge at full scale, trim 32, 2.5 us in each direction, for the core's balance row |
