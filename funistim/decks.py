@@ -161,7 +161,8 @@ DNL_RESET_NS = 100.0
 DNL_GAP_NS = 50.0
 
 
-def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str]) -> str:
+def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str],
+                  saves: str, after_run: tuple[str, ...] = ()) -> str:
     lines = [f"* {title}", GENERATED, ""]
     lines += driver_lines([step.frame for step in steps])
     lines += [
@@ -173,7 +174,20 @@ def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str
         "",
     ]
     lines += extra
-    lines.append(".end")
+    lines += [
+        "",
+        "* Run from .control and quit, so the batch run does not repeat the co-simulation.",
+        ".control",
+        f"save {saves}",
+        "* ngspice lowers trtol to 1 for any XSPICE device. Keep the default of 7,",
+        "* because the 9 ns step limit already bounds the steps near every event.",
+        "set xtrtol=7",
+        "run",
+        *after_run,
+        "quit",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -183,7 +197,7 @@ def function_deck() -> str:
         stop = measure_time_us(step)
         extra.append(f".meas tran i_{step.name} avg i(vprobe) from={stop - WINDOW_US:g}u to={stop:g}u")
     extra += ["", "* lowest terminal voltage", ".meas tran vmin_ela min v(ELA)", ".meas tran vmin_elb min v(ELB)"]
-    return sequence_deck("function bench", FUNCTION_STEPS, FUNCTION_STOP_US, extra)
+    return sequence_deck("function bench", FUNCTION_STEPS, FUNCTION_STOP_US, extra, "i(vprobe) v(ELA) v(ELB)")
 
 
 def settle_deck() -> str:
@@ -194,17 +208,9 @@ def settle_deck() -> str:
     extra += [
         ".meas tran t_pos when v(CS_N)={vddl/2} rise=1",
         ".meas tran t_neg when v(CS_N)={vddl/2} rise=3",
-        "",
-        "* Run from .control and quit, so the batch run does not repeat the co-simulation.",
-        ".control",
-        "set wr_singlescale",
-        "run",
-        "linearize i(vprobe)",
-        "wrdata settle.dat i(vprobe)",
-        "quit",
-        ".endc",
     ]
-    return sequence_deck("settle bench", SETTLE_STEPS, SETTLE_STOP_US, extra)
+    return sequence_deck("settle bench", SETTLE_STEPS, SETTLE_STOP_US, extra, "i(vprobe) v(CS_N)",
+                         ("set wr_singlescale", "linearize i(vprobe)", "wrdata settle.dat i(vprobe)"))
 
 
 def balance_deck() -> str:
@@ -218,7 +224,7 @@ def balance_deck() -> str:
         ".meas tran vmin_ela min v(ELA)",
         ".meas tran vmin_elb min v(ELB)",
     ]
-    return sequence_deck("balance bench", BALANCE_STEPS, BALANCE_STOP_US, extra)
+    return sequence_deck("balance bench", BALANCE_STEPS, BALANCE_STOP_US, extra, "i(vprobe) v(ELA) v(ELB)")
 
 
 def power_deck() -> str:
@@ -233,7 +239,7 @@ def power_deck() -> str:
         ".meas tran v_vdd param='vdd'",
         ".meas tran v_vddl param='vddl'",
     ]
-    return sequence_deck("power bench", POWER_STEPS, POWER_STOP_US, extra)
+    return sequence_deck("power bench", POWER_STEPS, POWER_STOP_US, extra, "i(vdd) i(vddl) i(vref) i(vprobe)")
 
 
 def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.0) -> tuple[list[str], list[float]]:
