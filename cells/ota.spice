@@ -9,7 +9,7 @@ xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 
 xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xp1
 
 * NMOS input pair
-xnt tn nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 10 uA
+xnt tn nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA, so the loads stay out of triode at the top of the range at 4.5 V
 xn1 g1 inp tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ carries the top of the 0 to 3.3 V range, large for matching
 xn2 g2 inn tn VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as xn1
 
