@@ -43,12 +43,8 @@ xk2 out pc g2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58
 
 * PMOS input pair
 xpt tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA, sets the slew current
-xp1 f1 inp sp1 tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ large for matching, 20 uS before degeneration
-xp2 fold inn sp2 tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xp1
-xrp1a tp rp1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrp1b, cuts the pair to about 13 uS for the sense loop crossover
-xrp1b rp1 sp1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrp2a tp rp2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrp1a
-xrp2b rp2 sp2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xp1 f1 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ large for matching, 20 uS against 12 uS of sinks and loads
+xp2 fold inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xp1
 
 * degenerated folding sinks and cascodes
 xs1 f1 nb ds1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 uA, large for matching
