@@ -46,6 +46,7 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Offset under mismatch of 20 mV.** The offset bench (30 fixed-seed samples at tt, buffer, V-I converter and bridge driven from a source through 1 kohm) put the buffer's error at code 32 between -26 and +61 mV (standard deviation 19.7 mV). The kit models mismatch as threshold only (8.2 mV um for the NMOS, 12 mV um for the PMOS), and near 0 V only the small PMOS pair works against folding sinks of 20 uA. The sinks now have 6 kohm source resistors fed from a diode with the same resistor, the sink units are 6 by 6 um, the top mirror is L = 4 um over 12 kohm, and the PMOS pair is 10 by 5 um. The buffer's error fell to a deviation of 4.5 mV (offset bench, tt).
 - **Bottom cascodes in triode at fast_hot.** With 12 kohm under the sinks and the cascode diode raised to match, the bottom cascodes had 0.1 V across them at fast_hot, because the class-AB node above them sits near 1 V, and the buffer kept 18 mV of offset at 0.1 V. The sink resistors were halved to 6 kohm, the cascodes widened to 16 um and the cascode diode shortened to L = 4 um (operating points at tt, slow_cold and fast_hot, 0.1 and 3.3 V).
 - **Open: 2.8 mV of systematic offset at 0.1 V at fast_hot.** The output NMOS is in triode near 0 V and the gain at 0.05 V is 41 dB (buffer_ac, fast_hot). At code 0 this offset passes to the attenuator node.
+- **Offset sample 4 came from the buffer's PMOS pair.** With the V-I loads enlarged (see the V-I converter), the offset samples spread from -5.36 to +3.91 LSB (offset bench, tt) and sample 4 was still outside, with errors of -10.8 mV (buffer), -4.1 mV (OTA1) and -1.0 mV (OTA2). Rerunning that sample with one device group enlarged at a time showed the buffer's PMOS pair as the cause (-7.3 mV at twice the width), against -10.2 mV for a top mirror of twice the width and -11.0 mV for sinks of twice the width. The top mirror of twice the width also cut buffer_pm to 59.6 degrees at fast_hot. The pair is now 20 by 5 um, which alone gave 58.6 degrees at fast_hot, and the Miller capacitors grew to 0.48 pF, which gives 65.8 (tt), 69.3 (slow_cold) and 62.1 degrees (fast_hot) (buffer_ac, schematic). The 30 samples now lie within -4.23 and +3.45 LSB, with deviations of 3.1 mV (buffer), 2.4 mV (OTA1) and 2.3 mV (OTA2) (offset bench, tt, schematic).
 
 ## V-I converter
 
@@ -65,9 +66,14 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Offset under mismatch of -32 to +31 LSB.** At code 32 the offset bench (30 fixed-seed samples at tt) gave errors with deviations of 19.7 mV (buffer), 8.2 mV (OTA1 at the attenuator node) and 20.1 mV (OTA2 at the tap). In OTA2 the 11.6 uS pair faced 10 uA folding sinks and PMOS loads of about 60 uS each, so a threshold mismatch of 1.5 to 2 mV in either became 8 to 10 mV at the input. The sinks of both OTAs now have 24 kohm source resistors, fed from a diode with the same resistor (xb8), and are 16 by 8 um. The loads have 24 kohm source resistors. The pairs are larger (OTA1 16 by 8 um, OTA2 10 by 8 um), and OTA2's pair gives about 20 uS. With the buffer changes the offset over the same 30 samples is -5.98 to +4.16 LSB, and one sample (4) is outside 5 LSB. The deviations are 4.5 mV (buffer), 2.8 mV (OTA1) and 2.8 mV (OTA2).
 - **A faster OTA2 pair left no compensation that holds at every code.** The loop's second pole at low codes is the string node loaded by the compensation capacitor, and it falls to about the full-scale crossover divided by OTA2's gm times the tap resistance. At 58 uS the pair's current crossed the capacitor straight into the string, and the loop gain stayed near 0 dB up to 100 MHz (code 1023, trim 0). At 29 uS the margin at code 16 was 38 degrees. OTA2's pair now gives about 20 uS, the capacitor is 1.6 pF, and 2.1 pF from VDD to `pg` sets the dominant pole at low codes. vi_pm is 59.7 to 61.7 degrees over the three corners.
 - **Large compensation made low codes start slowly.** A 4.1 pF capacitor with 8.5 pF on `pg` gave 55 to 58 degrees, but code 32 did not settle within 3 us of code 0 in some mismatch samples. At code 0 `pg` sits at OTA2's ceiling, and a low code pulls it down with only the pair's gm times a small error (about 1 uA at code 32). This is open with the smaller capacitors too, where it takes up to 4 us in the worst samples, and the offset bench holds code 32 for 7 us. A clamp of `pg` below the ceiling would also help the phase-start overshoot.
-- **Long loads cost phase margin.** L = 4 um loads in either OTA lowered the pole of the load mirror, and the attenuator margin fell to 57 degrees at tt. The loads stay at L = 2 um, with the source resistors only.
+- **Long loads cost phase margin.** L = 4 um loads in either OTA lowered the pole of the load mirror, and the attenuator margin fell to 57 degrees at tt. OTA1's loads stay at L = 2 um (now 40 um wide), with the source resistors only. OTA2's loads are 40 by 4 um since the sense loop crosses over near 1 MHz (see below).
 - **More load degeneration broke OTA1 at full scale.** 49 kohm under OTA1's loads left them unable to carry the NMOS pair's current at slow_cold, and code 1023 gave 243 uA against 181 uA with 2.7 Mohm of output resistance (vi_ac). The loads keep 24 kohm.
 - **Open: current at code 0 at fast_hot is 0.88 uA in the offset bench.** OTA2's output stops 0.72 V below VDD at fast_hot, and the mirror still conducts there. The load resistors take 0.22 V of that headroom at fast_hot, since the bias currents are 1.72 times typical. After a full-scale code the same bench reads 0.023 uA.
+- **The sense loop lost its margin after extraction.** The drawn core gave 47.1 to 52.5 degrees (vi_ac, extracted, three corners), worst at code 512 with trim 32 at fast_hot and at code 16 at tt and slow_cold. Trim 32 selects t31, the node that carries the compensation capacitor, so nothing of the string lies between that node and the tap to add a lead. Above the crossover the pair's signal current also went through the capacitor straight into the string instead of through the cascode to `pg`. A 24 kohm resistor now sits in series with the capacitor, which keeps that current in the cascode, the capacitor is 3.2 pF and `pg` has 4.1 pF. vi_pm is 59.1 (tt), 58.3 (slow_cold) and 70.8 degrees (fast_hot) on the extracted core (core sign-off) and 63.9, 62.9 and 75.1 degrees on the schematic (vi_ac). Code 16 with trim 32 stays the worst case at tt and slow_cold, where the string node loaded by the capacitor sits about twice the crossover away.
+- **Degenerating OTA2's pair ruined the offset.** 24 kohm in each source of the pair lowered its gm to about 13 uS and gave 61.0 to 64.8 degrees on the extracted core, but the 30 offset samples spread to -7.3 to +10.6 LSB with a tap error deviation of 6.7 mV against 2.8 mV, because every load and sink mismatch is divided by the lower gm. The degeneration was taken out again.
+- **The attenuator loop at 4.5 V, fast and hot.** At the ff_hot_low crossing (ff, 85 C, 4.5 V) the margin was 48.7 degrees at code 1023. At the top of the input range OTA1's loads carry the folding current and the whole NMOS pair current, 24 uA at that corner, so with 0.5 V across their resistors they were in triode, and so were the NMOS cascodes. The NMOS tail now carries 5 uA, which gave 69.8 degrees (vi_ac, ff_hot_low, schematic). On the extracted core the worst case then moved to code 512 with 58.8 degrees (fast_hot at 4.5 V), and xcc1 went from 0.8 to 1.2 pF. The row vi_att_pm_4v5 holds this case.
+- **Long OTA1 loads broke the 4.5 V margin.** 40 by 4 um loads for OTA1 gave attenuator margins of 48.7 to 52.4 degrees at 4.5 V and 50.1 degrees at slow_cold (vi_ac, schematic). They are 40 by 2 um.
+- **The code-0 current at fast_hot is a sum of three bottom-rail errors.** In the offset bench at fast_hot (schematic, no mismatch) the buffer output sits at 7.5 mV at code 0, the attenuator node at 8.7 mV and the tap at 7.4 mV over 4.4 mV at `h`, which gives 1.0 uA. The 0.05 uA read after full scale is not a steady state: the step down drives `pg` to OTA2's ceiling, from where it creeps back by about 10 mV per microsecond. In V-I block runs with an ideal 0 V input, lowering the folding nodes (nc from a 2 by 7 um diode) kept the PMOS pairs out of triode and cut the current from 0.66 to 0.43 uA, a higher PMOS cascode bias for both OTAs gave 0.42 uA but broke OTA1 at 4.5 V, and a separate higher cascode bias for OTA2 alone left it unchanged. This is open.
 - **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
 - **The bridge cell cannot be closed at an operating point.** vi_ac needs gmin stepping for every operating point, which leaves the bridge's re-arm latch blocked with ARMED high, whatever .nodeset is given and whether or not an operating point with ARMED low comes first. vi_ac therefore loads the mirror with the bridge's own switch cells (hb_tg), the positive pair closed and the other pair and the dump open, and checks that the electrode carries the full scale.
 
