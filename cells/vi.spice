@@ -34,8 +34,8 @@ xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense loop amplifier
 xota2 VDD VSS ib nd pc nc pc fb2 h pg fold ota_p
-xcc2a fold zc sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 3.2 pF in two, about 1 MHz at full scale
-xcc2b fold zc sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ the generator draws at most 30 um a side
+xcc2a fold zc sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 2.4 pF in two, about 1.2 MHz at full scale, its charging current shows at the output during a step
+xcc2b fold zc sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ the generator draws at most 30 um a side
 xrz1 zc rz VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrz2, keeps the pair's current out of the string above the crossover
 xrz2 rz t31 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8 $ 4.1 pF in three, dominant pole at low codes, below the string pole that xcc2 sets
