@@ -63,8 +63,8 @@ xrl1a VDD rl1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrl1b,
 xrl1b rl1 dl1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xrl2a VDD rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as xrl1a
 xrl2b rl2 dl2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xl1 g1 m1 dl1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ large for matching, the mirror pole stays near 8 MHz
-xl2 g2 m1 dl2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as xl1
+xl1 g1 m1 dl1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ short, keeps the mirror pole of the sense loop high
+xl2 g2 m1 dl2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as xl1
 xk1 m1 pc g1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 0.2 V overdrive at 5 uA
 xk2 out pc g2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xk1
 .ends ota_p

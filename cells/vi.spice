@@ -34,13 +34,9 @@ xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense loop amplifier
 xota2 VDD VSS ib nd pc nc pc fb2 h pg fold ota_p
-xcc2a fold zc sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 2.4 pF in two, about 1.2 MHz at full scale, its charging current shows at the output during a step
-xcc2b fold zc sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ the generator draws at most 30 um a side
-xrz1 zc rz VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 24 kohm with xrz2, keeps the pair's current out of the string above the crossover
-xrz2 rz t31 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8 $ 4.1 pF in three, dominant pole at low codes, below the string pole that xcc2 sets
-xcg2b VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8
-xcg2c VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8
+xcc2 fold t31 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 2 to 3 MHz at full scale
+xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63 $ 2.1 pF in two, dominant pole at low codes, below the string pole that xcc2 sets
+xcg2b VDD pg sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63 $ the generator draws at most 30 um a side
 
 * sense and output mirror
 xm2 d2 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.2 V overdrive at 12.5 uA, long for output resistance

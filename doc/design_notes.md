@@ -66,13 +66,20 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Offset under mismatch of -32 to +31 LSB.** At code 32 the offset bench (30 fixed-seed samples at tt) gave errors with deviations of 19.7 mV (buffer), 8.2 mV (OTA1 at the attenuator node) and 20.1 mV (OTA2 at the tap). In OTA2 the 11.6 uS pair faced 10 uA folding sinks and PMOS loads of about 60 uS each, so a threshold mismatch of 1.5 to 2 mV in either became 8 to 10 mV at the input. The sinks of both OTAs now have 24 kohm source resistors, fed from a diode with the same resistor (xb8), and are 16 by 8 um. The loads have 24 kohm source resistors. The pairs are larger (OTA1 16 by 8 um, OTA2 10 by 8 um), and OTA2's pair gives about 20 uS. With the buffer changes the offset over the same 30 samples is -5.98 to +4.16 LSB, and one sample (4) is outside 5 LSB. The deviations are 4.5 mV (buffer), 2.8 mV (OTA1) and 2.8 mV (OTA2).
 - **A faster OTA2 pair left no compensation that holds at every code.** The loop's second pole at low codes is the string node loaded by the compensation capacitor, and it falls to about the full-scale crossover divided by OTA2's gm times the tap resistance. At 58 uS the pair's current crossed the capacitor straight into the string, and the loop gain stayed near 0 dB up to 100 MHz (code 1023, trim 0). At 29 uS the margin at code 16 was 38 degrees. OTA2's pair now gives about 20 uS, the capacitor is 1.6 pF, and 2.1 pF from VDD to `pg` sets the dominant pole at low codes. vi_pm is 59.7 to 61.7 degrees over the three corners.
 - **Large compensation made low codes start slowly.** A 4.1 pF capacitor with 8.5 pF on `pg` gave 55 to 58 degrees, but code 32 did not settle within 3 us of code 0 in some mismatch samples. At code 0 `pg` sits at OTA2's ceiling, and a low code pulls it down with only the pair's gm times a small error (about 1 uA at code 32). This is open with the smaller capacitors too, where it takes up to 4 us in the worst samples, and the offset bench holds code 32 for 7 us. A clamp of `pg` below the ceiling would also help the phase-start overshoot.
-- **Long loads cost phase margin.** L = 4 um loads in either OTA lowered the pole of the load mirror, and the attenuator margin fell to 57 degrees at tt. OTA1's loads stay at L = 2 um (now 40 um wide), with the source resistors only. OTA2's loads are 40 by 4 um since the sense loop crosses over near 1 MHz (see below).
+- **Long loads cost phase margin.** L = 4 um loads in either OTA lowered the pole of the load mirror, and the attenuator margin fell to 57 degrees at tt. OTA1's loads stay at L = 2 um (now 40 um wide), with the source resistors only. 40 by 4 um loads in OTA2 cut its offset at the tap from 2.8 to 2.3 mV (offset bench, tt) but lowered the extracted sense margin at fast_hot from 47.1 to 43.9 degrees (core sign-off), so OTA2's loads are back at 20 by 2 um.
 - **More load degeneration broke OTA1 at full scale.** 49 kohm under OTA1's loads left them unable to carry the NMOS pair's current at slow_cold, and code 1023 gave 243 uA against 181 uA with 2.7 Mohm of output resistance (vi_ac). The loads keep 24 kohm.
 - **Open: current at code 0 at fast_hot is 0.88 uA in the offset bench.** OTA2's output stops 0.72 V below VDD at fast_hot, and the mirror still conducts there. The load resistors take 0.22 V of that headroom at fast_hot, since the bias currents are 1.72 times typical. After a full-scale code the same bench reads 0.023 uA.
-- **The sense loop lost its margin after extraction.** The drawn core gave 47.1 to 52.5 degrees (vi_ac, extracted, three corners), worst at code 512 with trim 32 at fast_hot and at code 16 at tt and slow_cold. Trim 32 selects t31, the node that carries the compensation capacitor, so nothing of the string lies between that node and the tap to add a lead. Above the crossover the pair's signal current also went through the capacitor straight into the string instead of through the cascode to `pg`. A 24 kohm resistor now sits in series with the capacitor, which keeps that current in the cascode, the capacitor is 3.2 pF and `pg` has 4.1 pF. vi_pm is 59.1 (tt), 58.3 (slow_cold) and 70.8 degrees (fast_hot) on the extracted core (core sign-off) and 63.9, 62.9 and 75.1 degrees on the schematic (vi_ac). Code 16 with trim 32 stays the worst case at tt and slow_cold, where the string node loaded by the capacitor sits about twice the crossover away.
-- **Degenerating OTA2's pair ruined the offset.** 24 kohm in each source of the pair lowered its gm to about 13 uS and gave 61.0 to 64.8 degrees on the extracted core, but the 30 offset samples spread to -7.3 to +10.6 LSB with a tap error deviation of 6.7 mV against 2.8 mV, because every load and sink mismatch is divided by the lower gm. The degeneration was taken out again.
+- **Open: the sense loop loses its margin after extraction, and every fix so far broke another row.** The drawn core gives 47.1 to 52.5 degrees (vi_ac, extracted, three corners), worst at code 512 with trim 32 at fast_hot and at code 16 at tt and slow_cold. Trim 32 selects t31, the node that carries xcc2, so no string resistance lies between that node and the tap to add a lead. At low codes the second pole is the string node loaded by xcc2, which sits at about the full-scale crossover divided by OTA2's gm times the tap resistance, and above the crossover the pair's signal current also goes through xcc2 straight into the string. During a phase start M2 must also supply xcc2's charging current, and the output mirror copies it. These fixes were tried:
+  - 24 kohm in each source of OTA2's pair (about 13 uS) gave 61.0 to 64.8 degrees on the extracted core, but the 30 offset samples spread to -7.3 to +10.6 LSB (tap error deviation 6.7 mV against 2.8 mV), because every load and sink mismatch and the mismatch of the source resistors are divided by the lower gm. With the larger loads and buffer pair below it still gave -5.7 to +6.8 LSB.
+  - xcc2 at 3.2 pF behind 24 kohm, with 4.1 pF on `pg`, gave 58.3 to 70.8 degrees on the extracted core and 62.9 to 75.1 degrees on the schematic, and the offset held, but the phase start settled in 2.03 and 2.21 us with a peak of 1.71 times full scale (settle bench, tt, extracted).
+  - xcc2 at 2.4 pF behind 24 kohm, with 4.1 pF on `pg`, gave 58.6 (slow_cold), 59.9 (tt) and 61.4 degrees (fast_hot) on the extracted core, but settling took 1.91 us (tt) and 2.70 us (slow_cold), and at fast_hot the terminal current kept oscillating between 212 and 243 uA with a period of about 2.4 us (settle bench, extracted).
+  - xcc2 at 1.6 pF behind 24 kohm, with 3.1 pF on `pg`, left code 512 at 49.4 degrees at fast_hot (vi_ac, extracted core with the capacitors changed in the netlist).
+
+  The compensation is back at 1.6 pF on t31 and 2.1 pF on `pg`. A fix that holds offset, settling and margin together needs the compensation capacitor off the string, for example on a replica of the sense current into its own resistor, so that the string stays unloaded and the output does not copy the capacitor's charging current.
 - **The attenuator loop at 4.5 V, fast and hot.** At the ff_hot_low crossing (ff, 85 C, 4.5 V) the margin was 48.7 degrees at code 1023. At the top of the input range OTA1's loads carry the folding current and the whole NMOS pair current, 24 uA at that corner, so with 0.5 V across their resistors they were in triode, and so were the NMOS cascodes. The NMOS tail now carries 5 uA, which gave 69.8 degrees (vi_ac, ff_hot_low, schematic). On the extracted core the worst case then moved to code 512 with 58.8 degrees (fast_hot at 4.5 V), and xcc1 went from 0.8 to 1.2 pF. The row vi_att_pm_4v5 holds this case.
 - **Long OTA1 loads broke the 4.5 V margin.** 40 by 4 um loads for OTA1 gave attenuator margins of 48.7 to 52.4 degrees at 4.5 V and 50.1 degrees at slow_cold (vi_ac, schematic). They are 40 by 2 um.
+- **Open: the phase-start overshoot comes from the compensation capacitor's charging current.** In V-I block runs with a 300 ns input ramp at tt, the output peaks at 1.60 times full scale with 1.6 pF on t31, and the tap still lags its target while the output is at its peak. While the string rises, M2 supplies the string current plus xcc2 times the slope of t31, and the 16 output units copy both, so the excess is about 16 times xcc2 times that slope. A larger xcc2 raised the peak in the settle bench (1.71 at 3.2 pF and 1.81 at 2.4 pF, tt, extracted) and slowed the settling, and a larger capacitor on `pg` delayed the start of conduction. The slewing of `pg` from its ceiling at code 0 sets when the mirror turns on but not the size of the peak.
+- **Open: the phase start became slower.** With the attenuator and buffer changes above, and with OTA2's 40 by 4 um loads, the settle bench gave 1.31 us and a peak of 2.02 times full scale at tt and 1.54 us and 1.60 times at slow_cold (extracted core), against 0.65 us and 1.28 times at tt before. V-I block runs did not change with the attenuator changes, so the buffer is the first suspect. The fast_hot run did not finish, and the final netlist has not been run in the settle bench.
 - **The code-0 current at fast_hot is a sum of three bottom-rail errors.** In the offset bench at fast_hot (schematic, no mismatch) the buffer output sits at 7.5 mV at code 0, the attenuator node at 8.7 mV and the tap at 7.4 mV over 4.4 mV at `h`, which gives 1.0 uA. The 0.05 uA read after full scale is not a steady state: the step down drives `pg` to OTA2's ceiling, from where it creeps back by about 10 mV per microsecond. In V-I block runs with an ideal 0 V input, lowering the folding nodes (nc from a 2 by 7 um diode) kept the PMOS pairs out of triode and cut the current from 0.66 to 0.43 uA, a higher PMOS cascode bias for both OTAs gave 0.42 uA but broke OTA1 at 4.5 V, and a separate higher cascode bias for OTA2 alone left it unchanged. This is open.
 - **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
 - **The bridge cell cannot be closed at an operating point.** vi_ac needs gmin stepping for every operating point, which leaves the bridge's re-arm latch blocked with ARMED high, whatever .nodeset is given and whether or not an operating point with ARMED low comes first. vi_ac therefore loads the mirror with the bridge's own switch cells (hb_tg), the positive pair closed and the other pair and the dump open, and checks that the electrode carries the full scale.
