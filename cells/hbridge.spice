@@ -58,7 +58,7 @@ xpc y c m2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 p
 .ends hb_nor3
 
 * VDD level detector, high once VDD is well above the level where the shifters hold
-.subckt hb_por VDD VSS ok okb
+.subckt hb_por VDD VSS ok okb low
 xdiv1 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ equal diodes with their own wells divide VDD by 3 at any current
 xdiv2 tap tap d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xdiv1
 xdiv3 VSS VSS tap tap sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xdiv1
@@ -73,6 +73,18 @@ xboot VDD low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.
 xout_n ok low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the inverter NFET
 xout_p ok low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, so ok stays low while low lags the ramp
 xhold VSS ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, holds ok low on a fast ramp
+
+* Reset from a stored charge once VDD has fallen a threshold below it. The
+* pull-up alone is far too weak at 1 V to raise low, and the divider leaves
+* about 0.55 V on tap after a fall, enough for the sense NFET to hold low down.
+xcharge VDD VDD keep VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keep follows VDD up, not down
+xstore VSS keep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ gate capacitor, several times low
+xreset low VDD keep keep sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ own well on keep, so keep never leaks into a low VDD
+xclear_up clear VDD keep keep sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xreset, weaker than the stack below from about 1 V under keep
+xclear_dn1 clear VDD c1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ three longest devices in series, drain keep slowly at 1 V
+xclear_dn2 c1 VDD c2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclear_dn3 c2 VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclear tap clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ empties tap in nanoseconds, off at any VDD from a cold start
 xinv VDD VSS ok okb hb_inv
 .ends hb_por
 
@@ -92,7 +104,7 @@ xls_arm VDD VDDL VSS armed armed_h armed_hb lvlshift
 * Block the gate from any VDDL or VDD loss until ARMED has been seen low again.
 * The level shifters keep their last state while VDDL is absent, so a stale
 * ARMED, EN and CODE would otherwise drive the bridge for a moment as VDDL returns.
-xpor VDD VSS vdd_ok vdd_okn hb_por
+xpor VDD VSS vdd_ok vdd_okn vdd_low hb_por
 xvl_not VDD VSS vddl_ok vddl_okn hb_inv
 xblk_r VDD VSS vddl_okn vdd_okn armed_h rearm hb_nor3
 xblk_q VDD VSS rearm blocked_n blocked hb_nor2
@@ -101,6 +113,7 @@ xblk_qn VDD VSS vddl_okn vdd_okn blocked blocked_n hb_nor3
 * gate on VDD, bias, VDDL and the armed logic
 xok_nand VDD VSS bias_ok vddl_ok armed_h ok_n hb_nand3
 xok_nor VDD VSS ok_n blocked vdd_okn arm_ok hb_nor3
+xok_low arm_ok vdd_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the detector's low node stays driven below 1 V, where the NOR is not
 xok_inv VDD VSS arm_ok arm_okn hb_inv
 xen_nand VDD VSS en_h arm_ok en_okb hb_nand2
 xen_inv VDD VSS en_okb en_ok hb_inv
