@@ -217,8 +217,12 @@ Review of the first landing
        nanoseconds and 116 uA (2 pC) flowed into the electrode.
      - serious
      - The gate also needs a VDD level detector in the hbridge cell (a
-       three-PFET divider and a trip NFET with hysteresis).
-     - startup bench, row startup_vdd_rise at every corner
+       three-PFET divider and a trip NFET with hysteresis). A charge stored
+       from the last VDD high resets the detector and holds arm_ok low after
+       any VDD loss.
+     - startup bench, row startup_vdd_rise at every corner; gate bench, row
+       gate_vdd_open (returns after a fast and a slow fall, dips to 0 V and
+       1 V) at every corner, with the first detector as its planted fault
    * - E4
      - The terminal current overshot to 1.28 to 1.74 times full scale for 80
        to 140 ns at each phase start.

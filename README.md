@@ -34,7 +34,7 @@ A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ig
 
 ## Results
 
-All figures come from schematic simulations with junction areas and estimated wire loads, made by `signoff run signoff/funistim.toml` as `.ci/run` calls it. Nothing here comes from the model, and only the startup rows come from an extracted layout (vi and hbridge extracted, the other blocks schematic). The drawn core has its own figures under Layout. The run column names the bench and the corners of that run.
+All figures come from schematic simulations with junction areas and estimated wire loads, made by `signoff run signoff/funistim.toml` as `.ci/run` calls it. Nothing here comes from the model, and only the startup and gate rows come from an extracted layout (vi and hbridge extracted, the other blocks schematic). The drawn core has its own figures under Layout. The run column names the bench and the corners of that run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -58,6 +58,7 @@ All figures come from schematic simulations with junction areas and estimated wi
 | Lowest terminal voltage over every startup case (startup_vmin) | -0.3 V | -0.040 V (tt), -0.034 V (slow_cold), -0.050 V (fast_hot) | startup, three corners, extracted |
 | Electrode current over any 1 us while VDD rises (startup_vdd_rise) | 0.2 uA | 0.076 (tt), 0.039 (slow_cold), 0.076 uA (fast_hot) | startup, three corners, extracted |
 | Raw peak electrode current while VDD rises | reported | 115 (tt), 110 (slow_cold), 122 uA (fast_hot), in spikes of about 1 ns that carry about 50 fC each and almost no net charge | startup, three corners, extracted |
+| Lowest VDD at which the bridge gate opens, over a first ramp, two returns from 0 V and dips to 0 V and 1 V (gate_vdd_open) | 2.0 V | 2.73 V (tt), 3.06 V (slow_cold), 2.64 V (fast_hot) | gate, three corners, extracted |
 | Peak electrode current with VDDL held off, VDD first | no phase | 5.1 (tt), 7.4 (slow_cold), 3.8 uA (fast_hot) for about 2 ns as VDD passes 1.2 to 1.5 V | startup, three corners, extracted |
 | Peak electrode current after VDD returns with no frame | no current | below 0.001 uA at each corner | startup, three corners, extracted |
 | Peak electrode current after a 10 us VDDL dropout in a pulse | no phase | 119 (tt), 110 (slow_cold), 135 uA (fast_hot) for about 1 ns as the gate re-arms after the guard (see the design notes); no phase starts | startup, three corners, extracted |
@@ -66,7 +67,7 @@ All figures come from schematic simulations with junction areas and estimated wi
 | DAC droop over 1 ms at 85 C (droop) | reported | -0.18 (tt), -0.09 (slow_cold), -0.39 LSB (fast_hot) | droop, three corners at 85 C |
 | Sequencer checks (sequencer, own row) | 0 failures | 0 of 22 checks failed | sequencer, Icarus |
 
-The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason. Four points are open beyond the rows: a phase start overshoots at the terminal to 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns (settle bench), the VDD level detector of the bridge gate reads high from about 1 V when VDD returns 15 us after a loss instead of tripping at 2.3 to 3.1 V, and VREF draws up to 0.9 mA while VDD ramps. The startup bench takes 8 to 11 minutes a corner on the extracted core, against 2 minutes in the plan's budget. The design notes give the measurements.
+The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason. Three points are open beyond the rows: a phase start overshoots at the terminal to 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns (settle bench), and VREF draws up to 0.9 mA while VDD ramps. The startup bench takes 8 to 11 minutes a corner on the extracted core, against 2 minutes in the plan's budget. The design notes give the measurements.
 
 ## Layout
 
@@ -82,9 +83,9 @@ In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units)
 |---|---|---|---|---|
 | vi_pm, sense loop phase margin | at least 55 deg | 55.9 | 55.0 | 51.6 (not met) |
 | vi_att_pm, attenuator loop phase margin | at least 55 deg | 73.5 | 73.8 | 73.2 |
-| balance, positive against negative full scale | at most 0.5% | 0.014 | 0.009 | 0.014 |
+| balance, positive against negative full scale | at most 0.5% | 0.015 | 0.011 | 0.015 |
 
-Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. Extraction puts 4837 fF of wiring in vi and 2090 fF in hbridge. The sense loop loses 5 to 9 degrees against the schematic (61.7, 59.7 and 60.7 deg) to the capacitance of the string taps (4.9 fF each on average) and the tree nodes (6.4 fF), see the design notes, Layout.
+Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. Extraction puts 4837 fF of wiring in vi and 2151 fF in hbridge. The sense loop loses 5 to 9 degrees against the schematic (61.7, 59.7 and 60.7 deg) to the capacitance of the string taps (4.9 fF each on average) and the tree nodes (6.4 fF), see the design notes, Layout.
 
 ## Using the project
 
@@ -121,5 +122,6 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S |
 | trim, compliance | the trim procedure (`funistim/trim.py`), then full scale against 200 uA, or 15 kohm against 1 kohm at 4.5 V |
 | sequencer | the RTL sequencer in Icarus: guard interval after any bridge opening, reset while VDDL is absent |
+| gate | bias and H-bridge with ARMED, bias_ok and vddl_ok high, through a first VDD ramp, returns after a fast and a slow fall, and dips to 0 V and 1 V, with the lowest VDD at which the gate opens |
 
 The design review is in `doc/design_review.rst` and the failures met during design, with their causes and fixes, in `doc/design_notes.md`.

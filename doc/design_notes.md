@@ -22,9 +22,17 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **A floating pair of terminals during the low-side change.** The low switches changed over break-before-make, so both terminals floated for the dead time. They now make before they break, which is safe because the pair changes only after the guard interval.
 - **Nanosecond spikes of the electrode probe.** Every switch event moves the common mode of both terminals by a few tens of millivolts, and the probe then reads the charge of the 100 fF route and junction capacitance of the far terminal, up to 180 uA on the schematic and 235 uA on the extracted core (fast_hot) for well under a nanosecond (peak figures of the startup bench). That is a charge of tens of femtocoulombs. The VDD-rise figure therefore averages the probe current over 1 us, which still reads 2 uA for the 2 pC of the low-VDD gate opening above.
 - **The VDD-rise row no longer sees a fault of the VDD level detector.** With the detector's sense NFET taken from two thirds of VDD instead of the one-third tap, the detector rises at 1.72 V instead of 2.72 V (hbridge cell run, tt, 10 us ramp), but the startup bench on the extracted core read 0.0762 uA against 0.0761 uA without the fault (tt). Schematic runs of the bench at tt with arm_ok probed, with and without the fault, show why. In both runs arm_ok stays low through the first ramp, where VDDL is absent, and through the second until ARMED rises at 153.6 us with VDD at 4.8 V, because the logic is still in reset or running its guard. The row therefore guards the electrode rather than the detector, so it carries no planted fault of the detector, and a [[fault]] entry would also rerun the whole startup bench at three corners. The averaging is checked by the tests of the startup figures, where a 2 pC pulse in a VDD ramp reads 2 uA.
-- **Open: the VDD level detector keeps a stale high output after a VDD loss.** When VDD falls, `ok` follows it down through the output PFET and is left floating at 0.28 to 0.38 V on the hold capacitor once VDD is 0. When VDD returns 15 us later, the detector reads high from about 1 V on, at 0.82 (tt), 0.88 (slow_cold) and 1.10 V (fast_hot) of `ok` at VDD = 1.0, 0.9 and 1.1 V, instead of tripping at 2.3 to 3.1 V as it does from a cold start (hbridge cell runs with a 10 us ramp, down and up). The startup bench shows the same in its second ramp (`vdd_ok` equals VDD from 1.5 V on, schematic, tt). The high output disables the extra hysteresis pull-up, so the stale state holds itself. In the startup bench the gate stays closed because ARMED is still low, but on a slower VDD return ARMED could rise while VDD is still below the level where the level shifters are valid. A fix needs `ok` discharged, or `low` pulled to VDD, while VDD is below the trip level, and a bench case with a slow VDD return to show it.
 - **The startup run took 15 minutes on the extracted core.** At tt it needed 885 s of CPU and 45,000 time points for 166 us, against 2 minutes in the plan's budget. Three things set its cost. The 9 ns step limit alone puts 18,400 points on 166 us, ngspice lowers trtol from 7 to 1 for any XSPICE device, and the default sparse solver is slow on the 6,500 equations of the whole circuit. The deck now uses KLU and sets `xtrtol=7` in its control block, which cut the run to 32,000 points and 495 s at tt with figures that moved by under 0.3% (lowest terminal -0.0402 against -0.0401 V, VDD-rise figure 0.0759 against 0.0761 uA). This is still open. The runs take 8.3 (tt), 9.2 (slow_cold) and 11.0 minutes (fast_hot) of wall time at 0.63 GB each, and the step limit that the co-simulation tick needs keeps them well above the budget.
 - **A VREF current pulse while VDD ramps.** With VREF present, each bit's VREF-side PFET cannot turn off until VDD nears VREF while the VSS-side NFET already conducts, so VREF draws up to 0.76 (tt), 0.62 (slow_cold) and 0.89 mA (fast_hot) while VDD passes about 1 to 2.5 V. The startup bench on the extracted core and DAC block runs (10 us ramp, code 0, VDDL absent) give the same peaks. In the block runs the plate switches carry 467, 387 and 549 uA of it (at most 112, 94 and 129 uA in a 16-unit bit), and the VREF-supplied inverters that drive the VSS-side PFETs carry 29, 24 and 35 uA each, for about 1 us. The bottom plates never go more than 0.5 mV below VSS or above VREF, so no switch junction is forward biased and no switch sees more than VREF from drain to source. When the plates fall back to VSS, from VDD = 1.24 to 1.29 V on, the DAC output (the top plate of the array) follows them to -0.45 (tt), -0.48 (slow_cold) and -0.40 V (fast_hot) and stays below -0.1 V for 0.82 us, until the reset switches clear it. That forward-biases the n+ drains of the reset switches by at most 0.48 V while no frame can be valid. Its junction current was not measured. No row covers the pulse, and the startup bench prints its peak.
+
+## H-bridge
+
+The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD level detector (hb_por) holds the bridge gate, and prints the lowest VDD at which arm_ok rises above half VDDL over a first ramp, two returns from 0 V and three dips.
+
+- **The VDD level detector kept a stale high output after a VDD loss.** When VDD fell, `ok` followed it down through the output PFET and was left at 0.28 to 0.38 V, and the divider left about 0.55 V on `tap`, because its PFET diodes stop conducting well above 0 V. The sense NFET then held `low` down when VDD returned, and the detector read high from about 1 V, at 0.82 (tt), 0.88 (slow_cold) and 1.10 V (fast_hot) of `ok` at VDD = 1.0, 0.9 and 1.1 V, instead of tripping at 2.3 to 3.1 V (hbridge cell runs, 10 us ramp down and up). In the gate bench the old detector opens the gate at 0.90 V after a 15 us loss (tt, extracted hbridge), so it is kept as the planted fault of the row gate_vdd_open. The detector now stores VDD less one NFET threshold on a 64 um² gate capacitor (`keep`), which a diode lets follow VDD up but not down. Once VDD is a PFET threshold below `keep`, one PFET pulls `low` up and a second one drives `clear`, which empties `tap` through an NFET. `clear` has a pull-down of three long NFETs on VDD, so the reset releases as VDD returns to about 1 V below `keep`. Both PFETs sit in a well on `keep`, because a well on VDD would drain the charge into a falling VDD. From a cold start `keep` stays below VDD and none of this conducts, so the first trip is unchanged and the detector still draws 2.3 uA at 5 V (tt, cell run). After a short loss it trips later, at up to 3.5 V (slow_cold, 1 us return, cell run).
+- **A coupling capacitor on `tap` did not survive extraction.** A first fix coupled `tap` to VDD with a small gate capacitor, so that a fall took `tap` down with VDD. In schematic cell runs the detector rose at 2.1 V or more in every case, but the layout puts about 10 fF of wiring from `tap` to VSS, and with the extracted hbridge a return after a 15 us loss opened the gate at 0.97 V at slow_cold. The ratio of two small capacitances sets the level of this fix, so it was replaced by the active clear above, which holds with 10 fF added to `tap` and `keep` in cell runs.
+- **arm_ok rose with VDD on a fast return.** With the detector fixed, a 1 us return after a 10 us fall still read 0.95 V at slow_cold (extracted hbridge). Below about 1 V none of the VDD-domain gates drives its output. arm_ok was left at 0.44 V after the fall, and its PFET junctions coupled it up to 0.81 V at VDD = 0.95 V, while `vdd_okn` was still near 0 V. The detector's `low` node is driven from `keep` at any VDD after a loss, so it is now a port of hb_por and pulls arm_ok down through its own NFET.
+- **The gate bench needs ARMED to fall.** The re-arm latch blocks the gate after every VDD loss until ARMED is seen low, so with ARMED held high the gate would never open. The bench drops ARMED for 100 ns every 2 us, which puts each opening up to 2 us after the detector trips, and holds EN low, because arm_ok does not depend on EN and a phase at every ARMED pulse made the run about 60% longer. With ngspice's default reltol of 1e-3 the run takes about 30 s a corner.
 
 ## Bias
 
