@@ -67,7 +67,7 @@ All figures come from schematic simulations with junction areas and estimated wi
 | DAC droop over 1 ms at 85 C (droop) | reported | -0.18 (tt), -0.09 (slow_cold), -0.39 LSB (fast_hot) | droop, three corners at 85 C |
 | Sequencer checks (sequencer, own row) | 0 failures | 0 of 22 checks failed | sequencer, Icarus |
 
-The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason. Three points are open beyond the rows: a phase start overshoots at the terminal to 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns (settle bench), and VREF draws up to 0.9 mA while VDD ramps. The startup bench takes 8 to 11 minutes a corner on the extracted core, against 2 minutes in the plan's budget. The design notes give the measurements.
+The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason. Four points are open beyond the rows: a phase start overshoots at the terminal to 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns (settle bench), VREF draws up to 0.9 mA while VDD ramps, and on a slow VDD rise ARMED can rise before the VDD level detector trips, which leaves the bridge gate blocked until the next reset. The startup bench takes 8 to 11 minutes a corner on the extracted core, against 2 minutes in the plan's budget. The design notes give the measurements.
 
 ## Layout
 
