@@ -24,6 +24,7 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **The VDD-rise row no longer sees a fault of the VDD level detector.** With the detector's sense NFET taken from two thirds of VDD instead of the one-third tap, the detector rises at 1.72 V instead of 2.72 V (hbridge cell run, tt, 10 us ramp), but the startup bench on the extracted core read 0.0762 uA against 0.0761 uA without the fault (tt). Schematic runs of the bench at tt with arm_ok probed, with and without the fault, show why. In both runs arm_ok stays low through the first ramp, where VDDL is absent, and through the second until ARMED rises at 153.6 us with VDD at 4.8 V, because the logic is still in reset or running its guard. The row therefore guards the electrode rather than the detector, so it carries no planted fault of the detector, and a [[fault]] entry would also rerun the whole startup bench at three corners. The averaging is checked by the tests of the startup figures, where a 2 pC pulse in a VDD ramp reads 2 uA.
 - **The startup run took 15 minutes on the extracted core.** At tt it needed 885 s of CPU and 45,000 time points for 166 us, against 2 minutes in the plan's budget. Three things set its cost. The 9 ns step limit alone puts 18,400 points on 166 us, ngspice lowers trtol from 7 to 1 for any XSPICE device, and the default sparse solver is slow on the 6,500 equations of the whole circuit. The deck now uses KLU and sets `xtrtol=7` in its control block, which cut the run to 32,000 points and 495 s at tt with figures that moved by under 0.3% (lowest terminal -0.0402 against -0.0401 V, VDD-rise figure 0.0759 against 0.0761 uA). This is still open. The runs take 8.3 (tt), 9.2 (slow_cold) and 11.0 minutes (fast_hot) of wall time at 0.63 GB each, and the step limit that the co-simulation tick needs keeps them well above the budget.
 - **A VREF current pulse while VDD ramps.** With VREF present, each bit's VREF-side PFET cannot turn off until VDD nears VREF while the VSS-side NFET already conducts, so VREF draws up to 0.76 (tt), 0.62 (slow_cold) and 0.89 mA (fast_hot) while VDD passes about 1 to 2.5 V. The startup bench on the extracted core and DAC block runs (10 us ramp, code 0, VDDL absent) give the same peaks. In the block runs the plate switches carry 467, 387 and 549 uA of it (at most 112, 94 and 129 uA in a 16-unit bit), and the VREF-supplied inverters that drive the VSS-side PFETs carry 29, 24 and 35 uA each, for about 1 us. The bottom plates never go more than 0.5 mV below VSS or above VREF, so no switch junction is forward biased and no switch sees more than VREF from drain to source. When the plates fall back to VSS, from VDD = 1.24 to 1.29 V on, the DAC output (the top plate of the array) follows them to -0.45 (tt), -0.48 (slow_cold) and -0.40 V (fast_hot) and stays below -0.1 V for 0.82 us, until the reset switches clear it. That forward-biases the n+ drains of the reset switches by at most 0.48 V while no frame can be valid. Its junction current was not measured. No row covers the pulse, and the startup bench prints its peak.
+- **The extracted whole driver ran for over 26 minutes a bench.** With vi and hbridge taken from their extraction, the function bench took 26 minutes at tt and passed the 30-minute limit at fast_hot. Step sizes showed 30 ps steps for as long as an SPI frame lasted, because each logic pin was driven through 50 ohm into 2 pF and the solver followed every edge of that 100 ps time constant. The logic pins now have no capacitor (only the co-simulated logic reads them), every simulation uses the KLU solver, and the co-simulated decks keep ngspice's default trtol of 7 and save only the vectors they measure. The function bench then took 16 minutes at tt with the limit cycle below still in the circuit and about 3 minutes a corner without it (function and settle runs at three corners, extracted core).
 
 ## H-bridge
 
@@ -95,6 +96,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **The code-0 current at fast_hot is a sum of three bottom-rail errors.** In the offset bench at fast_hot (schematic, no mismatch) the buffer output sits at 7.5 mV at code 0, the attenuator node at 8.7 mV and the tap at 7.4 mV over 4.4 mV at `h`, which gives 1.0 uA. The 0.05 uA read after full scale is not a steady state: the step down drives `pg` to OTA2's ceiling, from where it creeps back by about 10 mV per microsecond. In V-I block runs with an ideal 0 V input, lowering the folding nodes (nc from a 2 by 7 um diode) kept the PMOS pairs out of triode and cut the current from 0.66 to 0.43 uA, a higher PMOS cascode bias for both OTAs gave 0.42 uA but broke OTA1 at 4.5 V, and a separate higher cascode bias for OTA2 alone left it unchanged. This is open.
 - **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
 - **The bridge cell cannot be closed at an operating point.** vi_ac needs gmin stepping for every operating point, which leaves the bridge's re-arm latch blocked with ARMED high, whatever .nodeset is given and whether or not an operating point with ARMED low comes first. vi_ac therefore loads the mirror with the bridge's own switch cells (hb_tg), the positive pair closed and the other pair and the dump open, and checks that the electrode carries the full scale.
+- **A limit cycle of the attenuator loop after a large step.** After the offset work the function bench read 101 to 104 uA at half scale against 98.7 uA (tt, schematic and extracted alike), and the dnl bench read 16 to 32 LSB. After a step from full scale or from code 64 to half scale, the attenuator node swung between 1.1 and 2.4 V at about 17 MHz. Both input pairs of OTA1 switched fully every half-period, its 24 kohm loads turned off, and `g1` was left undriven while xm1 carried the full-scale current. The equilibrium itself is stable, so vi_ac could not show it. OTA1's NMOS tail was halved to 5 uA and the capacitor on `g1` doubled to 1 pF, and the vi_step bench now steps the converter and holds the swing of `att` to 1 mV (rows att_cycle and att_settle). The planted fault att_cap_slip leaves the capacitor at 0.5 pF, which gave a swing of 1.54 V at tt (vi_step, extracted).
 
 ## Layout
 
