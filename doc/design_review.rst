@@ -209,7 +209,9 @@ Review of the first landing
        offset spread from -18 to +44 LSB (dnl bench, 30 samples at tt).
      - serious
      - Degenerated current sources and larger input pairs in the buffer and
-       both OTAs. @E2FIX@
+       both OTAs, which put the offset of 30 samples at tt within -4.64 to
+       +3.02 LSB (offset bench, schematic). Code 0 at fast_hot still leaves
+       about 1.0 uA and stays open in the pending list.
      - offset bench, rows offset (5 LSB in each of 30 samples at tt) and
        zero_code (1 LSB at every corner); function row at every corner
    * - E3
@@ -227,7 +229,11 @@ Review of the first landing
      - The terminal current overshot to 1.28 to 1.74 times full scale for 80
        to 140 ns at each phase start.
      - minor
-     - @E4FIX@
+     - Open. The peak is the charging current of the sense-loop compensation
+       capacitor (xcc2), which the output mirror copies 16 times, and not
+       slewing of ``pg``. A larger capacitor made it worse (1.71 to 1.81
+       times at tt). After the offset work it reads 1.50 (slow_cold) to 2.47
+       (fast_hot) times full scale (settle bench, extracted core).
      - settle bench, stretch row overshoot (peak ratio 1.1)
    * - E5
      - The 21,000-cycle phase timeout let a phase whose next frame was lost
@@ -266,7 +272,10 @@ Review of the first landing
    * - E9
      - The startup run needed over 8 minutes and about 1.8 GB at fast_hot.
      - minor
-     - The bench saves only the vectors its figures read. @E9FIX@
+     - The bench saves only the vectors its figures read and keeps ngspice's
+       default trtol, so it needs about 630 MB and 8 to 11 minutes a corner
+       on the extracted core. That is still above the plan's 2 minutes and
+       stays open in the pending list.
      - CI time printed by .ci/run
    * - E10
      - A polarisable electrode keeps charge between phases, and a second

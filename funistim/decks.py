@@ -157,7 +157,7 @@ POWER_STOP_US = 21.0
 # Codes of the DNL bench, each held 4.5 us after its reset
 DNL_CODES = [0, 32, 511, 512, 1023]
 DNL_HOLD_US = 4.5
-DNL_RESET_NS = 100.0
+DNL_RESET_NS = 300.0
 DNL_GAP_NS = 50.0
 
 

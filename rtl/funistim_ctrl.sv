@@ -2,7 +2,8 @@
 
 module funistim_ctrl #(
     parameter int INTERPHASE_CYCLES = 160,
-    parameter int TIMEOUT_CYCLES    = 19990
+    parameter int TIMEOUT_CYCLES    = 19990,
+    parameter int DAC_RESET_CYCLES  = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -76,7 +77,7 @@ module funistim_ctrl #(
     logic        last_dir;
     logic        closed_once;
     logic [7:0]  guard;
-    logic [1:0]  reset_count;
+    logic [3:0]  reset_count;
     logic [14:0] phase_time;
 
     assign frame_en   = shift[15];
@@ -138,7 +139,7 @@ module funistim_ctrl #(
                     last_dir    <= frame_dir;
                     closed_once <= 1'b1;
                     phase_time  <= '0;
-                    reset_count <= 2'd1;
+                    reset_count <= 4'(DAC_RESET_CYCLES - 2);
                     state       <= RESET;
                 end
             end else if (en && phase_time >= 15'(TIMEOUT_CYCLES - 1)) begin
@@ -156,15 +157,15 @@ module funistim_ctrl #(
                         last_dir    <= pend_dir;
                         closed_once <= 1'b1;
                         phase_time  <= '0;
-                        reset_count <= 2'd1;
+                        reset_count <= 4'(DAC_RESET_CYCLES - 2);
                         state       <= RESET;
                     end
                     RESET: begin
-                        if (reset_count == 2'd0) begin
+                        if (reset_count == 4'd0) begin
                             dac_rst <= 1'b0;
                             state   <= RUN;
                         end else begin
-                            reset_count <= reset_count - 2'd1;
+                            reset_count <= reset_count - 4'd1;
                         end
                     end
                     RUN: code <= pend_code;

@@ -30,7 +30,7 @@ The DAC is a 10-bit split array on cap_mim_m3_1, reset and reloaded at every fra
 | TRIM[5:0] | input | VDDL | static full-scale trim, 32 is the middle, a larger code gives a larger full scale |
 | ELA, ELB | output | VDD | electrode terminals, positive current flows out of ELA |
 
-A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ignored bits and CODE (bits 9 to 0). It loads when CS_N rises after exactly 16 SCLK rising edges. A phase that reverses DIR, and any phase that closes the pair opposite to the last one, waits for a 160-cycle (8 us) interval after the bridge opened. The same interval runs after every reset, and ARMED rises only when it has run, so a frame sent earlier waits for ARMED. EN falls by itself 19,990 cycles after a load, so a phase whose next frame is lost ends within 1 ms of the CS_N edge that loaded it, with 200 ns left for the path to the bridge.
+A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ignored bits and CODE (bits 9 to 0). It loads when CS_N rises after exactly 16 SCLK rising edges. Each load holds the DAC in reset for 6 CLK cycles (300 ns) before the new code is applied. A phase that reverses DIR, and any phase that closes the pair opposite to the last one, waits for a 160-cycle (8 us) interval after the bridge opened. The same interval runs after every reset, and ARMED rises only when it has run, so a frame sent earlier waits for ARMED. EN falls by itself 19,990 cycles after a load, so a phase whose next frame is lost ends within 1 ms of the CS_N edge that loaded it, with 200 ns left for the path to the bridge.
 
 ## Results
 
@@ -97,17 +97,30 @@ Run the whole driver at typical (the function bench, which prints the full scale
 make typical
 ```
 
+Draw the core (vi and hbridge) into `build/gds/`, and render its picture:
+
+```
+make layout
+make layout-picture
+```
+
+Run each block's shortest bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`):
+
+```
+make crossings
+```
+
 Run the tests of the Python measurements and the trim procedure:
 
 ```
 make test
 ```
 
-`.ci/run` installs the Python test tools, builds the controller for co-simulation, checks that the generated decks match their generator, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs the Python test tools, builds the controller for co-simulation, draws the core, checks that the generated decks match their generator, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Benches
 
-Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks`), and their figures are computed after each run by `funistim/post.py`. The controller runs in them as a d_cosim model on Icarus. SCLK, CS_N, MOSI and RST_N are PWL sources with 2 ns edges through 50 ohm and 2 pF. The 20 MHz clock is an event-driven oscillator inside the co-simulation, because an analog clock pin made each run about ten times longer, and the controller's outputs reach the level shifters through a 0.35 ns delay and a 1.8 V buffer stage. VREF is fed through 100 ohm with no bypass capacitor, and the electrode is 15 kohm parallel 100 pF unless a bench says otherwise.
+Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks`), and their figures are computed after each run by `funistim/post.py`. The controller runs in them as a d_cosim model on Icarus. SCLK, CS_N, MOSI and RST_N are PWL sources with 2 ns edges through 50 ohm, with no pin capacitor because only the co-simulated logic reads them. The 20 MHz clock is an event-driven oscillator inside the co-simulation, because an analog clock pin made each run about ten times longer, and the controller's outputs reach the level shifters through a 0.35 ns delay and a 1.8 V buffer stage. VREF is fed through 100 ohm with no bypass capacitor, and the electrode is 15 kohm parallel 100 pF unless a bench says otherwise.
 
 | Bench | What it runs |
 |---|---|
@@ -116,7 +129,9 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | balance | a +FS phase, a reversal and a -FS phase of the same length, with the net charge |
 | power | supply power at full scale, less the delivered current |
 | startup | VDD first with VDDL held off for 10 us after VDD is up, VDDL dropped 10 us and 1 us and a 1 us RST_N pulse in +FS pulses, VDD cycled with VDDL present, bias start-up time, lowest terminal voltage and electrode currents |
-| dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs into 1 kohm parallel 100 pF, under mismatch |
+| dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs, each after a 300 ns DAC reset as the logic makes it, into 1 kohm parallel 100 pF, under mismatch |
+| offset | buffer, V-I converter and bridge from a DAC-level source through 1 kohm, codes 32 and 1023 for the transfer's code-0 intercept and code 0 before and after full scale, under mismatch at tt |
+| vi_step | V-I converter stepped from full scale and from code 64 to half scale, with the swing and settling of the attenuator node |
 | buffer_ac, vi_ac | loop gain of the buffer and of both V-I loops, with the V-I output resistance |
 | bridge | V-I converter and H-bridge at full scale, trim 32, 2.5 us in each direction, for the core's balance row |
 | droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S |

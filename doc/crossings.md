@@ -35,3 +35,20 @@ Two results miss. The attenuator loop has 48.8 degrees of phase margin at ff_hot
 ## Bridge
 
 The bridge bench was added to the crossings later. Run alone with `signoff sim crossings/crossings.toml bridge --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic -j 1` on the schematic cells, it gives a mismatch of 0.0083% (ss_cold), 0.0132% (ff_hot_low), 0.0089% (ss_low_rc) and 0.0146% (ff_high_rc) against the 0.5% of the balance row, at full-scale currents of 205.6, 224.3, 239.1 and 169.5 uA.
+
+## Run on the repaired circuits
+
+Command: `make crossings`, which runs `signoff sim crossings/crossings.toml bias_start droop buffer_ac vi_ac bridge --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic --out build/crossings -j 2`, on the schematic cells after the offset, attenuator and bridge-gate repairs (2 minutes on two cores). vi_ac runs twice at each crossing, once for vi_pm and once for the vi_att_pm_4v5 row, and both give the same figures because every crossing is at 4.5 V.
+
+| Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
+|---|---|---|---|---|---|
+| bias_start.err_pct (bias current in uA) | 0.0 (8.04) | 0.0 (16.32) | 0.0 (10.97) | 0.0 (9.19) | 5 % |
+| droop.droop_lsb at 85 C | -0.10 | -0.38 | -0.11 | -0.29 | reported |
+| buffer_ac.pm_deg | 66.9 | 59.5 | 64.0 | 64.9 | 55 deg |
+| vi_ac.pm_deg | 60.3 | 61.0 | 60.8 | 63.6 | 55 deg |
+| vi_ac.att_pm_deg | 73.0 | 77.7 | 75.9 | 76.7 | 55 deg |
+| vi_ac.rout_mohm | 6.0 | 4.9 | **4.0** | 11.2 | 5 Mohm (plan) |
+| bridge.mismatch_pct | 0.0083 | 0.0132 | 0.0090 | 0.0146 | 0.5 % |
+
+Every row holds at every crossing. The attenuator loop at ff_hot_low now has 77.7 degrees, because OTA1's loads no longer enter triode at 4.5 V, and the vi_att_pm_4v5 row keeps that case at the three signed-off corners. The mirror's output resistance is still below the plan's 5 Mohm at ss_low_rc and just below it at ff_hot_low. That figure has no row, and the compliance row, which it serves, holds at slow_cold. These are schematic figures. On the extracted core the sense loop has less margin (see the README).
+

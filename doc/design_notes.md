@@ -60,6 +60,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **Bottom cascodes in triode at fast_hot.** With 12 kohm under the sinks and the cascode diode raised to match, the bottom cascodes had 0.1 V across them at fast_hot, because the class-AB node above them sits near 1 V, and the buffer kept 18 mV of offset at 0.1 V. The sink resistors were halved to 6 kohm, the cascodes widened to 16 um and the cascode diode shortened to L = 4 um (operating points at tt, slow_cold and fast_hot, 0.1 and 3.3 V).
 - **Open: 2.8 mV of systematic offset at 0.1 V at fast_hot.** The output NMOS is in triode near 0 V and the gain at 0.05 V is 41 dB (buffer_ac, fast_hot). At code 0 this offset passes to the attenuator node.
 - **Offset sample 4 came from the buffer's PMOS pair.** With the V-I loads enlarged (see the V-I converter), the offset samples spread from -5.36 to +3.91 LSB (offset bench, tt) and sample 4 was still outside, with errors of -10.8 mV (buffer), -4.1 mV (OTA1) and -1.0 mV (OTA2). Rerunning that sample with one device group enlarged at a time showed the buffer's PMOS pair as the cause (-7.3 mV at twice the width), against -10.2 mV for a top mirror of twice the width and -11.0 mV for sinks of twice the width. The top mirror of twice the width also cut buffer_pm to 59.6 degrees at fast_hot. The pair is now 20 by 5 um, which alone gave 58.6 degrees at fast_hot, and the Miller capacitors grew to 0.48 pF, which gives 65.8 (tt), 69.3 (slow_cold) and 62.1 degrees (fast_hot) (buffer_ac, schematic). With OTA2 back at its 20 by 2 um loads the 30 samples lie within -4.64 and +3.02 LSB, with deviations of 3.1 mV (buffer), 2.4 mV (OTA1) and 2.9 mV (OTA2) (offset bench, tt, schematic).
+- **DNL of -1 LSB from the DAC reset.** With the offset work's buffer the dnl bench read -1.01 to -0.91 LSB at the 511 to 512 step (two samples at tt, schematic and extracted alike), and -1.01 to +0.56 LSB over 30 samples once the Miller capacitors were back at 0.39 pF. Holding each code 9 us in place of 4.5 us changed nothing, and the buffer's DC transfer is smooth to 0.01 mV. The error came from the DAC reset. After the 150 ns reset the top plate is released while the buffer is still slewing from the previous code towards the reset level, so the input pair's gate capacitance leaves a charge on the floating top plate that depends on the previous code (here 32 before 511, and 511 before 512). The degenerated, slower buffer made it larger. A 400 ns reset in the dnl bench gave -0.08 to +0.09 LSB and a 300 ns reset -0.10 to +0.08 LSB (two samples each, tt, schematic). The logic now holds the DAC in reset for 6 cycles (300 ns), which adds 150 ns to every phase start, and the dnl bench follows it. Over 30 samples (extracted core, tt) 29 then lie within -0.24 to +0.23 LSB and sample 12 reads +2.03 LSB. That sample is open.
 
 ## V-I converter
 
