@@ -208,10 +208,11 @@ Review of the first landing
      - Code 0 left 1.13 uA at fast_hot, and under mismatch the transfer's
        offset spread from -18 to +44 LSB (dnl bench, 30 samples at tt).
      - serious
-     - Degenerated current sources and larger input pairs in the buffer and
-       both OTAs, which put the offset of 30 samples at tt within -4.64 to
-       +3.02 LSB (offset bench, schematic). Code 0 at fast_hot still leaves
-       about 1.0 uA and stays open in the pending list.
+     - Open. Degenerated current sources and larger input pairs in the
+       buffer and both OTAs narrowed the offset of 30 samples at tt to -4.64
+       to +3.02 LSB (offset bench, schematic), but on the final extracted
+       core it is -5.05 to +6.68 LSB with 5 samples outside 5 LSB. Code 0 at
+       fast_hot still leaves 0.78 uA. Both stay in the pending list.
      - offset bench, rows offset (5 LSB in each of 30 samples at tt) and
        zero_code (1 LSB at every corner); function row at every corner
    * - E3
