@@ -34,40 +34,37 @@ A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ig
 
 ## Results
 
-All figures come from schematic simulations with junction areas and estimated wire loads, made by `signoff run signoff/funistim.toml` as `.ci/run` calls it. Nothing here comes from the model, and only the startup and gate rows come from an extracted layout (vi and hbridge extracted, the other blocks schematic). The drawn core has its own figures under Layout. The run column names the bench and the corners of that run.
+The figures below come from the CI run of commit 4e0bb83 (`signoff run` on `signoff/funistim.toml` and `signoff/core.toml`, as `.ci/run` calls it, 1247 s on 8 cores). In every whole-driver bench and in vi_ac, vi_step, offset and gate, the V-I converter and the H-bridge are simulated from their Magic extraction (capacitance only), and bias, DAC and buffer from their schematics with junction areas and estimated wire loads. The Netlist column says which. signoff's own tables call all of these runs "schematic", which is listed in `signoff/pending`. Nothing here comes from the model, which is not built yet. Missed rows are on the pending list with their reasons and attempts.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| Full scale before trim, middle code (function_tt) | 190 to 210 uA at tt | 198.0 uA at tt; 178.9 uA at slow_cold and 222.8 uA at fast_hot (not held) | function, three corners |
-| Frame errors of the function sequence (function) | 0 | 0 at tt and slow_cold; 1 at fast_hot (code 0 leaves 1.13 uA), pending | function, three corners |
-| Current at code 0 after a frame | 1 LSB (0.2 uA) | 0.068 uA (tt), 0.119 uA (slow_cold), 1.13 uA (fast_hot) | function, three corners |
-| Lowest terminal voltage | -0.3 V | -0.197 V (tt), -0.190 V (slow_cold), -0.204 V (fast_hot) | function, three corners |
-| Full-scale error after trim, worst of 4.5, 5.0, 5.5 V (trim) | 1% | 0.28% (tt, code 34), 0.25% (slow_cold, code 51), 0.30% (fast_hot, code 10) | trim, three corners |
-| Drift of the trimmed full scale over -20 to 85 C (trim_drift) | reported | 2.10% (tt), 2.09% (slow_cold), 2.07% (fast_hot) | trim, three corners |
-| Trim step around the chosen code |  | 0.63 to 0.64% (tt), 0.71 to 0.72% (slow_cold), 0.55 to 0.56% (fast_hot) | trim, three corners |
-| Settling to 1%, 0 to full scale, worse direction (settle) | 2 us (stretch 1 us) | 0.65 us (tt), 0.85 us (slow_cold), 0.58 us (fast_hot) | settle, three corners |
-| Positive against negative full scale (balance) | 0.5% | 0.015% at each corner | balance, three corners |
-| Net charge of a +FS, reversal, -FS pulse | reported | 11.7 pC, 0.62% of one phase (tt); 0.61% (slow_cold); 0.43% (fast_hot) | balance, three corners |
-| 15 kohm against 1 kohm at 4.5 V after trim (compliance) | 1% | 0.14% (tt), 0.36% (slow_cold), 0.11% (fast_hot) | compliance, three corners |
-| DNL of the 511 to 512 step, 30 fixed-seed samples (dnl) | 0.75 LSB | -0.29 to +0.19 LSB | dnl, tt, 30 samples |
-| Buffer phase margin, worst input level (buffer_pm) | 55 deg | 78.9 (tt), 81.6 (slow_cold), 77.3 (fast_hot) | buffer_ac, three corners |
-| V-I sense loop phase margin, worst code and trim (vi_pm) | 55 deg | 62.6 (tt), 63.4 (slow_cold), 58.4 (fast_hot) | vi_ac, three corners |
-| V-I attenuator loop phase margin (vi_att_pm) | 55 deg | 79.5 (tt), 79.9 (slow_cold), 84.4 (fast_hot) | vi_ac, three corners |
-| Mirror output resistance at full scale | 5 Mohm (plan) | 10.0 (tt), 5.6 (slow_cold), 11.4 Mohm (fast_hot) | vi_ac, three corners |
-| Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us at tt and slow_cold (already within 5% at 4 V), 0.75 us at fast_hot | startup, three corners, extracted |
-| Lowest terminal voltage over every startup case (startup_vmin) | -0.3 V | -0.040 V (tt), -0.034 V (slow_cold), -0.050 V (fast_hot) | startup, three corners, extracted |
-| Electrode current over any 1 us while VDD rises (startup_vdd_rise) | 0.2 uA | 0.076 (tt), 0.039 (slow_cold), 0.076 uA (fast_hot) | startup, three corners, extracted |
-| Raw peak electrode current while VDD rises | reported | 115 (tt), 110 (slow_cold), 122 uA (fast_hot), in spikes of about 1 ns that carry about 50 fC each and almost no net charge | startup, three corners, extracted |
-| Lowest VDD at which the bridge gate opens, over a first ramp, two returns from 0 V and dips to 0 V and 1 V (gate_vdd_open) | 2.0 V | 2.73 V (tt), 3.06 V (slow_cold), 2.64 V (fast_hot) | gate, three corners, extracted |
-| Peak electrode current with VDDL held off, VDD first | no phase | 5.1 (tt), 7.4 (slow_cold), 3.8 uA (fast_hot) for about 2 ns as VDD passes 1.2 to 1.5 V | startup, three corners, extracted |
-| Peak electrode current after VDD returns with no frame | no current | below 0.001 uA at each corner | startup, three corners, extracted |
-| Peak electrode current after a 10 us VDDL dropout in a pulse | no phase | 119 (tt), 110 (slow_cold), 135 uA (fast_hot) for about 1 ns as the gate re-arms after the guard (see the design notes); no phase starts | startup, three corners, extracted |
-| Peak VREF current while VDD ramps from 0 | reported | 0.76 mA (tt), 0.62 mA (slow_cold), 0.89 mA (fast_hot); 0.25 (tt), 0.17 (slow_cold) and 4.6 nA (fast_hot) while VDD is 0 | startup, three corners, extracted |
-| Supply power at full scale less the output (power) | 3 mW | 1.82 mW | power, tt |
-| DAC droop over 1 ms at 85 C (droop) | reported | -0.18 (tt), -0.09 (slow_cold), -0.39 LSB (fast_hot) | droop, three corners at 85 C |
-| Sequencer checks (sequencer, own row) | 0 failures | 0 of 22 checks failed | sequencer, Icarus |
+| Figure | Limit | tt | slow_cold | fast_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| Full scale before trim, middle code (function_tt) | 190 to 210 uA at tt | 197.0 uA | 177.7 uA | 222.3 uA | extracted core | function |
+| Frame errors of the function sequence (function) | 0 | 0 | 0 | 1, code 0 leaves 0.78 uA (pending) | extracted core | function |
+| Lowest terminal voltage, function sequence | -0.3 V | -0.017 V | -0.014 V | -0.020 V | extracted core | function |
+| Full-scale error after trim, worst of 4.5, 5.0, 5.5 V (trim) | 1% | 0.42% (code 34) | 0.11% (code 52) | 0.28% (code 10) | extracted core | trim |
+| Drift of the trimmed full scale, -20 to 85 C (trim_drift) | reported | 2.40% | 2.42% | 2.31% | extracted core | trim |
+| Settling to 1%, 0 to full scale, worse direction (settle) | 2 us (stretch 1 us) | 1.31 us | 1.82 us | 1.07 us | extracted core | settle |
+| Peak over final current at a phase start (overshoot, stretch) | 1.1 | 1.77 | 1.50 | 2.47 | extracted core | settle |
+| Positive against negative full scale (balance) | 0.5% | 0.015% | 0.015% | 0.015% | extracted core | balance |
+| Net charge of a +FS, reversal, -FS pulse | reported | 32.6 pC, 1.75% of a phase | 63.6 pC, 3.82% | 13.9 pC, 0.65% | extracted core | balance |
+| 15 kohm against 1 kohm at 4.5 V after trim (compliance) | 1% | 0.14% | 0.36% | 0.11% | extracted core | compliance |
+| DNL of the 511 to 512 step, 30 samples (dnl) | 0.75 LSB | -0.24 to +1.94 LSB, sample 12 outside (pending) | | | extracted core | dnl, tt |
+| Code-0 intercept of the transfer, 30 samples (offset) | 5 LSB | -5.05 to +6.68 LSB, 5 outside (pending) | | | extracted core | offset, tt |
+| Current at code 0 (zero_code) | 0.195 uA | 0.074 uA | 0.126 uA | 0.78 uA (pending) | extracted core | offset |
+| Buffer phase margin, worst input level (buffer_pm) | 55 deg | 65.7 | 69.3 | 61.4 | schematic | buffer_ac |
+| V-I sense loop phase margin, worst code and trim (vi_pm) | 55 deg | 55.9 | 55.0 | 51.6 (pending) | extracted core | vi_ac |
+| V-I attenuator loop phase margin (vi_att_pm) | 55 deg | 74.9 | 69.4 | 80.8 | extracted core | vi_ac |
+| The same at 4.5 V (vi_att_pm_4v5) | 55 deg | 73.7 | 69.4 | 76.6 | extracted core | vi_ac |
+| Attenuator swing after large steps (att_cycle) | 1 mV | 2e-6 mV | 9e-7 mV | 2e-6 mV | extracted core | vi_step |
+| Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us | 0 us | 0.75 us | extracted core | startup |
+| Lowest terminal voltage of every startup case (startup_vmin) | -0.3 V | -0.039 V | -0.045 V | -0.046 V | extracted core | startup |
+| Electrode current while VDD rises, 1 us mean (startup_vdd_rise) | 0.2 uA | 0.070 uA | 0.035 uA | 0.068 uA | extracted core | startup |
+| Lowest VDD at which the bridge gate opens (gate_vdd_open) | 2.0 V | 2.73 V | 3.06 V | 2.64 V | extracted core | gate |
+| Supply power at full scale less the output (power) | 3 mW | 1.87 mW | | | extracted core | power |
+| DAC droop over 1 ms at 85 C (droop) | reported | -0.18 LSB | -0.09 LSB | -0.38 LSB | schematic | droop |
+| Sequencer checks (sequencer) | 0 failures | 0 of 22 | | | RTL | sequencer, Icarus |
 
-The power figure does not yet include the logic's own switching, because the logic runs as a d_cosim model in the whole-circuit benches. The rows of `signoff/pending` are still open, each with its reason. Four points are open beyond the rows: a phase start overshoots at the terminal to 1.28 (tt), 1.17 (slow_cold) and 1.74 (fast_hot) times full scale for 80 to 140 ns (settle bench), VREF draws up to 0.9 mA while VDD ramps, and on a slow VDD rise ARMED can rise before the VDD level detector trips, which leaves the bridge gate blocked until the next reset. The startup bench takes 8 to 11 minutes a corner on the extracted core, against 2 minutes in the plan's budget. The design notes give the measurements.
+The planted faults are caught: buffer_miller_slip (buffer_pm), att_cap_slip (att_cycle), vdd_detector_stale (gate_vdd_open) and, on the drawn core, mirror_cascode_swap (LVS). The power figure does not include the logic's own switching, because the logic runs as a d_cosim model. Two points have no row and are open. The net charge of a reversing pulse pair rose from about 0.6% of a phase to 0.65 to 3.82% with the offset repairs, and the DAC top plate dips to about -0.45 V while VDD ramps with VREF present (see the design notes).
 
 ## Layout
 
@@ -77,15 +74,15 @@ The power figure does not yet include the logic's own switching, because the log
 
 In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units) either side of M4 in the row below, with a dummy at each end and one under M6. The dummies have every terminal at VDD. M4 and each M5 unit have their own n-well, tied to d2 and d3 as in the netlist. The sense string, its taps and the tap tree share one group that is ordered along its signal nets and then reordered device by device while that shortens its high-impedance nets. These nets (the taps, the tree nodes, `tap`, `fb2`, `h`, `pg` and `fold`, set in `QUIET` in `layout/core.py`) take the lanes next to their row and their spine slots first, leave each transistor from whichever end of its source or drain stripe faces their track, raise a short transistor to the top of its row when they leave upwards, and have no other track in the lanes beside them. The reordering adds about 5 s to `make layout`. hbridge has rows of switches, level shifters and drive logic.
 
-`signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. The figures below are from that run.
+`signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. The figures below are from the CI run of commit 4e0bb83.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vi_pm, sense loop phase margin | at least 55 deg | 55.9 | 55.0 | 51.6 (not met) |
-| vi_att_pm, attenuator loop phase margin | at least 55 deg | 73.5 | 73.8 | 73.2 |
+| vi_pm, sense loop phase margin | at least 55 deg | 55.9 | 55.0 | 51.6 (not met, pending) |
+| vi_att_pm, attenuator loop phase margin | at least 55 deg | 74.9 | 69.4 | 80.8 |
 | balance, positive against negative full scale | at most 0.5% | 0.015 | 0.011 | 0.015 |
 
-Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. Extraction puts 4837 fF of wiring in vi and 2151 fF in hbridge. The sense loop loses 5 to 9 degrees against the schematic (61.7, 59.7 and 60.7 deg) to the capacitance of the string taps (4.9 fF each on average) and the tree nodes (6.4 fF), see the design notes, Layout.
+Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. Extraction puts 4921 fF of wiring in vi and 2151 fF in hbridge. The sense loop has 60 to 64 degrees on the schematic (crossings run) and loses 5 to 9 degrees to the capacitance of the string taps (about 5 fF each) and the tree nodes (about 6 fF), see the design notes, Layout.
 
 ## Using the project
 
