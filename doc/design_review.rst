@@ -179,6 +179,23 @@ Found during design
        corners), above the level where the level shifters are valid.
      - startup bench, row startup_vdd_rise (electrode current averaged over
        1 us while VDD rises, with VDDL absent and present)
+   * - D3
+     - After a large step to half scale the attenuator loop fell into a
+       17 MHz limit cycle (1.1 to 2.4 V at ``att``), because OTA1's input
+       pairs switched fully and its degenerated loads turned off. The
+       function bench read 101 to 104 uA at half scale.
+     - serious
+     - OTA1's NMOS tail is 5 uA and the capacitor on ``g1`` is 1 pF.
+     - vi_step bench, rows att_cycle and att_settle, with the planted fault
+       att_cap_slip
+   * - D4
+     - With the degenerated buffer the 511 to 512 step read -1 LSB, because
+       the DAC's top plate was released from its 150 ns reset while the
+       buffer was still slewing from the previous code.
+     - serious
+     - The logic holds the DAC in reset for 6 cycles (300 ns), and the dnl
+       bench follows it. This adds 150 ns to every phase start.
+     - dnl bench (one of 30 samples is still outside and is pending)
 
 Review of the first landing
 ---------------------------
