@@ -84,7 +84,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **Long loads cost phase margin.** L = 4 um loads in either OTA lowered the pole of the load mirror, and the attenuator margin fell to 57 degrees at tt. OTA1's loads stay at L = 2 um (now 40 um wide), with the source resistors only. 40 by 4 um loads in OTA2 cut its offset at the tap from 2.8 to 2.3 mV (offset bench, tt) but lowered the extracted sense margin at fast_hot from 47.1 to 43.9 degrees (core sign-off), so OTA2's loads are back at 20 by 2 um.
 - **More load degeneration broke OTA1 at full scale.** 49 kohm under OTA1's loads left them unable to carry the NMOS pair's current at slow_cold, and code 1023 gave 243 uA against 181 uA with 2.7 Mohm of output resistance (vi_ac). The loads keep 24 kohm.
 - **Open: current at code 0 at fast_hot is 0.88 uA in the offset bench.** OTA2's output stops 0.72 V below VDD at fast_hot, and the mirror still conducts there. The load resistors take 0.22 V of that headroom at fast_hot, since the bias currents are 1.72 times typical. After a full-scale code the same bench reads 0.023 uA.
-- **Open: the sense loop loses its margin after extraction, and every fix so far broke another row.** The drawn core gives 47.1 to 52.5 degrees (vi_ac, extracted, three corners), worst at code 512 with trim 32 at fast_hot and at code 16 at tt and slow_cold. Trim 32 selects t31, the node that carries xcc2, so no string resistance lies between that node and the tap to add a lead. At low codes the second pole is the string node loaded by xcc2, which sits at about the full-scale crossover divided by OTA2's gm times the tap resistance, and above the crossover the pair's signal current also goes through xcc2 straight into the string. During a phase start M2 must also supply xcc2's charging current, and the output mirror copies it. These fixes were tried:
+- **Open: the sense loop loses its margin after extraction, and every fix so far broke another row.** The drawn core gave 47.1 to 52.5 degrees (vi_ac, extracted, three corners), worst at code 512 with trim 32 at fast_hot and at code 16 at tt and slow_cold, and after the layout cut the tap and tree capacitance it gives 55.9 (tt), 55.0 (slow_cold) and 51.6 degrees (fast_hot) (CI run of commit 4e0bb83). Trim 32 selects t31, the node that carries xcc2, so no string resistance lies between that node and the tap to add a lead. At low codes the second pole is the string node loaded by xcc2, which sits at about the full-scale crossover divided by OTA2's gm times the tap resistance, and above the crossover the pair's signal current also goes through xcc2 straight into the string. During a phase start M2 must also supply xcc2's charging current, and the output mirror copies it. These fixes were tried:
   - 24 kohm in each source of OTA2's pair (about 13 uS) gave 61.0 to 64.8 degrees on the extracted core, but the 30 offset samples spread to -7.3 to +10.6 LSB (tap error deviation 6.7 mV against 2.8 mV), because every load and sink mismatch and the mismatch of the source resistors are divided by the lower gm. With the larger loads and buffer pair below it still gave -5.7 to +6.8 LSB.
   - xcc2 at 3.2 pF behind 24 kohm, with 4.1 pF on `pg`, gave 58.3 to 70.8 degrees on the extracted core and 62.9 to 75.1 degrees on the schematic, and the offset held, but the phase start settled in 2.03 and 2.21 us with a peak of 1.71 times full scale (settle bench, tt, extracted).
   - xcc2 at 2.4 pF behind 24 kohm, with 4.1 pF on `pg`, gave 58.6 (slow_cold), 59.9 (tt) and 61.4 degrees (fast_hot) on the extracted core, but settling took 1.91 us (tt) and 2.70 us (slow_cold), and at fast_hot the terminal current kept oscillating between 212 and 243 uA with a period of about 2.4 us (settle bench, extracted).
