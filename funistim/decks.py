@@ -161,6 +161,14 @@ DNL_RESET_NS = 300.0
 DNL_GAP_NS = 50.0
 
 
+# Trtol lines of every co-simulated deck
+DEFAULT_TRTOL = (
+    "* ngspice lowers trtol to 1 for any XSPICE device. Keep the default of 7,",
+    "* because the 9 ns step limit already bounds the steps near every event.",
+    "set xtrtol=7",
+)
+
+
 def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str],
                   saves: str, after_run: tuple[str, ...] = ()) -> str:
     lines = [f"* {title}", GENERATED, ""]
@@ -179,9 +187,7 @@ def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str
         "* Run from .control and quit, so the batch run does not repeat the co-simulation.",
         ".control",
         f"save {saves}",
-        "* ngspice lowers trtol to 1 for any XSPICE device. Keep the default of 7,",
-        "* because the 9 ns step limit already bounds the steps near every event.",
-        "set xtrtol=7",
+        *DEFAULT_TRTOL,
         "run",
         *after_run,
         "quit",
@@ -359,9 +365,8 @@ def startup_deck() -> str:
     lines += CORE_BLOCKS
     lines += [
         "",
-        "* Keep every step below the 10 ns co-simulation tick. KLU solves the",
-        "* extracted core's matrix about a fifth faster than the default solver.",
-        ".options method=gear klu",
+        "* Keep every step below the 10 ns co-simulation tick.",
+        ".options method=gear",
         f".tran 10n {STARTUP_STOP_US:g}u 0 9n",
         "",
         "* supply edges",
@@ -407,9 +412,7 @@ def startup_deck() -> str:
         ".control",
         f"save {STARTUP_SAVES}",
         "set wr_singlescale",
-        "* ngspice lowers trtol to 1 for any XSPICE device. Keep the default of 7,",
-        "* because the 9 ns step limit already bounds the steps near every event.",
-        "set xtrtol=7",
+        *DEFAULT_TRTOL,
         "run",
         "wrdata startup.dat i(vib_buf) i(vib_vi) i(vprobe)",
         "quit",
