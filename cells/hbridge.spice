@@ -171,8 +171,11 @@ xtg_dump VDD VSS iin VSS dump_on dump_onb hb_tg
 xdrain_a ELA arm_okn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ several kohm against under 100 ohm of a low switch
 xdrain_b ELB arm_okn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xdrain_a
 
-* VDDL-domain copy of vddl_ok for the logic reset, low whenever VDD is absent
-xvl_n vddl_okx vddl_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ overpowers the pull-up by far
+* VDDL-domain copy of vddl_ok for the logic reset, low whenever VDD is absent.
+* It also waits for the VDD detector, because ARMED rising before the detector
+* trips would leave the gate blocked on a slow VDD ramp.
+xvl_n vddl_okx vddl_ok vl_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ overpowers the pull-up by far
+xvl_v vl_s vdd_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xvl_n
 xvl_pull vddl_okx VSS VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ sub-uA pull-up from VDDL
 xvl_in vddl_ok_l vddl_okx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter on VDDL
 xvl_ip vddl_ok_l vddl_okx VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, only 1.62 V of gate drive

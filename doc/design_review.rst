@@ -196,6 +196,15 @@ Found during design
      - The logic holds the DAC in reset for 6 cycles (300 ns), and the dnl
        bench follows it. This adds 150 ns to every phase start.
      - dnl bench (one of 30 samples is still outside and is pending)
+   * - D5
+     - With VDDL and RST_N up, VDD rising from 1.4 to 3.4 V over 40 us let
+       the logic leave reset at about 1.6 V and raise ARMED before the VDD
+       detector tripped, so the re-arm latch stayed set and the +FS phase
+       loaded after the ramp delivered 7.5 pA (tt, schematic).
+     - serious
+     - The logic's reset (vddl_ok_l) also waits for the VDD detector, so
+       ARMED rises only after the trip.
+     - ramp bench, rows ramp_phase and ramp_vmin at every corner
 
 Review of the first landing
 ---------------------------

@@ -422,6 +422,59 @@ def startup_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
+# Slow VDD ramp with VDDL and RST_N already up: VDD lingers between the level
+# where vddl_ok rises and the VDD detector's trip for longer than the guard
+RAMP_VDD_US = (1.0, 2.4, 42.4, 43.4)
+RAMP_VDD_SLOW_V = (1.4, 3.4)
+RAMP_STEPS = [Step("fs", Frame(46000, word(1, 1, 1023)), 1.0, 8.0)]
+RAMP_STOP_US = 58.0
+
+
+def ramp_deck() -> str:
+    v0, v1 = RAMP_VDD_SLOW_V
+    t0, t1, t2, t3 = RAMP_VDD_US
+    stop = measure_time_us(RAMP_STEPS[0])
+    lines = ["* VDD ramp bench", GENERATED, ""]
+    lines += [".include ../cells/funistim.spice", ".include ctrl.inc", ""]
+    lines += [
+        "* supplies and reference",
+        f"vdd VDD 0 pwl(0 0 {t0:g}u 0 {t1:g}u {v0:g} {t2:g}u {v1:g} {t3:g}u {{vdd}})",
+        "vddl VDDL 0 {vddl}",
+        "vref vref_src 0 3.3",
+        "rref vref_src VREF 100",
+        "",
+    ]
+    lines += stimulus_lines([step.frame for step in RAMP_STEPS])
+    lines += DUT_LINES + [""] + electrode_lines("15k")
+    lines += [
+        "",
+        "* Keep every step below the 10 ns co-simulation tick.",
+        ".options method=gear",
+        f".tran 10n {RAMP_STOP_US:g}u 0 9n",
+        "",
+        ".control",
+        "save i(vprobe) v(ELA) v(ELB)",
+        *DEFAULT_TRTOL,
+        "run",
+        "",
+        "* settled phase current and lowest terminal voltage",
+        f"meas tran i_fs avg i(vprobe) from={stop - WINDOW_US:g}u to={stop:g}u",
+        "meas tran vmin_ela min v(ELA)",
+        "meas tran vmin_elb min v(ELB)",
+        "let fs_ua = i_fs * 1e6",
+        "let lowest = vector(2)",
+        "let lowest[0] = vmin_ela",
+        "let lowest[1] = vmin_elb",
+        "let vmin_v = vecmin(lowest)",
+        "print fs_ua",
+        "print vmin_v",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 DECKS = {
     "function.sp": function_deck,
     "settle.sp": settle_deck,
@@ -429,6 +482,7 @@ DECKS = {
     "power.sp": power_deck,
     "dnl.sp": dnl_deck,
     "startup.sp": startup_deck,
+    "ramp.sp": ramp_deck,
 }
 
 

@@ -34,7 +34,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **The VDD level detector kept a stale high output after a VDD loss.** When VDD fell, `ok` followed it down through the output PFET and was left at 0.28 to 0.38 V, and the divider left about 0.55 V on `tap`, because its PFET diodes stop conducting well above 0 V. The sense NFET then held `low` down when VDD returned, and the detector read high from about 1 V, at 0.82 (tt), 0.88 (slow_cold) and 1.10 V (fast_hot) of `ok` at VDD = 1.0, 0.9 and 1.1 V, instead of tripping at 2.3 to 3.1 V (hbridge cell runs, 10 us ramp down and up). In the gate bench the old detector opens the gate at 0.90 V after a 15 us loss (tt, extracted hbridge), so it is kept as the planted fault of the row gate_vdd_open. The detector now stores VDD less one NFET threshold on a 64 um² gate capacitor (`keep`), which a diode lets follow VDD up but not down. Once VDD is a PFET threshold below `keep`, one PFET pulls `low` up and a second one drives `clear`, which empties `tap` through an NFET. `clear` has a pull-down of three long NFETs on VDD, so the reset releases as VDD returns to about 1 V below `keep`. Both PFETs sit in a well on `keep`, because a well on VDD would drain the charge into a falling VDD. From a cold start `keep` stays below VDD and none of this conducts, so the first trip is unchanged and the detector still draws 2.3 uA at 5 V (tt, cell run). After a short loss it trips later, at up to 3.5 V (slow_cold, 1 us return, cell run).
 - **A coupling capacitor on `tap` did not survive extraction.** A first fix coupled `tap` to VDD with a small gate capacitor, so that a fall took `tap` down with VDD. In schematic cell runs the detector rose at 2.1 V or more in every case, but the layout puts about 10 fF of wiring from `tap` to VSS, and with the extracted hbridge a return after a 15 us loss opened the gate at 0.97 V at slow_cold. The ratio of two small capacitances sets the level of this fix, so it was replaced by the active clear above, which holds with 10 fF added to `tap` and `keep` in cell runs.
 - **arm_ok rose with VDD on a fast return.** With the detector fixed, a 1 us return after a 10 us fall still read 0.95 V at slow_cold (extracted hbridge). Below about 1 V none of the VDD-domain gates drives its output. arm_ok was left at 0.44 V after the fall, and its PFET junctions coupled it up to 0.81 V at VDD = 0.95 V, while `vdd_okn` was still near 0 V. The detector's `low` node is driven from `keep` at any VDD after a loss, so it is now a port of hb_por and pulls arm_ok down through its own NFET.
-- **Open: the gate stays blocked when ARMED rises before the detector trips.** The re-arm latch clears only while ARMED is low and the detector already reads high. In a copy of the gate bench whose ARMED rises once, at 1.67 V of a 30 us VDD rise, and stays high, arm_ok was still 0 V with VDD at 5 V (tt, extracted hbridge). The logic leaves reset on vddl_ok, which reads high from about 1.6 V (design review, D2), and raises ARMED 8 us later, so a VDD rise that takes more than 8 us from there to the trip level, 0.7 to 1.5 V higher, would leave the bridge closed until the next reset. This is safe, but no phase can run. Holding vddl_ok_l low until the detector also reads high would keep the logic in reset until then. It is not done yet, because it moves the logic's reset in every startup case.
+- **The gate stayed blocked after a slow VDD ramp.** The re-arm latch clears only while ARMED is low and the detector already reads high. The logic left reset on vddl_ok, which reads high from about 1.6 V (design review, D2), and raised ARMED 8 us later, so a VDD ramp that took longer than that from 1.6 V to the detector's trip left the bridge closed until the next reset. The ramp bench shows it: with VDDL and RST_N up and VDD rising from 1.4 to 3.4 V over 40 us, the +FS phase loaded after the ramp delivered 7.5 pA (tt, schematic). The VDDL-domain copy of vddl_ok that resets the logic now also waits for the detector (a second NFET in series, gated by `vdd_ok`), so ARMED can only rise after the trip. The same phase then delivers 197.3 uA on the schematic and 197.0 uA on the extracted core (tt), and the rows ramp_phase and ramp_vmin hold the case.
 - **The gate bench needs ARMED to fall.** The re-arm latch blocks the gate after every VDD loss until ARMED is seen low, so with ARMED held high the gate would never open. The bench drops ARMED for 100 ns every 2 us, which puts each opening up to 2 us after the detector trips, and holds EN low, because arm_ok does not depend on EN and a phase at every ARMED pulse made the run about 60% longer. With ngspice's default reltol of 1e-3 the run takes about 30 s a corner.
 
 ## Bias
