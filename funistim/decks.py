@@ -141,12 +141,14 @@ SETTLE_STEPS = [
 ]
 SETTLE_STOP_US = 48.0
 
-# Balance: a +FS phase, a reversal and a -FS phase of the same length
+# Balance: a +FS phase, a reversal and a -FS phase of the same length. The
+# -FS phase starts one clock cycle after the 8 us guard from its load, so the
+# frame that ends it comes 50 ns later as well.
 BALANCE_PHASE_US = 10.0
 BALANCE_STEPS = [
     Step("pos", Frame(1000 + ARMED_NS, word(1, 1, 1023)), 1.0, 9.5),
     Step("neg", Frame(11000 + ARMED_NS, word(1, 0, 1023)), -1.0, 17.5),
-    Step("off", Frame(11000 + ARMED_NS + 8000 + 10000, word(0, 0, 0)), 0.0, 8.0),
+    Step("off", Frame(11000 + ARMED_NS + 8000 + 10000 + 50, word(0, 0, 0)), 0.0, 8.0),
 ]
 BALANCE_STOP_US = 50.0
 
