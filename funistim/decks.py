@@ -164,7 +164,7 @@ DNL_GAP_NS = 50.0
 # Trtol lines of every co-simulated deck
 DEFAULT_TRTOL = (
     "* ngspice lowers trtol to 1 for any XSPICE device. Keep the default of 7,",
-    "* because the 9 ns step limit already bounds the steps near every event.",
+    "* because the step limit already bounds the steps near every event.",
     "set xtrtol=7",
 )
 
@@ -292,23 +292,15 @@ def dnl_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-# Start-up: VDD first with VDDL held off, then four +FS phases cut short by a
-# 10 us VDDL dropout, a 1 us RST_N pulse, a 1 us VDDL dropout and a VDD cycle
+# Start-up: VDD first with VDDL held off, then a +FS phase cut short by a VDD
+# cycle with VDDL present
 STARTUP_VDD_UP_US = (1.0, 11.0)
 STARTUP_VDDL_UP_US = (21.0, 22.0)
 STARTUP_RESET_US = 25.0
-STARTUP_DROP_US = (46.0, 47.0, 56.0, 57.0)
-STARTUP_RESET_PULSE_US = (77.0, 78.0)
-STARTUP_SHORT_DROP_US = (98.0, 98.2, 98.8, 99.0)
-STARTUP_VDD_CYCLE_US = (119.0, 129.0, 144.0, 154.0)
-STARTUP_STEPS = [
-    Step("pulse_a", Frame(36000, word(1, 1, 1023)), 1.0, 6.0),
-    Step("pulse_b", Frame(67000, word(1, 1, 1023)), 1.0, 6.0),
-    Step("pulse_c", Frame(88000, word(1, 1, 1023)), 1.0, 6.0),
-    Step("pulse_d", Frame(109000, word(1, 1, 1023)), 1.0, 6.0),
-]
-STARTUP_STOP_US = 166.0
-STARTUP_FINAL_US = {"a": 20.0, "b": 165.0}
+STARTUP_FRAME = Frame(36000, word(1, 1, 1023))
+STARTUP_VDD_CYCLE_US = (46.0, 56.0, 71.0, 81.0)
+STARTUP_STOP_US = 93.0
+STARTUP_FINAL_US = {"a": 20.0, "b": 92.0}
 # Average the electrode current over 1 us while VDD rises, because the terminal
 # capacitances move femtocoulombs in spikes far shorter than any stimulation
 STARTUP_AVERAGE_US = 1.0
@@ -316,8 +308,38 @@ STARTUP_RISE_US = [
     (STARTUP_VDD_UP_US[0], STARTUP_VDD_UP_US[1] + 1.0),
     (STARTUP_VDD_CYCLE_US[2], STARTUP_VDD_CYCLE_US[3] + 1.0),
 ]
-# Leave the electrode 5 us to drain through the closed gate before a re-arm window opens
-STARTUP_DRAIN_US = 5.0
+
+# ngspice cuts a step back to a logic output that came inside it and redoes it,
+# and a redo that fails must not fall a whole 10 ns tick behind Icarus. The
+# startup decks allow 19 ns steps, so only a redo that is itself cut back by
+# more than half can do so, and Icarus then voids the run with a time reversal.
+STARTUP_STEP_LIMIT = "19n"
+
+
+@dataclass(frozen=True)
+class Cut:
+    """A +FS phase cut short by a VDDL dropout or an RST_N pulse.
+
+    Times are in us from the cut: VDDL fall and rise corners, the RST_N pulse and
+    the window, from the return to the re-arm, in which the electrode current is measured.
+    """
+
+    bench: str
+    peak: str
+    window: tuple[float, float]
+    vddl: tuple[float, float, float, float] | None = None
+    reset: tuple[float, float] | None = None
+
+
+# The phases start from supplies that are up at time 0 and are cut 10 us after
+# their frame starts, as in the start-up bench.
+CUT_FRAME = Frame(1000 + ARMED_NS, word(1, 1, 1023))
+CUT_US = CUT_FRAME.start_ns / 1000.0 + 10.0
+CUTS = [
+    Cut("startup_dropout", "peak_dropout", (10.0, 20.0), vddl=(0.0, 1.0, 10.0, 11.0)),
+    Cut("startup_reset", "peak_reset_pulse", (5.0, 10.0), reset=(0.0, 1.0)),
+    Cut("startup_short_dropout", "peak_short_dropout", (5.0, 10.0), vddl=(0.0, 0.2, 0.8, 1.0)),
+]
 
 # Blocks of the analog top, with ammeters in the bias lines
 CORE_BLOCKS = [
@@ -337,37 +359,50 @@ CORE_BLOCKS = [
 ]
 # Vectors that the measures and the waveform file read
 STARTUP_SAVES = "v(VDD) v(ELA) v(ELB) i(vprobe) i(vref) i(vib_buf) i(vib_vi)"
+CUT_SAVES = "v(ELA) v(ELB) i(vprobe)"
+
+
+def startup_top(title: str, frame: Frame, reset_ns: float, reset_pulses: tuple[tuple[float, float], ...],
+                supplies: list[str], stop_us: float) -> list[str]:
+    """Cells, pins, controller, electrode, supplies and the analog blocks of a startup deck."""
+    lines = [f"* {title}", GENERATED, ""]
+    lines += [f".include ../cells/{cell}.spice" for cell in ("bias", "dac", "buffer", "vi", "hbridge")]
+    lines += [".include ctrl.inc", "", "* reference", "vref vref_src 0 3.3", "rref vref_src VREF 100", ""]
+    lines += stimulus_lines([frame], reset_ns=reset_ns, reset_pulses=reset_pulses)
+    lines += [""] + electrode_lines("15k")
+    lines += ["", "* supply sequence", *supplies, "", "* analog blocks", *CORE_BLOCKS]
+    lines += [
+        "",
+        "* Allow steps of up to two co-simulation ticks less 1 ns.",
+        ".options method=gear",
+        f".tran 10n {stop_us:g}u 0 {STARTUP_STEP_LIMIT}",
+    ]
+    return lines
+
+
+def run_lines(saves: str, after_run: tuple[str, ...] = ()) -> list[str]:
+    return [
+        ".control",
+        f"save {saves}",
+        *DEFAULT_TRTOL,
+        "run",
+        *after_run,
+        "quit",
+        ".endc",
+        ".end",
+    ]
 
 
 def startup_deck() -> str:
     up0, up1 = STARTUP_VDD_UP_US
     l0, l1 = STARTUP_VDDL_UP_US
-    d0, d1, d2, d3 = STARTUP_DROP_US
-    r0, r1 = STARTUP_RESET_PULSE_US
-    s0, s1, s2, s3 = STARTUP_SHORT_DROP_US
     c0, c1, c2, c3 = STARTUP_VDD_CYCLE_US
-    starts = [step.frame.start_ns / 1000.0 for step in STARTUP_STEPS]
-    lines = ["* startup bench", GENERATED, ""]
-    lines += [f".include ../cells/{cell}.spice" for cell in ("bias", "dac", "buffer", "vi", "hbridge")]
-    lines += [".include ctrl.inc", "", "* reference", "vref vref_src 0 3.3", "rref vref_src VREF 100", ""]
-    lines += stimulus_lines([step.frame for step in STARTUP_STEPS], reset_ns=STARTUP_RESET_US * 1000,
-                            reset_pulses=((r0 * 1000, r1 * 1000),))
-    lines += [""] + electrode_lines("15k")
-    lines += [
-        "",
-        "* supply sequence",
+    supplies = [
         f"vdd VDD 0 pwl(0 0 {up0:g}u 0 {up1:g}u {{vdd}} {c0:g}u {{vdd}} {c1:g}u 0 {c2:g}u 0 {c3:g}u {{vdd}})",
-        *wrap(f"vddl VDDL 0 pwl(0 0 {l0:g}u 0 {l1:g}u {{vddl}} {d0:g}u {{vddl}} {d1:g}u 0 {d2:g}u 0 {d3:g}u {{vddl}}"
-              f" {s0:g}u {{vddl}} {s1:g}u 0 {s2:g}u 0 {s3:g}u {{vddl}})"),
-        "",
-        "* analog blocks",
+        f"vddl VDDL 0 pwl(0 0 {l0:g}u 0 {l1:g}u {{vddl}})",
     ]
-    lines += CORE_BLOCKS
+    lines = startup_top("startup bench", STARTUP_FRAME, STARTUP_RESET_US * 1000, (), supplies, STARTUP_STOP_US)
     lines += [
-        "",
-        "* Keep every step below the 10 ns co-simulation tick.",
-        ".options method=gear",
-        f".tran 10n {STARTUP_STOP_US:g}u 0 9n",
         "",
         "* supply edges",
         ".meas tran t_a when v(VDD)=4 rise=1",
@@ -380,9 +415,6 @@ def startup_deck() -> str:
             lines.append(f".meas tran ib_{name}_{case} avg i(vib_{name}) from={final - 2:g}u to={final:g}u")
     windows = {
         "peak_vddl_off": (0.0, l1 + 2),
-        "peak_dropout": (d2, starts[1] - 1),
-        "peak_reset_pulse": (r0 + STARTUP_DRAIN_US, starts[2] - 1),
-        "peak_short_dropout": (s0 + STARTUP_DRAIN_US, starts[3] - 1),
         "peak_vdd_off": (c0, c3),
         "peak_vdd_return": (c3 + 1, STARTUP_STOP_US),
         "peak_vdd_rise_a": STARTUP_RISE_US[0],
@@ -392,12 +424,12 @@ def startup_deck() -> str:
     for name, (begin, stop) in windows.items():
         lines.append(f".meas tran {name}_max max i(vprobe) from={begin:g}u to={stop:g}u")
         lines.append(f".meas tran {name}_min min i(vprobe) from={begin:g}u to={stop:g}u")
-    lines += ["", "* phase currents before each cut"]
-    for step, cut in zip(STARTUP_STEPS, (d0, r0, s0, c0)):
-        lines.append(f".meas tran i_{step.name} avg i(vprobe) from={cut - 1:g}u to={cut:g}u")
     lines += [
         "",
-        "* lowest terminal voltage over every case",
+        "* phase current before the VDD cycle",
+        f".meas tran i_pulse avg i(vprobe) from={c0 - 1:g}u to={c0:g}u",
+        "",
+        "* lowest terminal voltage",
         ".meas tran vmin_ela min v(ELA)",
         ".meas tran vmin_elb min v(ELB)",
         "",
@@ -408,17 +440,37 @@ def startup_deck() -> str:
         f".meas tran vref_ramp_min min i(vref) from=0 to={up1 + 1:g}u",
         "",
         "* Save only what the measures and the waveform file read, because a full",
-        "* save of this run takes about 1.8 GB.",
-        ".control",
-        f"save {STARTUP_SAVES}",
-        "set wr_singlescale",
-        *DEFAULT_TRTOL,
-        "run",
-        "wrdata startup.dat i(vib_buf) i(vib_vi) i(vprobe)",
-        "quit",
-        ".endc",
-        ".end",
+        "* save of this run takes gigabytes.",
     ]
+    lines += run_lines(STARTUP_SAVES, ("set wr_singlescale", "wrdata startup.dat i(vib_buf) i(vib_vi) i(vprobe)"))
+    return "\n".join(lines) + "\n"
+
+
+def cut_deck(cut: Cut) -> str:
+    start, stop = (CUT_US + offset for offset in cut.window)
+    if cut.vddl:
+        d0, d1, d2, d3 = (CUT_US + offset for offset in cut.vddl)
+        vddl = f"vddl VDDL 0 pwl(0 {{vddl}} {d0:g}u {{vddl}} {d1:g}u 0 {d2:g}u 0 {d3:g}u {{vddl}})"
+    else:
+        vddl = "vddl VDDL 0 {vddl}"
+    pulses = ((1000 * (CUT_US + cut.reset[0]), 1000 * (CUT_US + cut.reset[1])),) if cut.reset else ()
+    title = f"{cut.bench.replace('_', ' ')} bench"
+    lines = startup_top(title, CUT_FRAME, 500.0, pulses, ["vdd VDD 0 {vdd}", vddl], stop)
+    lines += [
+        "",
+        "* phase current before the cut",
+        f".meas tran i_pulse avg i(vprobe) from={CUT_US - 1:g}u to={CUT_US:g}u",
+        "",
+        "* electrode current from the return to the re-arm",
+        f".meas tran {cut.peak}_max max i(vprobe) from={start:g}u to={stop:g}u",
+        f".meas tran {cut.peak}_min min i(vprobe) from={start:g}u to={stop:g}u",
+        "",
+        "* lowest terminal voltage",
+        ".meas tran vmin_ela min v(ELA)",
+        ".meas tran vmin_elb min v(ELB)",
+        "",
+    ]
+    lines += run_lines(CUT_SAVES)
     return "\n".join(lines) + "\n"
 
 
@@ -429,6 +481,7 @@ DECKS = {
     "power.sp": power_deck,
     "dnl.sp": dnl_deck,
     "startup.sp": startup_deck,
+    **{f"{cut.bench}.sp": (lambda cut=cut: cut_deck(cut)) for cut in CUTS},
 }
 
 

@@ -113,8 +113,7 @@ def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
             lines.append(f"time_{name}_{case}_us = {time * 1e6:.4f}")
             worst = max(worst, time)
     peaks = {}
-    for name in ("peak_vddl_off", "peak_dropout", "peak_reset_pulse", "peak_short_dropout", "peak_vdd_off",
-                 "peak_vdd_return", "peak_vdd_rise_a", "peak_vdd_rise_b"):
+    for name in ("peak_vddl_off", "peak_vdd_off", "peak_vdd_return", "peak_vdd_rise_a", "peak_vdd_rise_b"):
         peaks[name] = max(abs(require(values, f"{name}_max")), abs(require(values, f"{name}_min")))
         lines.append(f"{name}_ua = {peaks[name] * 1e6:.4f}")
     rise = max(peaks["peak_vdd_rise_a"], peaks["peak_vdd_rise_b"])
@@ -122,8 +121,7 @@ def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
     width = decks.STARTUP_AVERAGE_US * 1e-6
     average = max(peak_average(times, electrode, begin * 1e-6, end * 1e-6, width) for begin, end in decks.STARTUP_RISE_US)
     lines.append(f"vdd_rise_ua = {average * 1e6:.4f}")
-    for step in decks.STARTUP_STEPS:
-        lines.append(f"i_{step.name}_ua = {require(values, f'i_{step.name}') * 1e6:.4f}")
+    lines.append(f"i_pulse_ua = {require(values, 'i_pulse') * 1e6:.4f}")
     lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
     lines.append(f"vmin_v = {lowest:.4f}")
     vref = max(abs(require(values, "vref_peak_max")), abs(require(values, "vref_peak_min")))
@@ -134,6 +132,18 @@ def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
     return lines
 
 
+def cut_figures(cut: decks.Cut):
+    def figures(values: dict[str, float], folder: Path) -> list[str]:
+        peak = max(abs(require(values, f"{cut.peak}_max")), abs(require(values, f"{cut.peak}_min")))
+        lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
+        return [
+            f"{cut.peak}_ua = {peak * 1e6:.4f}",
+            f"i_pulse_ua = {require(values, 'i_pulse') * 1e6:.4f}",
+            f"vmin_v = {lowest:.4f}",
+        ]
+    return figures
+
+
 FIGURES = {
     "function": function_figures,
     "settle": settle_figures,
@@ -141,6 +151,7 @@ FIGURES = {
     "power": power_figures,
     "dnl": dnl_figures,
     "startup": startup_figures,
+    **{cut.bench: cut_figures(cut) for cut in decks.CUTS},
 }
 
 

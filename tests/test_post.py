@@ -1,12 +1,15 @@
 """Tests of the figures computed after bench runs."""
 
 import math
+import shutil
+from pathlib import Path
 
 import pytest
 
 from funistim import decks, post
 
 FS = 200e-6
+CASES = Path(__file__).parent / "cases"
 
 
 def run_folder(tmp_path, text, data=None, name=None):
@@ -146,13 +149,13 @@ def test_power_figures(tmp_path, monkeypatch, capsys):
 def startup_run(tmp_path, vmin_a=-0.05, vmin_b=-0.12, rise_a=3e-8, rise_b=-1.5e-7, pulses=((5e-6, 2e-12),)):
     # bias currents rise as first-order steps of 1 us (buffer) and 2 us (vi) from each 4 V crossing;
     # the electrode carries 20 ns pulses of the given charge at the given times
-    starts = {"a": 9e-6, "b": 152e-6}
+    starts = {"a": 9e-6, "b": 80e-6}
     taus = {"buf": 1e-6, "vi": 2e-6}
     def bias(name, time):
-        start = starts["b"] if time >= 130e-6 else starts["a"]
+        start = starts["b"] if time >= 60e-6 else starts["a"]
         return 0.0 if time < start else 10e-6 * (1 - math.exp(-(time - start) / taus[name]))
 
-    times = [k * 1e-7 for k in range(0, 1670)]
+    times = [k * 1e-7 for k in range(0, 931)]
     currents = [0.0] * len(times)
     for at, charge in pulses:
         times += [at, at + 1e-9, at + 21e-9, at + 22e-9]
@@ -161,18 +164,15 @@ def startup_run(tmp_path, vmin_a=-0.05, vmin_b=-0.12, rise_a=3e-8, rise_b=-1.5e-
     rows.sort(key=lambda row: row[0])
     text = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
     log = "".join([
-        "t_a = 9e-6\n", "t_b = 1.52e-4\n",
+        "t_a = 9e-6\n", "t_b = 8.0e-5\n",
         "ib_buf_a = 1e-5\n", "ib_vi_a = 1e-5\n", "ib_buf_b = 1e-5\n", "ib_vi_b = 1e-5\n",
         "peak_vddl_off_max = 1e-9\n", "peak_vddl_off_min = -3e-9\n",
-        "peak_dropout_max = 2e-8\n", "peak_dropout_min = -1e-9\n",
-        "peak_reset_pulse_max = 4e-8\n", "peak_reset_pulse_min = -6e-8\n",
-        "peak_short_dropout_max = 7e-8\n", "peak_short_dropout_min = 0\n",
         "peak_vdd_off_max = 0\n", "peak_vdd_off_min = -1.5e-4\n",
         "peak_vdd_return_max = 0\n", "peak_vdd_return_min = -5e-6\n",
         f"peak_vdd_rise_a_max = {rise_a:e}\n", "peak_vdd_rise_a_min = 0\n",
         "peak_vdd_rise_b_max = 0\n", f"peak_vdd_rise_b_min = {rise_b:e}\n",
-        "i_pulse_a = 2e-4\n", "i_pulse_b = 2e-4\n", "i_pulse_c = 1.9e-4\n", "i_pulse_d = 2.1e-4\n",
-        f"vmin_ela = {vmin_a:e} at= 1e-4\n", f"vmin_elb = {vmin_b:e} at= 1.2e-4\n",
+        "i_pulse = 1.9e-4\n",
+        f"vmin_ela = {vmin_a:e} at= 1e-5\n", f"vmin_elb = {vmin_b:e} at= 5e-5\n",
         "vref_peak_max = 1e-6\n", "vref_peak_min = -2e-3\n",
         "vref_ramp_max = 1e-6\n", "vref_ramp_min = -9e-4\n",
     ])
@@ -188,12 +188,12 @@ def test_startup_figures(tmp_path, monkeypatch, capsys):
     assert result["time_buf_a_us"] == pytest.approx(3.0 * 1.0, abs=0.11)
     assert result["time_vi_b_us"] == pytest.approx(3.0 * 2.0, rel=0.02)
     assert result["peak_vddl_off_ua"] == pytest.approx(0.003)
-    assert result["peak_reset_pulse_ua"] == pytest.approx(0.06)
+    assert result["peak_vdd_off_ua"] == pytest.approx(150.0)
     assert result["peak_vdd_return_ua"] == pytest.approx(5.0)
     assert result["peak_vdd_rise_ua"] == pytest.approx(0.15)
     # 2 pC in the first ramp is 2 uA over 1 us
     assert result["vdd_rise_ua"] == pytest.approx(2.0, rel=1e-3)
-    assert result["i_pulse_c_ua"] == pytest.approx(190.0)
+    assert result["i_pulse_ua"] == pytest.approx(190.0)
     assert result["vmin_v"] == pytest.approx(-0.12)
     assert result["vref_peak_ma"] == pytest.approx(2.0)
     assert result["vref_ramp_peak_ma"] == pytest.approx(0.9)
@@ -201,7 +201,7 @@ def test_startup_figures(tmp_path, monkeypatch, capsys):
 
 def test_startup_worst_in_either_order(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(startup_run(tmp_path, vmin_a=-0.4, vmin_b=0.01, rise_a=-2e-7, rise_b=1e-8,
-                                                       pulses=((5e-6, 1e-13), (150e-6, -3e-13)))))
+                                                       pulses=((5e-6, 1e-13), (75e-6, -3e-13)))))
     assert post.main(["post", "startup"]) == 0
     result = figures(capsys.readouterr().out.splitlines())
     assert result["vmin_v"] == pytest.approx(-0.4)
@@ -210,7 +210,7 @@ def test_startup_worst_in_either_order(tmp_path, monkeypatch, capsys):
 
 
 def test_startup_charge_outside_the_ramps_is_not_counted(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(startup_run(tmp_path, pulses=((60e-6, 5e-12), (148e-6, 1e-13)))))
+    monkeypatch.setenv("SIGNOFF_DIR", str(startup_run(tmp_path, pulses=((60e-6, 5e-12), (74e-6, 1e-13)))))
     assert post.main(["post", "startup"]) == 0
     assert figures(capsys.readouterr().out.splitlines())["vdd_rise_ua"] == pytest.approx(0.1, rel=1e-3)
 
@@ -224,6 +224,40 @@ def test_startup_missing_vmin_fails(tmp_path, monkeypatch):
 
 
 def test_startup_missing_column_fails(tmp_path, monkeypatch):
-    log = "t_a = 9e-6\nt_b = 2.03e-4\n"
+    log = "t_a = 9e-6\nt_b = 8.0e-5\n"
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log, "1e-6 1e-5 0\n", "startup.dat")))
     assert post.main(["post", "startup"]) == 1
+
+
+def cut_run(tmp_path, monkeypatch, case, bench="startup_dropout"):
+    shutil.copy(CASES / case, tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return post.main(["post", bench])
+
+
+@pytest.mark.parametrize("bench", [cut.bench for cut in decks.CUTS])
+def test_cut_figures(tmp_path, monkeypatch, capsys, bench):
+    print(f"{bench}: peak from the negative side, ELB lower")
+    peak = next(cut.peak for cut in decks.CUTS if cut.bench == bench)
+    # the case file names its peak measure peak_, and each bench has its own name for it
+    text = (CASES / "startup_cut_run.log").read_text().replace("peak_", peak + "_")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, text)))
+    assert post.main(["post", bench]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result[f"{peak}_ua"] == pytest.approx(120.0)
+    assert result["i_pulse_ua"] == pytest.approx(222.3)
+    assert result["vmin_v"] == pytest.approx(-0.046)
+
+
+def test_cut_worst_in_the_other_order(tmp_path, monkeypatch, capsys):
+    print("startup_dropout: peak from the positive side, ELA lower")
+    assert cut_run(tmp_path, monkeypatch, "startup_cut_swapped.log") == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["peak_dropout_ua"] == pytest.approx(120.0)
+    assert result["vmin_v"] == pytest.approx(-0.046)
+
+
+@pytest.mark.parametrize("case", ["startup_cut_missing.log", "startup_cut_garbled.log"])
+def test_cut_bad_log_fails(tmp_path, monkeypatch, case):
+    print(f"startup_dropout from {case} must fail")
+    assert cut_run(tmp_path, monkeypatch, case) == 1

@@ -125,7 +125,8 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | settle | a 0 to full-scale step from idle in each direction, 1% band from the CS_N edge |
 | balance | a +FS phase, a reversal and a -FS phase of the same length, with the net charge |
 | power | supply power at full scale, less the delivered current |
-| startup | VDD first with VDDL held off for 10 us after VDD is up, VDDL dropped 10 us and 1 us and a 1 us RST_N pulse in +FS pulses, VDD cycled with VDDL present, bias start-up time, lowest terminal voltage and electrode currents |
+| startup | VDD first with VDDL held off for 10 us after VDD is up, then a +FS phase cut short by a VDD cycle with VDDL present, with the bias start-up time of both VDD rises, the lowest terminal voltage and the electrode currents |
+| startup_dropout, startup_reset, startup_short_dropout | a +FS phase cut short by a 10 us VDDL dropout, a 1 us RST_N pulse or a 1 us VDDL dropout, through the re-arm, with the lowest terminal voltage and the electrode current after the return |
 | dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs, each after a 300 ns DAC reset as the logic makes it, into 1 kohm parallel 100 pF, under mismatch |
 | offset | buffer, V-I converter and bridge from a DAC-level source through 1 kohm, codes 32 and 1023 for the transfer's code-0 intercept and code 0 before and after full scale, under mismatch at tt |
 | vi_step | V-I converter stepped from full scale and from code 64 to half scale, with the swing and settling of the attenuator node |
