@@ -39,8 +39,8 @@ Plan review
        until ARMED has been seen low again, because the level shifters hold
        stale states while VDDL is absent.
      - startup bench (both supply orders, VDDL held off for 10 us after VDD
-       is up, VDDL dropped 10 us in a full-scale pulse, peak electrode
-       current of each)
+       is up) and startup_dropout bench (VDDL dropped 10 us in a full-scale
+       pulse), peak electrode current of each
    * - R3
      - Untrimmed at fast_hot the full scale is about 227 uA, so the
        electrode takes 3.41 V at 4.5 V and the output cascode leaves
@@ -130,7 +130,7 @@ Second review
        the VDD-domain copy of vddl_ok that the logic receives is also low
        while VDD is absent. The logic leaves reset only once VDDL and VDD are
        valid.
-     - startup bench (peak current after the dropout); the d_cosim logic
+     - startup_dropout bench (peak current after the dropout); the d_cosim logic
        cannot wake with random registers, so the reset path is what the
        bench shows
    * - S2
@@ -219,8 +219,9 @@ Review of the first landing
      - The guard interval runs from every reset and ARMED rises only after
        it. The low switch of the last pair is held in a latch while the gate
        is closed, and a weak NFET drains each terminal then.
-     - startup bench, cases of a 1 us RST_N pulse and a 1 us VDDL dropout
-       in a +FS phase; row startup_vmin (-0.3 V) at every corner
+     - startup_reset and startup_short_dropout benches, a 1 us RST_N pulse
+       and a 1 us VDDL dropout in a +FS phase; rows startup_reset_vmin and
+       startup_short_dropout_vmin (-0.3 V) at every corner
    * - E2
      - Code 0 left 1.13 uA at fast_hot, and under mismatch the transfer's
        offset spread from -18 to +44 LSB (dnl bench, 30 samples at tt).
@@ -290,10 +291,10 @@ Review of the first landing
    * - E9
      - The startup run needed over 8 minutes and about 1.8 GB at fast_hot.
      - minor
-     - The bench saves only the vectors its figures read and keeps ngspice's
-       default trtol, so it needs about 630 MB and 8 to 11 minutes a corner
-       on the extracted core. That is still above the plan's 2 minutes and
-       stays open in the pending list.
+     - The cases run in four benches side by side, each saving only the
+       vectors its figures read, with ngspice's default trtol and a 19 ns
+       step limit. The longest, startup, takes 8,200 to 8,700 time points
+       a corner instead of 27,800 (see the design notes).
      - CI time printed by .ci/run
    * - E10
      - A polarisable electrode keeps charge between phases, and a second

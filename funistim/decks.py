@@ -309,10 +309,10 @@ STARTUP_RISE_US = [
     (STARTUP_VDD_CYCLE_US[2], STARTUP_VDD_CYCLE_US[3] + 1.0),
 ]
 
-# ngspice cuts a step back to a logic output that came inside it and redoes it,
-# and a redo that fails must not fall a whole 10 ns tick behind Icarus. The
-# startup decks allow 19 ns steps, so only a redo that is itself cut back by
-# more than half can do so, and Icarus then voids the run with a time reversal.
+# ngspice cuts a step back to a logic output that came inside it and redoes it.
+# Icarus cannot go back a whole 10 ns tick, so a redo that failed and fell that
+# far behind would void the run with a time reversal. The startup decks allow
+# 19 ns steps, which takes a redo cut back by more than half.
 STARTUP_STEP_LIMIT = "19n"
 
 

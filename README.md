@@ -56,15 +56,18 @@ The figures below come from the CI run of commit 4e0bb83 (`signoff run` on `sign
 | V-I attenuator loop phase margin (vi_att_pm) | 55 deg | 74.9 | 69.4 | 80.8 | extracted core | vi_ac |
 | The same at 4.5 V (vi_att_pm_4v5) | 55 deg | 73.7 | 69.4 | 76.6 | extracted core | vi_ac |
 | Attenuator swing after large steps (att_cycle) | 1 mV | 2e-6 mV | 9e-7 mV | 2e-6 mV | extracted core | vi_step |
-| Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us | 0 us | 0.75 us | extracted core | startup |
-| Lowest terminal voltage of every startup case (startup_vmin) | -0.3 V | -0.039 V | -0.045 V | -0.046 V | extracted core | startup |
-| Electrode current while VDD rises, 1 us mean (startup_vdd_rise) | 0.2 uA | 0.070 uA | 0.035 uA | 0.068 uA | extracted core | startup |
+| Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us | 0 us | 0.75 us | extracted core | startup, signoff sim |
+| Lowest terminal voltage, VDD first and VDD cycle (startup_vmin) | -0.3 V | -0.022 V | -0.045 V | -0.016 V | extracted core | startup, signoff sim |
+| The same, 10 us VDDL dropout in a +FS phase (startup_dropout_vmin) | -0.3 V | -0.039 V | -0.032 V | -0.046 V | extracted core | startup_dropout, signoff sim |
+| The same, 1 us RST_N pulse in a +FS phase (startup_reset_vmin) | -0.3 V | -0.039 V | -0.032 V | -0.046 V | extracted core | startup_reset, signoff sim |
+| The same, 1 us VDDL dropout in a +FS phase (startup_short_dropout_vmin) | -0.3 V | -0.039 V | -0.032 V | -0.046 V | extracted core | startup_short_dropout, signoff sim |
+| Electrode current while VDD rises, 1 us mean (startup_vdd_rise) | 0.2 uA | 0.070 uA | 0.035 uA | 0.068 uA | extracted core | startup, signoff sim |
 | Lowest VDD at which the bridge gate opens (gate_vdd_open) | 2.0 V | 2.73 V | 3.06 V | 2.64 V | extracted core | gate |
 | Supply power at full scale less the output (power) | 3 mW | 1.87 mW | | | extracted core | power |
 | DAC droop over 1 ms at 85 C (droop) | reported | -0.18 LSB | -0.09 LSB | -0.38 LSB | schematic | droop |
 | Sequencer checks (sequencer) | 0 failures | 0 of 22 | | | RTL | sequencer, Icarus |
 
-The planted faults are caught: buffer_miller_slip (buffer_pm), att_cap_slip (att_cycle), vdd_detector_stale (gate_vdd_open) and, on the drawn core, mirror_cascode_swap (LVS). The power figure does not include the logic's own switching, because the logic runs as a d_cosim model. Two points have no row and are open. The net charge of a reversing pulse pair rose from about 0.6% of a phase to 0.65 to 3.82% with the offset repairs, and the DAC top plate dips to about -0.45 V while VDD ramps with VREF present (see the design notes).
+The startup rows come from `signoff sim` runs of the four startup benches at each corner, after the startup sequence was split into them (see the design notes). The planted faults are caught: buffer_miller_slip (buffer_pm), att_cap_slip (att_cycle), vdd_detector_stale (gate_vdd_open) and, on the drawn core, mirror_cascode_swap (LVS). The power figure does not include the logic's own switching, because the logic runs as a d_cosim model. Two points have no row and are open. The net charge of a reversing pulse pair rose from about 0.6% of a phase to 0.65 to 3.82% with the offset repairs, and the DAC top plate dips to about -0.45 V while VDD ramps with VREF present (see the design notes).
 
 ## Layout
 

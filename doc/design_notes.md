@@ -13,7 +13,7 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **Parameter expressions inside `.control` do not evaluate.** Measures that need `{vdd}` are written as netlist `.meas` lines.
 - **The phase timeout ran past 1 ms.** With 21,000 cycles a phase whose next frame was lost ran 1.05 ms. The timeout is now 19,990 cycles, and the sequencer testbench checks that EN falls between 999.0 and 999.8 us after the CS_N edge of the load, which leaves 200 ns for the level shifters and the bridge.
 - **Every sequence starts 8 us later.** Once ARMED waited for the guard from reset, the settle bench read 4.75 us for the positive step, because its first frame came at 1 us and waited until ARMED rose at about 8.6 us. Every whole-driver deck now sends its first frame 8 us later.
-- **A full save made the startup run take 1.8 GB.** Saving only the seven vectors that the measures and the waveform file read cut the run to 0.62 GB at tt. Its time did not fall as much, because the 20 MHz clock of the co-simulation puts a breakpoint on the analog solver every 25 ns and each one shortens the next step, so the run takes about 45,000 time points for 166 us whatever is saved.
+- **A full save made the startup run take 1.8 GB.** Saving only the seven vectors that the measures and the waveform file read cut the run to 0.62 GB at tt. Its time did not fall as much, because what is saved does not change the time points.
 - **Devices longer than 20 um have no model bin.** The start-up pull-up of the bias uses three 20 um PFETs in series.
 
 - **The bridge gate opened briefly at low VDD.** In the startup bench at tt, while VDD ramped up through about 1.6 V, bias_ok and vddl_ok read high and the ARMED level shifter was undefined, so arm_ok rose for a few nanoseconds and a low switch pulled both floating terminals from 0.47 V to VSS (116 uA for about 20 ns, 2 pC). The gate now also needs a VDD level detector in the hbridge cell: three equal diode-connected PFETs, each in its own well, divide VDD by three at any current, and an NFET on the tap trips against a weak pull-up whose strength halves once it has tripped. In cell runs with a 10 us ramp it rises at 2.7 V (tt), 3.1 V (slow_cold) and 2.3 V (fast_hot), about 0.4 V higher with a 1 us ramp, and falls back 0.4 to 1 V lower. A gate capacitor holds its internal node at VDD on a fast ramp, because a first version with an NFET-stack load let the output follow VDD up to 1.5 V. The detector draws about 4 uA at 5 V.
@@ -22,7 +22,29 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **A floating pair of terminals during the low-side change.** The low switches changed over break-before-make, so both terminals floated for the dead time. They now make before they break, which is safe because the pair changes only after the guard interval.
 - **Nanosecond spikes of the electrode probe.** Every switch event moves the common mode of both terminals by a few tens of millivolts, and the probe then reads the charge of the 100 fF route and junction capacitance of the far terminal, up to 180 uA on the schematic and 235 uA on the extracted core (fast_hot) for well under a nanosecond (peak figures of the startup bench). That is a charge of tens of femtocoulombs. The VDD-rise figure therefore averages the probe current over 1 us, which still reads 2 uA for the 2 pC of the low-VDD gate opening above.
 - **The VDD-rise row no longer sees a fault of the VDD level detector.** With the detector's sense NFET taken from two thirds of VDD instead of the one-third tap, the detector rises at 1.72 V instead of 2.72 V (hbridge cell run, tt, 10 us ramp), but the startup bench on the extracted core read 0.0762 uA against 0.0761 uA without the fault (tt). Schematic runs of the bench at tt with arm_ok probed, with and without the fault, show why. In both runs arm_ok stays low through the first ramp, where VDDL is absent, and through the second until ARMED rises at 153.6 us with VDD at 4.8 V, because the logic is still in reset or running its guard. The row therefore guards the electrode rather than the detector, so it carries no planted fault of the detector, and a [[fault]] entry would also rerun the whole startup bench at three corners. The averaging is checked by the tests of the startup figures, where a 2 pC pulse in a VDD ramp reads 2 uA.
-- **The startup run took 15 minutes on the extracted core.** At tt it needed 885 s of CPU and 45,000 time points for 166 us, against 2 minutes in the plan's budget. Three things set its cost. The 9 ns step limit alone puts 18,400 points on 166 us, ngspice lowers trtol from 7 to 1 for any XSPICE device, and the default sparse solver is slow on the 6,500 equations of the whole circuit. The deck now uses KLU and sets `xtrtol=7` in its control block, which cut the run to 32,000 points and 495 s at tt with figures that moved by under 0.3% (lowest terminal -0.0402 against -0.0401 V, VDD-rise figure 0.0759 against 0.0761 uA). This is still open. The runs take 8.3 (tt), 9.2 (slow_cold) and 11.0 minutes (fast_hot) of wall time at 0.63 GB each, and the step limit that the co-simulation tick needs keeps them well above the budget.
+- **The startup run took 8 to 11 minutes a corner.** The single sequence of 166 us took 27,829 time points and 336 s at fast_hot on one core (signoff sim, extracted core), against 2 minutes in the plan's budget. Two thirds of the points sat at the 9 ns step limit between events. Most of the rest followed the 2 ns edges of the SPI pins (about 13 points an edge), the start of each phase (about 800 points in its first 0.5 us) and the supply edges. The co-simulated clock adds no time points, because a deck with the controller alone and an RC load takes exactly one point every 9 ns. Two changes cut the run time.
+
+  The cases now run in four benches, which CI runs side by side. The startup bench keeps the first 46 us of the single run (VDD first with VDDL held off, then the first +FS phase) and cuts that phase with the VDD cycle. The three cut benches start with both supplies up at time 0 and RST_N released at 0.5 us, as the function bench does, and send their frame at 9 us. Every cut comes 10 us after its frame starts, 6.6 us into the phase, and every dropout, pulse and measuring window keeps its length, so each case sees the events that it saw in the single run. The row startup_vmin now covers the startup bench, and each cut has a row of its own with the same -0.3 V limit.
+
+  | Bench | Case | Simulated |
+  |---|---|---|
+  | startup | VDD first with VDDL held off for 10 us, then a +FS phase cut by a VDD cycle (10 us fall, 15 us off, 10 us rise) with VDDL present | 93 us |
+  | startup_dropout | a +FS phase cut by a 10 us VDDL dropout | 39 us |
+  | startup_reset | a +FS phase cut by a 1 us RST_N pulse | 29 us |
+  | startup_short_dropout | a +FS phase cut by a 1 us VDDL dropout | 29 us |
+
+  The step limit of the startup decks is 19 ns instead of 9 ns. ngspice cuts a step back to a logic output that came inside it and redoes it, and a redo that fails and falls a whole 10 ns tick behind Icarus voids the run with a time reversal. The 9 ns limit made that impossible. With 19 ns the redo must be cut back by more than half, which no run has done: none printed a time reversal, and none printed that the analog time fell behind the co-simulation, which any redo that ends before the output prints. Should a cell change ever make a startup run report a time reversal, set `STARTUP_STEP_LIMIT` in `funistim/decks.py` back to 9 ns, at about 1.5 times the time points.
+
+  | Bench | tt | slow_cold | fast_hot |
+  |---|---|---|---|
+  | startup | 8464 points, 139 s | 8720 points, 137 s | 8239 points, 138 s |
+  | startup_dropout | 4741 points, 64 s | 5172 points, 95 s | 4539 points, 77 s |
+  | startup_reset | 4011 points, 73 s | 4418 points, 78 s | 3860 points, 73 s |
+  | startup_short_dropout | 4187 points, 81 s | 4638 points, 76 s | 4044 points, 77 s |
+
+  These are ngspice times of signoff sim runs on the extracted core, two at a time on a machine whose load average was 5 to 8. Run by hand beside the single run at fast_hot, the startup bench took 144 s against 424 s, a third of it, which puts it at about 115 s on the load at which the single run took 336 s. The rows moved by less than 1.5% against the single run of the CI run of commit 4e0bb83: startup time 0, 0 and 0.751 us, lowest terminal voltage -0.039, -0.045 and -0.046 V over the four benches, and VDD-rise current 0.070, 0.035 and 0.068 uA (tt, slow_cold, fast_hot).
+
+  Two other ways were tried and dropped. A 29 ns step limit cut the time points by another 20%, but the 1 us VDDL dropout at fast_hot then read -0.026 V instead of -0.046 V, so its dip was no longer resolved. A longer output latency of the logic (d_cosim delay of 10 or 20 ns with steps of 19 or 29 ns), with which ngspice never cuts a step back, moved every logic output against the supply and reset edges. With 20 ns the startup bench at fast_hot lost its +FS phase in each of four signoff sim runs, while the same deck and files run by hand in the same folder delivered it. The long delay makes d_cosim post its outputs from the call that accepts a step, a path that the default 1 ns delay almost never takes.
 - **A VREF current pulse while VDD ramps.** With VREF present, each bit's VREF-side PFET cannot turn off until VDD nears VREF while the VSS-side NFET already conducts, so VREF draws up to 0.76 (tt), 0.62 (slow_cold) and 0.89 mA (fast_hot) while VDD passes about 1 to 2.5 V. The startup bench on the extracted core and DAC block runs (10 us ramp, code 0, VDDL absent) give the same peaks. In the block runs the plate switches carry 467, 387 and 549 uA of it (at most 112, 94 and 129 uA in a 16-unit bit), and the VREF-supplied inverters that drive the VSS-side PFETs carry 29, 24 and 35 uA each, for about 1 us. The bottom plates never go more than 0.5 mV below VSS or above VREF, so no switch junction is forward biased and no switch sees more than VREF from drain to source. When the plates fall back to VSS, from VDD = 1.24 to 1.29 V on, the DAC output (the top plate of the array) follows them to -0.45 (tt), -0.48 (slow_cold) and -0.40 V (fast_hot) and stays below -0.1 V for 0.82 us, until the reset switches clear it. That forward-biases the n+ drains of the reset switches by at most 0.48 V while no frame can be valid. Its junction current was not measured. No row covers the pulse, and the startup bench prints its peak.
 - **The extracted whole driver ran for over 26 minutes a bench.** With vi and hbridge taken from their extraction, the function bench took 26 minutes at tt and passed the 30-minute limit at fast_hot. Step sizes showed 30 ps steps for as long as an SPI frame lasted, because each logic pin was driven through 50 ohm into 2 pF and the solver followed every edge of that 100 ps time constant. The logic pins now have no capacitor (only the co-simulated logic reads them), every simulation uses the KLU solver, and the co-simulated decks keep ngspice's default trtol of 7 and save only the vectors they measure. The function bench then took 16 minutes at tt with the limit cycle below still in the circuit and about 3 minutes a corner without it (function and settle runs at three corners, extracted core).
 - **Open: more net charge after the offset repairs.** The balance bench's net charge of a +FS phase, a reversal and a -FS phase of the same length rose from 0.62% (tt), 0.61% (slow_cold) and 0.43% (fast_hot) of one phase at the first landing to 1.75%, 3.82% and 0.65% (CI run of commit 4e0bb83, extracted core), while the two full-scale currents still agree within 0.015%. The larger phase-start overshoot and the slower start of the sense loop are the suspects. It has not been traced.
