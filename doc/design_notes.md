@@ -22,7 +22,7 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **A floating pair of terminals during the low-side change.** The low switches changed over break-before-make, so both terminals floated for the dead time. They now make before they break, which is safe because the pair changes only after the guard interval.
 - **Nanosecond spikes of the electrode probe.** Every switch event moves the common mode of both terminals by a few tens of millivolts, and the probe then reads the charge of the 100 fF route and junction capacitance of the far terminal, up to 180 uA on the schematic and 235 uA on the extracted core (fast_hot) for well under a nanosecond (peak figures of the startup bench). That is a charge of tens of femtocoulombs. The VDD-rise figure therefore averages the probe current over 1 us, which still reads 2 uA for the 2 pC of the low-VDD gate opening above.
 - **The VDD-rise row no longer sees a fault of the VDD level detector.** With the detector's sense NFET taken from two thirds of VDD instead of the one-third tap, the detector rises at 1.72 V instead of 2.72 V (hbridge cell run, tt, 10 us ramp), but the startup bench on the extracted core read 0.0762 uA against 0.0761 uA without the fault (tt). Schematic runs of the bench at tt with arm_ok probed, with and without the fault, show why. In both runs arm_ok stays low through the first ramp, where VDDL is absent, and through the second until ARMED rises at 153.6 us with VDD at 4.8 V, because the logic is still in reset or running its guard. The row therefore guards the electrode rather than the detector, so it carries no planted fault of the detector, and a [[fault]] entry would also rerun the whole startup bench at three corners. The averaging is checked by the tests of the startup figures, where a 2 pC pulse in a VDD ramp reads 2 uA.
-- **The startup run took 8 to 11 minutes a corner.** The single sequence of 166 us took 27,829 time points and 336 s at fast_hot on one core (signoff sim, extracted core), against 2 minutes in the plan's budget. Two thirds of the points sat at the 9 ns step limit between events. Most of the rest followed the 2 ns edges of the SPI pins (about 13 points an edge), the start of each phase (about 800 points in its first 0.5 us) and the supply edges. The co-simulated clock adds no time points, because a deck with the controller alone and an RC load takes exactly one point every 9 ns. Two changes cut the run time.
+- **The startup run took 8 to 11 minutes a corner.** The single sequence of 166 us took 27,829 time points and 336 s at fast_hot on one core (signoff sim, extracted core), against 2 minutes in the plan's budget. Two thirds of the points sat at the 9 ns step limit between events. Most of the rest followed the 2 ns edges of the SPI pins (about 13 points an edge), the start of each phase (about 800 points in its first 0.5 us) and the supply edges. The co-simulated clock adds almost no time points, because a deck with the controller alone and RC loads took 2,272 points for 20 us, where the 9 ns limit alone gives 2,222. Two changes cut the run time.
 
   The cases now run in four benches, which CI runs side by side. The startup bench keeps the first 46 us of the single run (VDD first with VDDL held off, then the first +FS phase) and cuts that phase with the VDD cycle. The three cut benches start with both supplies up at time 0 and RST_N released at 0.5 us, as the function bench does, and send their frame at 9 us. Every cut comes 10 us after its frame starts, 6.6 us into the phase, and every dropout, pulse and measuring window keeps its length, so each case sees the events that it saw in the single run. The row startup_vmin now covers the startup bench, and each cut has a row of its own with the same -0.3 V limit.
 
