@@ -42,7 +42,7 @@ Each note is a failure that was met while the driver was designed, with its caus
   | startup_reset | 4011 points, 73 s | 4418 points, 78 s | 3860 points, 73 s |
   | startup_short_dropout | 4187 points, 81 s | 4638 points, 76 s | 4044 points, 77 s |
 
-  These are ngspice times of signoff sim runs on the extracted core, two at a time on a machine whose load average was 5 to 8. Run by hand beside the single run at fast_hot, the startup bench took 144 s against 424 s, a third of it, which puts it at about 115 s on the load at which the single run took 336 s. The rows moved by less than 1.5% against the single run of the CI run of commit 4e0bb83: startup time 0, 0 and 0.751 us, lowest terminal voltage -0.039, -0.045 and -0.046 V over the four benches, and VDD-rise current 0.070, 0.035 and 0.068 uA (tt, slow_cold, fast_hot).
+  These are ngspice times of signoff sim runs on the extracted core, two at a time on a machine whose load average was 5 to 8. Run by hand beside the single run at fast_hot, the startup bench took 144 s against 424 s, a third of it, which puts it at about 115 s on the load at which the single run took 336 s. Alone at a load average of about 4, the startup bench took 119 s of ngspice and 131 s in all at fast_hot (signoff sim). The rows moved by less than 1.5% against the single run of the CI run of commit 4e0bb83: startup time 0, 0 and 0.751 us, lowest terminal voltage -0.039, -0.045 and -0.046 V over the four benches, and VDD-rise current 0.070, 0.035 and 0.068 uA (tt, slow_cold, fast_hot).
 
   Two other ways were tried and dropped. A 29 ns step limit cut the time points by another 20%, but the 1 us VDDL dropout at fast_hot then read -0.026 V instead of -0.046 V, so its dip was no longer resolved. A longer output latency of the logic (d_cosim delay of 10 or 20 ns with steps of 19 or 29 ns), with which ngspice never cuts a step back, moved every logic output against the supply and reset edges. With 20 ns the startup bench at fast_hot lost its +FS phase in each of four signoff sim runs, while the same deck and files run by hand in the same folder delivered it. With the long delay d_cosim posts most outputs from the call that accepts a step, which the 1 ns delay does only for an output that falls within 1 ns of the step's end. The cause of the lost phase was not found.
 - **A VREF current pulse while VDD ramps.** With VREF present, each bit's VREF-side PFET cannot turn off until VDD nears VREF while the VSS-side NFET already conducts, so VREF draws up to 0.76 (tt), 0.62 (slow_cold) and 0.89 mA (fast_hot) while VDD passes about 1 to 2.5 V. The startup bench on the extracted core and DAC block runs (10 us ramp, code 0, VDDL absent) give the same peaks. In the block runs the plate switches carry 467, 387 and 549 uA of it (at most 112, 94 and 129 uA in a 16-unit bit), and the VREF-supplied inverters that drive the VSS-side PFETs carry 29, 24 and 35 uA each, for about 1 us. The bottom plates never go more than 0.5 mV below VSS or above VREF, so no switch junction is forward biased and no switch sees more than VREF from drain to source. When the plates fall back to VSS, from VDD = 1.24 to 1.29 V on, the DAC output (the top plate of the array) follows them to -0.45 (tt), -0.48 (slow_cold) and -0.40 V (fast_hot) and stays below -0.1 V for 0.82 us, until the reset switches clear it. That forward-biases the n+ drains of the reset switches by at most 0.48 V while no frame can be valid. Its junction current was not measured. No row covers the pulse, and the startup bench prints its peak.
