@@ -34,9 +34,23 @@ xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense loop amplifier
 xota2 VDD VSS ib nd pc nc pc fb2 h pg fold ota_p
-xcc2 fold t31 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 2 to 3 MHz at full scale
-xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63 $ 2.1 pF in two, dominant pole at low codes, below the string pole that xcc2 sets
-xcg2b VDD pg sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63 $ the generator draws at most 30 um a side
+xcc2a fold comp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 3 pF in two, Miller capacitor on the replica, so the string carries none of its current
+xcc2b fold comp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ the generator draws at most 30 um a side
+xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ 4 pF in three, dominant pole at code 16, where the replica has too little gain for Miller splitting
+xcg2b VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcg2c VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+
+* compensation replica
+* Four M2 units into 36.6 kohm give about the voltage of the string at a quarter of its
+* impedance. The Miller loop around them splits the poles without a path from fold into the
+* string, and the output mirror never copies the capacitor's charging current.
+xm10_0 comp pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, no cascode, its current reaches no output
+xm10_1 comp pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm10_2 comp pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm10_3 comp pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xrc0 comp rc0 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12.2 kohm unit, three in series
+xrc1 rc0 rc1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense and output mirror
 xm2 d2 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.2 V overdrive at 12.5 uA, long for output resistance

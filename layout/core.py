@@ -29,7 +29,7 @@ GROUPS = {
         ("string", ["xbase*", "xru*", "xtree.*"], ANY),
         ("shifters", ["xls*"], ANY),
         ("mirror", ["xm2", "xm3_*", "xm6", "xm4", "xm5_*"], ANY),
-        ("replica", ["xm7", "xm8", "xm9", "xvf"], ANY),
+        ("replica", ["xm7", "xm8", "xm9", "xvf", "xm10_*", "xrc*"], ANY),
         ("bias", ["xb*"], ANY),
         ("attenuator", ["xm1", "xbleed", "xr1*", "xr2*"], ANY),
         ("amplifiers", ["xota*"], ("nfet", "pfet", "res")),
