@@ -39,6 +39,7 @@ xcc2b fold comp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ the generator draws a
 xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ 4 pF in three, dominant pole at code 16, where the replica has too little gain for Miller splitting
 xcg2b VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
 xcg2c VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcl2 comp tap sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pF, the replica supplies the charging current of OTA2's input pair, so the tap keeps up with the output on a phase start
 
 * compensation replica
 * Four M2 units into 36.6 kohm give about the voltage of the string at a quarter of its
