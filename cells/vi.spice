@@ -34,11 +34,10 @@ xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense loop amplifier
 xota2 VDD VSS ib nd pc nc pc fb2 h pg fold ota_p
-xcc2a fold comp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 3 pF in two, Miller capacitor on the replica, so the string carries none of its current
-xcc2b fold comp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ the generator draws at most 30 um a side
-xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ 4 pF in three, dominant pole at code 16, where the replica has too little gain for Miller splitting
-xcg2b VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
-xcg2c VDD pg sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcc2a fold comp sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14 $ 2 pF in two, Miller capacitor on the replica, so the string carries none of its current
+xcc2b fold comp sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
+xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14 $ 2 pF in two, dominant pole at code 16, where the replica has too little gain for Miller splitting
+xcg2b VDD pg sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
 xcl2 comp tap sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pF, the replica supplies the charging current of OTA2's input pair, so the tap keeps up with the output on a phase start
 
 * compensation replica
