@@ -84,16 +84,22 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **Long loads cost phase margin.** L = 4 um loads in either OTA lowered the pole of the load mirror, and the attenuator margin fell to 57 degrees at tt. OTA1's loads stay at L = 2 um (now 40 um wide), with the source resistors only. 40 by 4 um loads in OTA2 cut its offset at the tap from 2.8 to 2.3 mV (offset bench, tt) but lowered the extracted sense margin at fast_hot from 47.1 to 43.9 degrees (core sign-off), so OTA2's loads are back at 20 by 2 um.
 - **More load degeneration broke OTA1 at full scale.** 49 kohm under OTA1's loads left them unable to carry the NMOS pair's current at slow_cold, and code 1023 gave 243 uA against 181 uA with 2.7 Mohm of output resistance (vi_ac). The loads keep 24 kohm.
 - **Open: current at code 0 at fast_hot is 0.88 uA in the offset bench.** OTA2's output stops 0.72 V below VDD at fast_hot, and the mirror still conducts there. The load resistors take 0.22 V of that headroom at fast_hot, since the bias currents are 1.72 times typical. After a full-scale code the same bench reads 0.023 uA.
-- **Open: the sense loop loses its margin after extraction, and every fix so far broke another row.** The drawn core gave 47.1 to 52.5 degrees (vi_ac, extracted, three corners), worst at code 512 with trim 32 at fast_hot and at code 16 at tt and slow_cold, and after the layout cut the tap and tree capacitance it gives 55.9 (tt), 55.0 (slow_cold) and 51.6 degrees (fast_hot) (CI run of commit 4e0bb83). Trim 32 selects t31, the node that carries xcc2, so no string resistance lies between that node and the tap to add a lead. At low codes the second pole is the string node loaded by xcc2, which sits at about the full-scale crossover divided by OTA2's gm times the tap resistance, and above the crossover the pair's signal current also goes through xcc2 straight into the string. During a phase start M2 must also supply xcc2's charging current, and the output mirror copies it. These fixes were tried:
+- **The sense loop lost its margin after extraction, and every fix on the string broke another row.** The drawn core gave 47.1 to 52.5 degrees (vi_ac, extracted, three corners), worst at code 512 with trim 32 at fast_hot and at code 16 at tt and slow_cold, and after the layout cut the tap and tree capacitance it gives 55.9 (tt), 55.0 (slow_cold) and 51.6 degrees (fast_hot) (CI run of commit 4e0bb83). Trim 32 selects t31, the node that carries xcc2, so no string resistance lies between that node and the tap to add a lead. At low codes the second pole is the string node loaded by xcc2, which sits at about the full-scale crossover divided by OTA2's gm times the tap resistance, and above the crossover the pair's signal current also goes through xcc2 straight into the string. During a phase start M2 must also supply xcc2's charging current, and the output mirror copies it. These fixes were tried:
   - 24 kohm in each source of OTA2's pair (about 13 uS) gave 61.0 to 64.8 degrees on the extracted core, but the 30 offset samples spread to -7.3 to +10.6 LSB (tap error deviation 6.7 mV against 2.8 mV), because every load and sink mismatch and the mismatch of the source resistors are divided by the lower gm. With the larger loads and buffer pair below it still gave -5.7 to +6.8 LSB.
   - xcc2 at 3.2 pF behind 24 kohm, with 4.1 pF on `pg`, gave 58.3 to 70.8 degrees on the extracted core and 62.9 to 75.1 degrees on the schematic, and the offset held, but the phase start settled in 2.03 and 2.21 us with a peak of 1.71 times full scale (settle bench, tt, extracted).
   - xcc2 at 2.4 pF behind 24 kohm, with 4.1 pF on `pg`, gave 58.6 (slow_cold), 59.9 (tt) and 61.4 degrees (fast_hot) on the extracted core, but settling took 1.91 us (tt) and 2.70 us (slow_cold), and at fast_hot the terminal current kept oscillating between 212 and 243 uA with a period of about 2.4 us (settle bench, extracted).
   - xcc2 at 1.6 pF behind 24 kohm, with 3.1 pF on `pg`, left code 512 at 49.4 degrees at fast_hot (vi_ac, extracted core with the capacitors changed in the netlist).
 
-  The compensation is back at 1.6 pF on t31 and 2.1 pF on `pg`. A fix that holds offset, settling and margin together needs the compensation capacitor off the string, for example on a replica of the sense current into its own resistor, so that the string stays unloaded and the output does not copy the capacitor's charging current.
+  These were the last fixes with the capacitor on the string. The replica compensation below replaced them.
+- **OTA2's offset came from its loads and from a pair in strong inversion.** Each OTA2 device was shifted in turn in a closed-loop operating point at code 32 (gate voltage for a transistor, 30 ohm for a resistor, tt, schematic), and the shifts of the tap were weighted with the kit's mismatch (threshold 12 mV um for the PMOS and 8.2 mV um for the NMOS, res_high_po 2.06% um for the body and 6.3% for the head). This gave a deviation of 3.6 mV at the tap, against 4.47 mV from the 30 samples of the CI run: loads 2.7 mV, pair 1.9 mV, sinks 1.0 mV, sink resistors 0.9 mV and load resistors 0.4 mV. The 10 by 8 um pair ran 0.43 V above threshold with 19.7 uS at 5.3 uA, no more than the degenerated loads and sinks, so their mismatch reached the input at full weight.
+- **A pair in weak inversion made the phase start slow.** A 100 by 3 um pair gave 83 uS at 5.3 uA and an estimated 1.2 mV, and with its n-well on VDD it kept its source above the folding node down to 0 V at fast_hot. With the compensation on the replica below it had 76 degrees or more (vi_ac with estimated wiring, schematic), but the settle bench read 2.37 us at tt (schematic), because the replica node must rise by 2 V through the Miller capacitor with only the 10 uA of the sinks. The slew time of this loop is the pair's gm over the sink current, times the tap voltage over 2 pi times the crossover, so a pair with a high gm per current is slow here whatever the capacitor.
+- **The compensation capacitor moved onto a replica of the sense current.** Four M2 units (xm10) drive 36.6 kohm (xrc) at node `comp`, about the voltage of the string at a quarter of its impedance, and the Miller capacitor runs from `fold` to `comp`. The string carries no capacitor current, the output mirror copies none, and the pair's signal current no longer reaches the tap through the capacitor. Above the replica pole the loop gain levels off at the pair's gm times the tap resistance divided by the number of units, so the unit count matters. With one unit into 122 kohm the margin was 1.4 degrees, and with the old capacitors on t31 scaled to a pair of four times the gm it was 24 degrees (vi_ac with estimated wiring, tt, schematic). The four units draw 50 uA at full scale.
+- **OTA2 now trades gm for slew current.** The pair is 40 by 10 um a side, in two units, with 15 uA a side from three tail units (about 60 uS at tt). Each side sinks 20 uA in two degenerated 10 uA units, so the loads carry 5 uA and are 20 by 4 um. The estimated tap deviation is 1.19 mV (pair 0.85 mV, loads 0.55 mV, sinks 0.47 mV, sink resistors 0.41 mV, load resistors 0.13 mV), and the 20 uA of the sinks is the slew current into the compensation. OTA2 draws 40 uA in place of 21 uA.
+- **The pair's input charge made the tap lag the output.** The new pair puts about 0.8 pF on the tap, which sees 131 kohm of string at trim 32. During a phase start the output ran about 0.2 us ahead of the string and peaked at 1.23 times full scale (settle transient, tt, schematic), and the extracted core gave 1.86 us (tt) and 2.23 us (slow_cold) in the settle bench with 3 pF on `comp` and 4 pF on `pg`. A 0.5 pF capacitor (xcl2) from `comp` to the tap now supplies that charge, because `comp` follows the sense current at about the tap's voltage. It must sit on the tree side of the tap. On `fb2` it bypassed vi_ac's break, and the bench read more than 180 degrees. With it the extracted core gave vi_pm of 82.3 (tt), 92.0 (slow_cold) and 90.3 degrees (fast_hot) and settled in 1.66, 1.86 and 1.06 us with peaks of 1.29, 1.26 and 1.37 times full scale (core sign-off and settle bench).
+- **Smaller capacitors for the phase start.** With 2 pF on `comp` and 2 pF on `pg` the extracted core gives vi_pm of 79.0 (tt), 90.5 (slow_cold) and 89.3 degrees (fast_hot) (core sign-off) and settles in 1.41, 1.60 and 1.07 us (settle bench). The peak rose again to 1.36, 1.33 and 1.48 times full scale, against 1.77, 1.50 and 2.47 with the capacitor on t31.
 - **The attenuator loop at 4.5 V, fast and hot.** At the ff_hot_low crossing (ff, 85 C, 4.5 V) the margin was 48.7 degrees at code 1023. At the top of the input range OTA1's loads carry the folding current and the whole NMOS pair current, 24 uA at that corner, so with 0.5 V across their resistors they were in triode, and so were the NMOS cascodes. The NMOS tail now carries 5 uA, which gave 69.8 degrees (vi_ac, ff_hot_low, schematic). On the extracted core the worst case then moved to code 512 with 58.8 degrees (fast_hot at 4.5 V), and xcc1 went from 0.8 to 1.2 pF. With the compensation of the drawn core the attenuator margin at 4.5 V is 74.8 (tt), 70.1 (slow_cold) and 76.1 degrees (fast_hot) (vi_ac, extracted). The row vi_att_pm_4v5 holds this case.
 - **Long OTA1 loads broke the 4.5 V margin.** 40 by 4 um loads for OTA1 gave attenuator margins of 48.7 to 52.4 degrees at 4.5 V and 50.1 degrees at slow_cold (vi_ac, schematic). They are 40 by 2 um.
-- **Open: the phase-start overshoot comes from the compensation capacitor's charging current.** In V-I block runs with a 300 ns input ramp at tt, the output peaks at 1.60 times full scale with 1.6 pF on t31, and the tap still lags its target while the output is at its peak. While the string rises, M2 supplies the string current plus xcc2 times the slope of t31, and the 16 output units copy both, so the excess is about 16 times xcc2 times that slope. A larger xcc2 raised the peak in the settle bench (1.71 at 3.2 pF and 1.81 at 2.4 pF, tt, extracted) and slowed the settling, and a larger capacitor on `pg` delayed the start of conduction. The slewing of `pg` from its ceiling at code 0 sets when the mirror turns on but not the size of the peak.
+- **The phase-start overshoot came from the compensation capacitor's charging current.** In V-I block runs with a 300 ns input ramp at tt, the output peaks at 1.60 times full scale with 1.6 pF on t31, and the tap still lags its target while the output is at its peak. While the string rises, M2 supplies the string current plus xcc2 times the slope of t31, and the 16 output units copy both, so the excess is about 16 times xcc2 times that slope. A larger xcc2 raised the peak in the settle bench (1.71 at 3.2 pF and 1.81 at 2.4 pF, tt, extracted) and slowed the settling, and a larger capacitor on `pg` delayed the start of conduction. The slewing of `pg` from its ceiling at code 0 sets when the mirror turns on but not the size of the peak. The replica compensation above removed this current from the output. The remaining peak comes from the loop's slew and the lag of the tap, and is open against the stretch limit of 1.1.
 - **Open: the phase start became slower.** With the attenuator and buffer changes above, and with OTA2's 40 by 4 um loads, the settle bench gave 1.31 us and a peak of 2.02 times full scale at tt and 1.54 us and 1.60 times at slow_cold (extracted core), against 0.65 us and 1.28 times at tt before. V-I block runs did not change with the attenuator changes, so the buffer is the first suspect. The fast_hot run did not finish, and the final netlist has not been run in the settle bench.
 - **The code-0 current at fast_hot is a sum of three bottom-rail errors.** In the offset bench at fast_hot (schematic, no mismatch) the buffer output sits at 7.5 mV at code 0, the attenuator node at 8.7 mV and the tap at 7.4 mV over 4.4 mV at `h`, which gives 1.0 uA. The 0.05 uA read after full scale is not a steady state: the step down drives `pg` to OTA2's ceiling, from where it creeps back by about 10 mV per microsecond. In V-I block runs with an ideal 0 V input, lowering the folding nodes (nc from a 2 by 7 um diode) kept the PMOS pairs out of triode and cut the current from 0.66 to 0.43 uA, a higher PMOS cascode bias for both OTAs gave 0.42 uA but broke OTA1 at 4.5 V, and a separate higher cascode bias for OTA2 alone left it unchanged. This is open.
 - **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
