@@ -82,7 +82,7 @@ In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units)
 | vi_att_pm, attenuator loop phase margin | at least 55 deg | 74.9 | 69.4 | 80.8 |
 | balance, positive against negative full scale | at most 0.5% | 0.015 | 0.011 | 0.015 |
 
-Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. Extraction puts 4921 fF of wiring in vi and 2151 fF in hbridge. The sense loop has 60 to 64 degrees on the schematic (crossings run) and loses 5 to 9 degrees to the capacitance of the string taps (about 5 fF each) and the tree nodes (about 6 fF), see the design notes, Layout.
+Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. Extraction of the final netlists puts 5355 fF of wiring in vi and 2151 fF in hbridge. The sense loop, compensated on a replica of the sense current, has 79.0 (tt), 90.5 (slow_cold) and 89.3 degrees (fast_hot) on the drawn core (core sign-off on the branch's final netlists, not yet a CI run), see the design notes, V-I converter.
 
 ## Using the project
 

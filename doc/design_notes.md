@@ -94,7 +94,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **OTA2's offset came from its loads and from a pair in strong inversion.** Each OTA2 device was shifted in turn in a closed-loop operating point at code 32 (gate voltage for a transistor, 30 ohm for a resistor, tt, schematic), and the shifts of the tap were weighted with the kit's mismatch (threshold 12 mV um for the PMOS and 8.2 mV um for the NMOS, res_high_po 2.06% um for the body and 6.3% for the head). This gave a deviation of 3.6 mV at the tap, against 4.47 mV from the 30 samples of the CI run: loads 2.7 mV, pair 1.9 mV, sinks 1.0 mV, sink resistors 0.9 mV and load resistors 0.4 mV. The 10 by 8 um pair ran 0.43 V above threshold with 19.7 uS at 5.3 uA, no more than the degenerated loads and sinks, so their mismatch reached the input at full weight.
 - **A pair in weak inversion made the phase start slow.** A 100 by 3 um pair gave 83 uS at 5.3 uA and an estimated 1.2 mV, and with its n-well on VDD it kept its source above the folding node down to 0 V at fast_hot. With the compensation on the replica below it had 76 degrees or more (vi_ac with estimated wiring, schematic), but the settle bench read 2.37 us at tt (schematic), because the replica node must rise by 2 V through the Miller capacitor with only the 10 uA of the sinks. The slew time of this loop is the pair's gm over the sink current, times the tap voltage over 2 pi times the crossover, so a pair with a high gm per current is slow here whatever the capacitor.
 - **The compensation capacitor moved onto a replica of the sense current.** Four M2 units (xm10) drive 36.6 kohm (xrc) at node `comp`, about the voltage of the string at a quarter of its impedance, and the Miller capacitor runs from `fold` to `comp`. The string carries no capacitor current, the output mirror copies none, and the pair's signal current no longer reaches the tap through the capacitor. Above the replica pole the loop gain levels off at the pair's gm times the tap resistance divided by the number of units, so the unit count matters. With one unit into 122 kohm the margin was 1.4 degrees, and with the old capacitors on t31 scaled to a pair of four times the gm it was 24 degrees (vi_ac with estimated wiring, tt, schematic). The four units draw 50 uA at full scale.
-- **OTA2 now trades gm for slew current.** The pair is 40 by 10 um a side, in two units, with 15 uA a side from three tail units (about 60 uS at tt). Each side sinks 20 uA in two degenerated 10 uA units, so the loads carry 5 uA and are 20 by 4 um. The estimated tap deviation is 1.19 mV (pair 0.85 mV, loads 0.55 mV, sinks 0.47 mV, sink resistors 0.41 mV, load resistors 0.13 mV), and the 20 uA of the sinks is the slew current into the compensation. OTA2 draws 40 uA in place of 21 uA.
+- **OTA2 now trades gm for slew current.** The pair is 40 by 10 um a side, in two units, with 15 uA a side from three tail units (about 60 uS at tt). Each side sinks 20 uA in two degenerated 10 uA units, so the loads carry 5 uA and are 20 by 4 um. The estimated tap deviation is 1.19 mV (pair 0.85 mV, loads 0.55 mV, sinks 0.47 mV, sink resistors 0.41 mV, load resistors 0.13 mV), and the 20 uA of the sinks is the slew current into the compensation. OTA2 draws 40 uA in place of 21 uA, and with the replica the supply power at full scale is 2.25 mW (power bench, tt, extracted core). With the final capacitors the 30 offset samples lie within -3.88 and +2.76 LSB (deviation 1.57 LSB), and the tap error has a deviation of 1.00 mV against 4.47 mV before (offset bench, tt, extracted core). The buffer (3.12 mV) and the attenuator (2.35 mV) now dominate. Every added device moves the mismatch draw of every sample, so single samples do not compare with earlier runs.
 - **The pair's input charge made the tap lag the output.** The new pair puts about 0.8 pF on the tap, which sees 131 kohm of string at trim 32. During a phase start the output ran about 0.2 us ahead of the string and peaked at 1.23 times full scale (settle transient, tt, schematic), and the extracted core gave 1.86 us (tt) and 2.23 us (slow_cold) in the settle bench with 3 pF on `comp` and 4 pF on `pg`. A 0.5 pF capacitor (xcl2) from `comp` to the tap now supplies that charge, because `comp` follows the sense current at about the tap's voltage. It must sit on the tree side of the tap. On `fb2` it bypassed vi_ac's break, and the bench read more than 180 degrees. With it the extracted core gave vi_pm of 82.3 (tt), 92.0 (slow_cold) and 90.3 degrees (fast_hot) and settled in 1.66, 1.86 and 1.06 us with peaks of 1.29, 1.26 and 1.37 times full scale (core sign-off and settle bench).
 - **Smaller capacitors for the phase start.** With 2 pF on `comp` and 2 pF on `pg` the extracted core gives vi_pm of 79.0 (tt), 90.5 (slow_cold) and 89.3 degrees (fast_hot) (core sign-off) and settles in 1.41, 1.60 and 1.07 us (settle bench). The peak rose again to 1.36, 1.33 and 1.48 times full scale, against 1.77, 1.50 and 2.47 with the capacitor on t31.
 - **The attenuator loop at 4.5 V, fast and hot.** At the ff_hot_low crossing (ff, 85 C, 4.5 V) the margin was 48.7 degrees at code 1023. At the top of the input range OTA1's loads carry the folding current and the whole NMOS pair current, 24 uA at that corner, so with 0.5 V across their resistors they were in triode, and so were the NMOS cascodes. The NMOS tail now carries 5 uA, which gave 69.8 degrees (vi_ac, ff_hot_low, schematic). On the extracted core the worst case then moved to code 512 with 58.8 degrees (fast_hot at 4.5 V), and xcc1 went from 0.8 to 1.2 pF. With the compensation of the drawn core the attenuator margin at 4.5 V is 74.8 (tt), 70.1 (slow_cold) and 76.1 degrees (fast_hot) (vi_ac, extracted). The row vi_att_pm_4v5 holds this case.
@@ -102,6 +102,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **The phase-start overshoot came from the compensation capacitor's charging current.** In V-I block runs with a 300 ns input ramp at tt, the output peaks at 1.60 times full scale with 1.6 pF on t31, and the tap still lags its target while the output is at its peak. While the string rises, M2 supplies the string current plus xcc2 times the slope of t31, and the 16 output units copy both, so the excess is about 16 times xcc2 times that slope. A larger xcc2 raised the peak in the settle bench (1.71 at 3.2 pF and 1.81 at 2.4 pF, tt, extracted) and slowed the settling, and a larger capacitor on `pg` delayed the start of conduction. The slewing of `pg` from its ceiling at code 0 sets when the mirror turns on but not the size of the peak. The replica compensation above removed this current from the output. The remaining peak comes from the loop's slew and the lag of the tap, and is open against the stretch limit of 1.1.
 - **Open: the phase start became slower.** With the attenuator and buffer changes above, and with OTA2's 40 by 4 um loads, the settle bench gave 1.31 us and a peak of 2.02 times full scale at tt and 1.54 us and 1.60 times at slow_cold (extracted core), against 0.65 us and 1.28 times at tt before. V-I block runs did not change with the attenuator changes, so the buffer is the first suspect. The fast_hot run did not finish, and the final netlist has not been run in the settle bench.
 - **The code-0 current at fast_hot is a sum of three bottom-rail errors.** In the offset bench at fast_hot (schematic, no mismatch) the buffer output sits at 7.5 mV at code 0, the attenuator node at 8.7 mV and the tap at 7.4 mV over 4.4 mV at `h`, which gives 1.0 uA. The 0.05 uA read after full scale is not a steady state: the step down drives `pg` to OTA2's ceiling, from where it creeps back by about 10 mV per microsecond. In V-I block runs with an ideal 0 V input, lowering the folding nodes (nc from a 2 by 7 um diode) kept the PMOS pairs out of triode and cut the current from 0.66 to 0.43 uA, a higher PMOS cascode bias for both OTAs gave 0.42 uA but broke OTA1 at 4.5 V, and a separate higher cascode bias for OTA2 alone left it unchanged. This is open.
+- **Code 0 at fast_hot after the OTA2 change.** The offset bench reads 0.675 uA at code 0 at fast_hot, 0.087 uA at slow_cold and 0.070 uA at tt (extracted core). At fast_hot the attenuator node sits at 11 mV and `h` at 5.5 mV, which alone gives 0.67 uA, so OTA2 added almost nothing in that run. The same deck run again outside signoff read 1.11 uA, with `pg` at OTA2's ceiling (4.77 V) and the tap 2.7 mV above `h`, so the figure depends on whether OTA2 reaches its ceiling within the 3 us at code 0. In a V-I operating point at code 0 and fast_hot OTA2's own error fell from 4.9 to 3.4 mV with the new pair.
 - **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
 - **The bridge cell cannot be closed at an operating point.** vi_ac needs gmin stepping for every operating point, which leaves the bridge's re-arm latch blocked with ARMED high, whatever .nodeset is given and whether or not an operating point with ARMED low comes first. vi_ac therefore loads the mirror with the bridge's own switch cells (hb_tg), the positive pair closed and the other pair and the dump open, and checks that the electrode carries the full scale.
 - **A limit cycle of the attenuator loop after a large step.** After the offset work the function bench read 101 to 104 uA at half scale against 98.7 uA (tt, schematic and extracted alike), and the dnl bench read 16 to 32 LSB. After a step from full scale or from code 64 to half scale, the attenuator node swung between 1.1 and 2.4 V at about 17 MHz. Both input pairs of OTA1 switched fully every half-period, its 24 kohm loads turned off, and `g1` was left undriven while xm1 carried the full-scale current. The equilibrium itself is stable, so vi_ac could not show it. OTA1's NMOS tail was halved to 5 uA and the capacitor on `g1` doubled to 1 pF, and the vi_step bench now steps the converter and holds the swing of `att` to 1 mV (rows att_cycle and att_settle). The planted fault att_cap_slip leaves the capacitor at 0.5 pF, which gave a swing of 1.54 V at tt (vi_step, extracted).
@@ -124,4 +125,4 @@ The core is drawn by `make layout`, which reads the cell netlists, has Magic gen
 - **Tap tracks beside trim select lines.** With the quiet tracks in the lanes next to the row, the select lines filled the next lanes, and an odd tap coupled about 2 fF to `selb0` over 15 um of metal3 at the minimum spacing. No other track may now run in a lane beside a quiet track where the two overlap, which cut the taps from 347 to 327 fF in all (less `t31`).
 - **Wiring on `pg` costs margin at mid codes.** At code 512 the compensation into OTA2's folding node makes `pg` the second pole, so its 298 fF of wiring (158 fF of it to VDD), which runs along the mirror row and up a metal4 spine to OTA2 and the capacitors in the top row, lowers the margin. Removing the capacitance from `pg` to the supplies in the extracted netlist recovers 0.8 deg at fast_hot. It is left as drawn.
 - **Capacitor row moved down.** To shorten `pg`, the capacitor row was placed next to the mirror and then at the bottom of vi. LVS failed both times (VDD shorted to VSS, then `fold` and `fold1` to VDD), because the metal4 spines of nets in the channels on either side crossed the MIM top plates and their metal4 leads. The capacitors stay in the top row, where no spine crosses them.
-- **Open: the sense loop misses 55 deg at fast_hot.** The core run now gives vi_pm of 55.9 (tt), 55.0 (slow_cold) and 51.6 deg (fast_hot), against 61.7, 59.7 and 60.7 deg on the schematic (vi_ac). The worst point is code 512 and trim 32 at tt and fast_hot, and code 16 and trim 32 at slow_cold. The taps carry 4.9 fF on average (less `t31`, which holds the bottom plate of the compensation capacitor, and `t63` at 23.4 fF, which reaches the mirror), the tree nodes 6.4 fF (396 fF in all) and `tap` 4.8 fF, against 8.4, 10.4 and 14.9 fF in the core run at 0ad2336. With vi_ac at trim 32 only (50.8 deg as extracted, fast_hot), removing the remaining capacitance of the taps recovers 3.4 deg, that of the tree, `tap` and `fb2` 2.9 deg, and both together 6.5 deg, so even a layout with no wiring on these nodes would stay near 57 deg there. A base string node, which joins two resistor heads over a short track, holds 2.3 to 2.7 fF, so the generated devices alone leave about half of a tap's present capacitance. Closing the row needs more phase margin in the schematic.
+- **The sense loop missed 55 deg at fast_hot with its capacitor on the string.** The core run gave vi_pm of 55.9 (tt), 55.0 (slow_cold) and 51.6 deg (fast_hot), against 61.7, 59.7 and 60.7 deg on the schematic (vi_ac). The worst point is code 512 and trim 32 at tt and fast_hot, and code 16 and trim 32 at slow_cold. The taps carry 4.9 fF on average (less `t31`, which holds the bottom plate of the compensation capacitor, and `t63` at 23.4 fF, which reaches the mirror), the tree nodes 6.4 fF (396 fF in all) and `tap` 4.8 fF, against 8.4, 10.4 and 14.9 fF in the core run at 0ad2336. With vi_ac at trim 32 only (50.8 deg as extracted, fast_hot), removing the remaining capacitance of the taps recovers 3.4 deg, that of the tree, `tap` and `fb2` 2.9 deg, and both together 6.5 deg, so even a layout with no wiring on these nodes would stay near 57 deg there. A base string node, which joins two resistor heads over a short track, holds 2.3 to 2.7 fF, so the generated devices alone leave about half of a tap's present capacitance. The row was closed in the schematic by the replica compensation (see the V-I converter), which gives 79.0 (tt), 90.5 (slow_cold) and 89.3 deg (fast_hot) on the drawn core, with 74 fF on `tap` now that it reaches the capacitor row.
