@@ -96,7 +96,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **The compensation capacitor moved onto a replica of the sense current.** Four M2 units (xm10) drive 36.6 kohm (xrc) at node `comp`, about the voltage of the string at a quarter of its impedance, and the Miller capacitor runs from `fold` to `comp`. The string carries no capacitor current, the output mirror copies none, and the pair's signal current no longer reaches the tap through the capacitor. Above the replica pole the loop gain levels off at the pair's gm times the tap resistance divided by the number of units, so the unit count matters. With one unit into 122 kohm the margin was 1.4 degrees, and with the old capacitors on t31 scaled to a pair of four times the gm it was 24 degrees (vi_ac with estimated wiring, tt, schematic). The four units draw 50 uA at full scale.
 - **OTA2 now trades gm for slew current.** The pair is 40 by 10 um a side, in two units, with 15 uA a side from three tail units (about 60 uS at tt). Each side sinks 20 uA in two degenerated 10 uA units, so the loads carry 5 uA and are 20 by 4 um. The estimated tap deviation is 1.19 mV (pair 0.85 mV, loads 0.55 mV, sinks 0.47 mV, sink resistors 0.41 mV, load resistors 0.13 mV), and the 20 uA of the sinks is the slew current into the compensation. OTA2 draws 40 uA in place of 21 uA, and with the replica the supply power at full scale is 2.25 mW (power bench, tt, extracted core). With the final capacitors the 30 offset samples lie within -3.88 and +2.76 LSB (deviation 1.57 LSB), and the tap error has a deviation of 1.00 mV against 4.47 mV before (offset bench, tt, extracted core). The buffer (3.12 mV) and the attenuator (2.35 mV) now dominate. Every added device moves the mismatch draw of every sample, so single samples do not compare with earlier runs.
 - **The pair's input charge made the tap lag the output.** The new pair puts about 0.8 pF on the tap, which sees 131 kohm of string at trim 32. During a phase start the output ran about 0.2 us ahead of the string and peaked at 1.23 times full scale (settle transient, tt, schematic), and the extracted core gave 1.86 us (tt) and 2.23 us (slow_cold) in the settle bench with 3 pF on `comp` and 4 pF on `pg`. A 0.5 pF capacitor (xcl2) from `comp` to the tap now supplies that charge, because `comp` follows the sense current at about the tap's voltage. It must sit on the tree side of the tap. On `fb2` it bypassed vi_ac's break, and the bench read more than 180 degrees. With it the extracted core gave vi_pm of 82.3 (tt), 92.0 (slow_cold) and 90.3 degrees (fast_hot) and settled in 1.66, 1.86 and 1.06 us with peaks of 1.29, 1.26 and 1.37 times full scale (core sign-off and settle bench).
-- **Smaller capacitors for the phase start.** With 2 pF on `comp` and 2 pF on `pg` the extracted core gives vi_pm of 79.0 (tt), 90.5 (slow_cold) and 89.3 degrees (fast_hot) (core sign-off) and settles in 1.41, 1.60 and 1.07 us (settle bench). The peak rose again to 1.36, 1.33 and 1.48 times full scale, against 1.77, 1.50 and 2.47 with the capacitor on t31.
+- **Smaller capacitors for the phase start.** With 2 pF on `comp` and 2 pF on `pg` the extracted core gives vi_pm of 79.0 (tt), 90.5 (slow_cold) and 89.3 degrees (fast_hot) (core sign-off) and settles in 1.41, 1.60 and 1.07 us (settle bench). The peak rose again to 1.36, 1.33 and 1.48 times full scale, against 1.77, 1.50 and 2.47 with the capacitor on t31. A larger input-charge capacitor traded settling for peak in the extracted settle deck at tt, with 1.47 us and 1.32 times at 0.7 pF and 1.50 us and 1.29 times at 0.9 pF, against 1.41 us and 1.36 times at 0.5 pF, so it stays at 0.5 pF.
 - **The attenuator loop at 4.5 V, fast and hot.** At the ff_hot_low crossing (ff, 85 C, 4.5 V) the margin was 48.7 degrees at code 1023. At the top of the input range OTA1's loads carry the folding current and the whole NMOS pair current, 24 uA at that corner, so with 0.5 V across their resistors they were in triode, and so were the NMOS cascodes. The NMOS tail now carries 5 uA, which gave 69.8 degrees (vi_ac, ff_hot_low, schematic). On the extracted core the worst case then moved to code 512 with 58.8 degrees (fast_hot at 4.5 V), and xcc1 went from 0.8 to 1.2 pF. With the compensation of the drawn core the attenuator margin at 4.5 V is 74.8 (tt), 70.1 (slow_cold) and 76.1 degrees (fast_hot) (vi_ac, extracted). The row vi_att_pm_4v5 holds this case.
 - **Long OTA1 loads broke the 4.5 V margin.** 40 by 4 um loads for OTA1 gave attenuator margins of 48.7 to 52.4 degrees at 4.5 V and 50.1 degrees at slow_cold (vi_ac, schematic). They are 40 by 2 um.
 - **The phase-start overshoot came from the compensation capacitor's charging current.** In V-I block runs with a 300 ns input ramp at tt, the output peaks at 1.60 times full scale with 1.6 pF on t31, and the tap still lags its target while the output is at its peak. While the string rises, M2 supplies the string current plus xcc2 times the slope of t31, and the 16 output units copy both, so the excess is about 16 times xcc2 times that slope. A larger xcc2 raised the peak in the settle bench (1.71 at 3.2 pF and 1.81 at 2.4 pF, tt, extracted) and slowed the settling, and a larger capacitor on `pg` delayed the start of conduction. The slewing of `pg` from its ceiling at code 0 sets when the mirror turns on but not the size of the peak. The replica compensation above removed this current from the output. The remaining peak comes from the loop's slew and the lag of the tap, and is open against the stretch limit of 1.1.
