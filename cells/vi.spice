@@ -22,7 +22,8 @@ xota1 VDD VSS ib nb nd pc nc pc fb1 in g1 fold1 ota_rr
 xm1 att g1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 38 uA at full scale with 1.2 V to spare
 xbleed att nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA, keeps xm1 conducting at low codes
 xcc1 fold1 att sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF into the folding node, margin at mid codes and 4.5 V after extraction
-xcg1 VDD g1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, dominant pole at low codes, slows g1 so that a large step cannot start a limit cycle
+xcg1a VDD g1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2 pF in two, dominant pole at low codes, slows g1 so that a large step cannot start a limit cycle under mismatch
+xcg1b VDD g1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ the generator draws at most 30 um a side
 xr1a att r1a VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12.2 kohm unit with both heads
 xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=1.41 l=53.05

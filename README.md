@@ -128,7 +128,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | startup | VDD first with VDDL held off for 10 us after VDD is up, VDDL dropped 10 us and 1 us and a 1 us RST_N pulse in +FS pulses, VDD cycled with VDDL present, bias start-up time, lowest terminal voltage and electrode currents |
 | dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs, each after a 300 ns DAC reset as the logic makes it, into 1 kohm parallel 100 pF, under mismatch |
 | offset | buffer, V-I converter and bridge from a DAC-level source through 1 kohm, codes 32 and 1023 for the transfer's code-0 intercept and code 0 before and after full scale, under mismatch at tt |
-| vi_step | V-I converter stepped from full scale and from code 64 to half scale, with the swing and settling of the attenuator node |
+| vi_step | V-I converter stepped from full scale, from code 64 and from 0 V to half scale, with the swing and settling of the attenuator node, nominal and in 30 mismatch samples |
 | buffer_ac, vi_ac | loop gain of the buffer and of both V-I loops, with the V-I output resistance |
 | bridge | V-I converter and H-bridge at full scale, trim 32, 2.5 us in each direction, for the core's balance row |
 | droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S |

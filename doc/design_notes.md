@@ -61,7 +61,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **Bottom cascodes in triode at fast_hot.** With 12 kohm under the sinks and the cascode diode raised to match, the bottom cascodes had 0.1 V across them at fast_hot, because the class-AB node above them sits near 1 V, and the buffer kept 18 mV of offset at 0.1 V. The sink resistors were halved to 6 kohm, the cascodes widened to 16 um and the cascode diode shortened to L = 4 um (operating points at tt, slow_cold and fast_hot, 0.1 and 3.3 V).
 - **Open: 2.8 mV of systematic offset at 0.1 V at fast_hot.** The output NMOS is in triode near 0 V and the gain at 0.05 V is 41 dB (buffer_ac, fast_hot). At code 0 this offset passes to the attenuator node.
 - **Offset sample 4 came from the buffer's PMOS pair.** With the V-I loads enlarged (see the V-I converter), the offset samples spread from -5.36 to +3.91 LSB (offset bench, tt) and sample 4 was still outside, with errors of -10.8 mV (buffer), -4.1 mV (OTA1) and -1.0 mV (OTA2). Rerunning that sample with one device group enlarged at a time showed the buffer's PMOS pair as the cause (-7.3 mV at twice the width), against -10.2 mV for a top mirror of twice the width and -11.0 mV for sinks of twice the width. The top mirror of twice the width also cut buffer_pm to 59.6 degrees at fast_hot. The pair is now 20 by 5 um, which alone gave 58.6 degrees at fast_hot, and the Miller capacitors grew to 0.48 pF, which gives 65.8 (tt), 69.3 (slow_cold) and 62.1 degrees (fast_hot) (buffer_ac, schematic). With OTA2 back at its 20 by 2 um loads the 30 samples lie within -4.64 and +3.02 LSB, with deviations of 3.1 mV (buffer), 2.4 mV (OTA1) and 2.9 mV (OTA2) (offset bench, tt, schematic).
-- **DNL of -1 LSB from the DAC reset.** With the offset work's buffer the dnl bench read -1.01 to -0.91 LSB at the 511 to 512 step (two samples at tt, schematic and extracted alike), and -1.01 to +0.56 LSB over 30 samples once the Miller capacitors were back at 0.39 pF. Holding each code 9 us in place of 4.5 us changed nothing, and the buffer's DC transfer is smooth to 0.01 mV. The error came from the DAC reset. After the 150 ns reset the top plate is released while the buffer is still slewing from the previous code towards the reset level, so the input pair's gate capacitance leaves a charge on the floating top plate that depends on the previous code (here 32 before 511, and 511 before 512). The degenerated, slower buffer made it larger. A 400 ns reset in the dnl bench gave -0.08 to +0.09 LSB and a 300 ns reset -0.10 to +0.08 LSB (two samples each, tt, schematic). The logic now holds the DAC in reset for 6 cycles (300 ns), which adds 150 ns to every phase start, and the dnl bench follows it. Over 30 samples (extracted core, tt) 29 then lie within -0.24 to +0.23 LSB and sample 12 reads +2.03 LSB. That sample is open.
+- **DNL of -1 LSB from the DAC reset.** With the offset work's buffer the dnl bench read -1.01 to -0.91 LSB at the 511 to 512 step (two samples at tt, schematic and extracted alike), and -1.01 to +0.56 LSB over 30 samples once the Miller capacitors were back at 0.39 pF. Holding each code 9 us in place of 4.5 us changed nothing, and the buffer's DC transfer is smooth to 0.01 mV. The error came from the DAC reset. After the 150 ns reset the top plate is released while the buffer is still slewing from the previous code towards the reset level, so the input pair's gate capacitance leaves a charge on the floating top plate that depends on the previous code (here 32 before 511, and 511 before 512). The degenerated, slower buffer made it larger. A 400 ns reset in the dnl bench gave -0.08 to +0.09 LSB and a 300 ns reset -0.10 to +0.08 LSB (two samples each, tt, schematic). The logic now holds the DAC in reset for 6 cycles (300 ns), which adds 150 ns to every phase start, and the dnl bench follows it. Over 30 samples (extracted core, tt) 29 then lie within -0.24 to +0.23 LSB and sample 12 reads +2.03 LSB, which came from a limit cycle of the attenuator loop (see the V-I converter).
 
 ## V-I converter
 
@@ -99,6 +99,8 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
 - **The bridge cell cannot be closed at an operating point.** vi_ac needs gmin stepping for every operating point, which leaves the bridge's re-arm latch blocked with ARMED high, whatever .nodeset is given and whether or not an operating point with ARMED low comes first. vi_ac therefore loads the mirror with the bridge's own switch cells (hb_tg), the positive pair closed and the other pair and the dump open, and checks that the electrode carries the full scale.
 - **A limit cycle of the attenuator loop after a large step.** After the offset work the function bench read 101 to 104 uA at half scale against 98.7 uA (tt, schematic and extracted alike), and the dnl bench read 16 to 32 LSB. After a step from full scale or from code 64 to half scale, the attenuator node swung between 1.1 and 2.4 V at about 17 MHz. Both input pairs of OTA1 switched fully every half-period, its 24 kohm loads turned off, and `g1` was left undriven while xm1 carried the full-scale current. The equilibrium itself is stable, so vi_ac could not show it. OTA1's NMOS tail was halved to 5 uA and the capacitor on `g1` doubled to 1 pF, and the vi_step bench now steps the converter and holds the swing of `att` to 1 mV (rows att_cycle and att_settle). The planted fault att_cap_slip leaves the capacitor at 0.5 pF, which gave a swing of 1.54 V at tt (vi_step, extracted).
+- **The limit cycle came back under mismatch, and it was the DNL sample 12.** Sample 12 of the dnl bench read +1.94 LSB at the 511 to 512 step (tt, extracted core). Rerun by hand with the attenuator nodes saved, it showed `att` swinging between 1.29 and 2.06 V at about 13 MHz through both half-scale holds, from the step out of the 300 ns DAC reset (0 V) to code 511 on, while code 1023 settled. The average of that swing differs between the two codes, which gave the step error. The DAC and the buffer were clean (buffer output within 3 mV of the top plate). During the cycle `fold1` swings by 0.7 V: when `att` rises faster than about 4 V/us, the current of xcc1 exceeds the 5 uA left in the folding cascode (sink less pair), the cascode turns off and the compensation through the folding node is lost until the sink recovers it. In reruns of the same sample with the extracted netlist edited, `g1` at 1.5 or 2 pF removed the cycle (swing 1.5 uV), xcc1 at 0.8 pF did not (826 mV), and doubling OTA1's sinks stopped the cycle but left `att` 150 mV above its input. `g1` now carries 2 pF in two units (xcg1a, xcg1b). The vi_step bench adds a step from 0 V to half scale, as after a DAC reset, and the row att_cycle_mismatch holds the swing in 30 mismatch samples at tt. With 1 pF that row reads 751 mV in sample 15 (code 64 to half scale and the new step alike), and with 2 pF every sample stays below 10 uV (vi_step, tt, extracted). With 2 pF, vi_att_pm is 75.9 (tt), 66.6 (slow_cold) and 73.2 degrees (fast_hot), and 66.6 to 71.5 degrees at 4.5 V (vi_ac, extracted). The planted fault att_cap_slip now puts back the single 0.5 pF unit, which gives a swing of 2.0 V at fast_hot (vi_step, extracted).
+- **A longer xm1 for code 0 was not kept.** At fast_hot the attenuator sits 1.46 mV above a 3 mV input (operating point, V-I schematic), because the bleed is a resistor near 0 V and OTA1 reaches its ceiling before xm1 is off. xm1 at L = 2 um cut this to 1.01 mV, but lowered vi_att_pm to 63.5 to 66.7 degrees and 62.7 to 65.1 degrees at 4.5 V (vi_ac, extracted), a loss of margin that the limit cycle above does not allow.
 
 ## Layout
 
