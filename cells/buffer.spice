@@ -45,8 +45,8 @@ xtn2 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58
 xtn3 tn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA unit
 
 * pmos input pair
-xip1 foldn1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ well on the source, large for the offset at low codes
-xip2 foldn2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as xip1
+xip1 foldn1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=60 l=5 as=17.4 ad=17.4 ps=120.58 pd=120.58 $ well on the source, large for the offset at low codes and wide for gm over the sinks and top mirror
+xip2 foldn2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=60 l=5 as=17.4 ad=17.4 ps=120.58 pd=120.58 $ as xip1
 xtp1 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
 xtp2 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
 xtp3 tp ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA unit
@@ -95,8 +95,8 @@ xop out gp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 as=4.64 ad=4.64 ps=32.5
 xon out gn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 40 uA quiescent
 
 * cascoded miller compensation
-xccp out foldp2 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.48 pF, for the larger PMOS pair
-xccn out foldn2 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ as xccp
+xccp out foldp2 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, holds the crossover of the 60 um PMOS pair
+xccn out foldn2 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ as xccp
 
 cw_gp gp VSS 5f $ wire estimate
 cw_gn gn VSS 5f $ wire estimate

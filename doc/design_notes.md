@@ -62,6 +62,15 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **Open: 2.8 mV of systematic offset at 0.1 V at fast_hot.** The output NMOS is in triode near 0 V and the gain at 0.05 V is 41 dB (buffer_ac, fast_hot). At code 0 this offset passes to the attenuator node.
 - **Offset sample 4 came from the buffer's PMOS pair.** With the V-I loads enlarged (see the V-I converter), the offset samples spread from -5.36 to +3.91 LSB (offset bench, tt) and sample 4 was still outside, with errors of -10.8 mV (buffer), -4.1 mV (OTA1) and -1.0 mV (OTA2). Rerunning that sample with one device group enlarged at a time showed the buffer's PMOS pair as the cause (-7.3 mV at twice the width), against -10.2 mV for a top mirror of twice the width and -11.0 mV for sinks of twice the width. The top mirror of twice the width also cut buffer_pm to 59.6 degrees at fast_hot. The pair is now 20 by 5 um, which alone gave 58.6 degrees at fast_hot, and the Miller capacitors grew to 0.48 pF, which gives 65.8 (tt), 69.3 (slow_cold) and 62.1 degrees (fast_hot) (buffer_ac, schematic). With OTA2 back at its 20 by 2 um loads the 30 samples lie within -4.64 and +3.02 LSB, with deviations of 3.1 mV (buffer), 2.4 mV (OTA1) and 2.9 mV (OTA2) (offset bench, tt, schematic).
 - **DNL of -1 LSB from the DAC reset.** With the offset work's buffer the dnl bench read -1.01 to -0.91 LSB at the 511 to 512 step (two samples at tt, schematic and extracted alike), and -1.01 to +0.56 LSB over 30 samples once the Miller capacitors were back at 0.39 pF. Holding each code 9 us in place of 4.5 us changed nothing, and the buffer's DC transfer is smooth to 0.01 mV. The error came from the DAC reset. After the 150 ns reset the top plate is released while the buffer is still slewing from the previous code towards the reset level, so the input pair's gate capacitance leaves a charge on the floating top plate that depends on the previous code (here 32 before 511, and 511 before 512). The degenerated, slower buffer made it larger. A 400 ns reset in the dnl bench gave -0.08 to +0.09 LSB and a 300 ns reset -0.10 to +0.08 LSB (two samples each, tt, schematic). The logic now holds the DAC in reset for 6 cycles (300 ns), which adds 150 ns to every phase start, and the dnl bench follows it. Over 30 samples (extracted core, tt) 29 then lie within -0.24 to +0.23 LSB and sample 12 reads +2.03 LSB, which came from a limit cycle of the attenuator loop (see the V-I converter).
+- **Offset under mismatch of 3.1 mV, cut to 1.8 mV.** The offset bench put the buffer's error at code 32 at a deviation of 3.12 mV over its 30 samples (CI run of commit 4e0bb83, tt). A sensitivity run (a 1 mV gate shift on each transistor and a series voltage on each resistor, operating point at 0.103 V and tt, weighted by the kit's mismatch) gave 2.56 mV in all: 2.9 mV² from the PMOS pair, 1.9 from the top mirror, 1.2 from the sinks and 0.3 from the sink resistors. A 100-seed run of the buffer alone gave 2.58 mV, so the 30 samples of the bench read high by chance. These changes were tried (100-seed figures, buffer alone, tt, and buffer_ac on the extracted V-I load):
+  - a 40 by 5 um pair gave 1.79 mV, and with 0.6 pF Miller capacitors 64.0 (tt), 67.9 (slow_cold) and 59.2 degrees (fast_hot).
+  - the same with a fourth tail unit (20 uA) gave 1.46 mV and 58.2 degrees at fast_hot, but at slow_cold the buffer oscillated between 2.5 and 4.0 V at code 1023 (settle bench, and a 0 to 3.3 V step of the buffer alone at 4.5 V), so it was dropped.
+  - sinks at L = 12 um left them in triode at fast_hot (0.43 V across them against 0.59 V of saturation voltage).
+  - a 32 um top mirror and 12 um sink units with the 40 um pair gave 1.99 mV over 30 seeds but only 50.6 degrees at fast_hot.
+  - a 60 by 5 um pair with 0.7 pF Miller capacitors gave 1.48 mV and 62.8 (tt), 67.2 (slow_cold) and 57.3 degrees (fast_hot). This was kept. Over the 30 samples of the offset bench the buffer's deviation is 1.79 mV, OTA1's 1.55 mV and OTA2's 3.69 mV, and the offset lies within -8.36 and +3.82 LSB with 2 samples outside 5 LSB, both with more than -8 mV from OTA2 (offset bench, tt, extracted core). The slower slew of the larger capacitors moved the phase start to 1.35 (tt), 1.88 (slow_cold) and 1.05 us (fast_hot) against 1.31, 1.82 and 1.07 us (settle bench, extracted core).
+  Over the 30 samples of the dnl bench the 511 to 512 step now lies within -0.27 and +0.17 LSB (tt, extracted core).
+- **Code 0 at fast_hot.** At 0 V the output NMOS is in triode and sinks the class-AB minimum current of xop, 10.9 uA at fast_hot through about 520 ohm, which left 5.7 mV (operating point) and 7.5 mV in the offset bench. A wider xon with its replica doubled the minimum current as well (2.70 against 2.94 mV), and half-size class-AB devices gave 2.52 mV (operating points, fast_hot). With the 60 um pair the operating point gives 3.6 mV, and the offset bench reads 0.678 uA at code 0 (fast_hot, extracted core). This is still open.
+  The planted fault buffer_miller_slip now draws both capacitors at 8.7 um in place of 18.7 um, which gives 17.6 to 33.8 degrees. A 1.87 um slip left the loop gain without a unity crossing at 1.65 V, so buffer_ac printed no margin at all.
 
 ## V-I converter
 
