@@ -69,6 +69,8 @@ The figures below come from the CI run of commit 4e0bb83 (`signoff run` on `sign
 
 The startup rows come from `signoff sim` runs of the four startup benches at each corner, after the startup sequence was split into them (see the design notes). The planted faults are caught: buffer_miller_slip (buffer_pm), att_cap_slip (att_cycle), vdd_detector_stale (gate_vdd_open) and, on the drawn core, mirror_cascode_swap (LVS). The power figure does not include the logic's own switching, because the logic runs as a d_cosim model. Two points have no row and are open. The net charge of a reversing pulse pair rose from about 0.6% of a phase to 0.65 to 3.82% with the offset repairs, and the DAC top plate dips to about -0.45 V while VDD ramps with VREF present (see the design notes).
 
+Since that run the sense loop was compensated on a replica of the sense current, OTA2 and the buffer got larger input pairs, the attenuator's `g1` capacitor doubled, and the logic's reset waits for the VDD detector. Runs made during that work, all on the extracted core with `signoff sim` at the corner named: vi_pm 79.0 (tt), 90.5 (slow_cold) and 89.3 deg (fast_hot) in the core run; the offset bench's 30 samples within -3.88 to +2.76 LSB before the buffer change; dnl -0.27 to +0.17 LSB over its 30 samples with the 2 pF on `g1`; overshoot 1.36, 1.33 and 1.48 and settle 1.41, 1.60 and 1.07 us (settle); code 0 at fast_hot 0.68 uA (offset and function, still pending); net charge 0.59% of a phase (balance, tt); ramp_phase 197.0 uA (tt) and 222.3 uA (fast_hot). The table above is replaced by the next whole CI run.
+
 ## Layout
 
 ![The drawn core, vi on the left and hbridge on the right](doc/core_layout.png)
