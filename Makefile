@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl decks check-decks test typical layout layout-picture signoff crossings clean
+.PHONY: all rtl decks check-decks test typical trim layout layout-picture signoff crossings clean
 
 all: rtl decks
 
@@ -42,6 +42,11 @@ test:
 # Run the whole driver at typical
 typical: rtl
 	signoff sim signoff/funistim.toml function --corner tt
+
+# Trim the extracted driver at one corner (make trim CORNER=slow_cold)
+CORNER ?= tt
+trim: rtl layout
+	signoff sim signoff/funistim.toml trim --corner $(CORNER) --out build/trim_$(CORNER) -j 1
 
 signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

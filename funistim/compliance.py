@@ -4,15 +4,9 @@ import os
 import sys
 
 from funistim.measure import MeasureError
-from funistim.trim import (
-    COMPLIANCE_LOAD_OHM,
-    COMPLIANCE_VDD,
-    ELECTRODE_OHM,
-    Setting,
-    compliance_error_pct,
-    run_command,
-    run_search,
-)
+from funistim.trim import COMPLIANCE_LOAD_OHM, COMPLIANCE_VDD, run_search
+from funistim.trim_bench import ELECTRODE_OHM, Setting, run_command
+from funistim.trim_measure import compliance_error_pct
 
 
 def corner_temperature() -> float:

@@ -5,22 +5,20 @@ import math
 
 import pytest
 
-from funistim import compliance, trim
+from funistim import compliance, trim, trim_bench
 from funistim.measure import MeasureError
 from funistim.ngspice import Ngspice, SimulationError, VectorInfo, failure_lines
-from funistim.trim import (
-    FullScaleBench,
-    Setting,
+from funistim.trim_bench import FullScaleBench, Setting
+from funistim.trim_measure import (
     check_monitor,
     compliance_error_pct,
     drift_pct,
     error_pct,
-    search_trim,
-    step_codes,
     trim_steps_pct,
     window_average,
     worst_error_pct,
 )
+from funistim.trim_search import search_trim, step_codes
 
 TARGET = 200e-6
 STEP = 0.006
@@ -281,13 +279,13 @@ def test_trim_fails_when_a_corner_run_fails():
 
 def test_run_command_exits_non_zero(capsys):
     bench = FakeBench(fail_on=lambda setting: setting.vdd == 5.5)
-    assert trim.run_command(trim.trim_figures, "trim bench", lambda title: bench) == 1
+    assert trim_bench.run_command(trim.trim_figures, "trim bench", lambda title: bench) == 1
     assert "=" not in capsys.readouterr().out
 
 
 def test_run_command_without_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert trim.run_command(trim.trim_figures, "trim bench") == 1
+    assert trim_bench.run_command(trim.trim_figures, "trim bench") == 1
 
 
 def test_compliance_on_fake(monkeypatch):
@@ -375,7 +373,7 @@ def test_bench_fails_on_missing_vector(tmp_path, missing):
 
 
 def test_deck_includes_in_order(tmp_path):
-    text = trim.bench_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = trim_bench.bench_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
     lines = text.splitlines()
     includes = [line for line in lines if line.startswith(".include")]
     assert includes[0].endswith("header.spice")
