@@ -235,11 +235,12 @@ Review of the first landing
      - Code 0 left 1.13 uA at fast_hot, and under mismatch the transfer's
        offset spread from -18 to +44 LSB (dnl bench, 30 samples at tt).
      - serious
-     - Open. Degenerated current sources and larger input pairs in the
-       buffer and both OTAs narrowed the offset of 30 samples at tt to -4.64
-       to +3.02 LSB (offset bench, schematic), but on the final extracted
-       core it is -5.05 to +6.68 LSB with 5 samples outside 5 LSB. Code 0 at
-       fast_hot still leaves 0.78 uA. Both stay in the pending list.
+     - Offset fixed, code 0 at fast_hot open. Degenerated current sources,
+       OTA2's 40 x 10 um pair at 15 uA a side and the buffer's 60 um pair
+       bring the offset of 30 samples at tt to -3.58 to +2.17 LSB on the
+       extracted core. Code 0 reads 0.047 (tt) and 0.074 uA (slow_cold) but
+       0.574 uA at fast_hot, where the buffer cannot sink its output to 0 V,
+       which stays in the pending list with its attempts.
      - offset bench, rows offset (5 LSB in each of 30 samples at tt) and
        zero_code (1 LSB at every corner); function row at every corner
    * - E3
@@ -257,11 +258,12 @@ Review of the first landing
      - The terminal current overshot to 1.28 to 1.74 times full scale for 80
        to 140 ns at each phase start.
      - minor
-     - Open. The peak is the charging current of the sense-loop compensation
-       capacitor (xcc2), which the output mirror copies 16 times, and not
-       slewing of ``pg``. A larger capacitor made it worse (1.71 to 1.81
-       times at tt). After the offset work it reads 1.50 (slow_cold) to 2.47
-       (fast_hot) times full scale (settle bench, extracted core).
+     - Reduced, stretch row still missed. The peak was the charging current
+       of the sense-loop compensation capacitor (xcc2), which the output
+       mirror copies 16 times, and not slewing of ``pg``. With the
+       compensation moved onto a replica of the sense current it reads 1.35
+       (tt), 1.30 (slow_cold) and 1.49 (fast_hot) times full scale, down
+       from 1.77 to 2.47 (settle bench, extracted core).
      - settle bench, stretch row overshoot (peak ratio 1.1)
    * - E5
      - The 21,000-cycle phase timeout let a phase whose next frame was lost

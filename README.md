@@ -34,42 +34,44 @@ A frame is 16 bits, MSB first: EN (bit 15), DIR (bit 14, 1 is positive), four ig
 
 ## Results
 
-The figures below come from the CI run of commit 4e0bb83 (`signoff run` on `signoff/funistim.toml` and `signoff/core.toml`, as `.ci/run` calls it, 1247 s on 8 cores). In every whole-driver bench and in vi_ac, vi_step, offset and gate, the V-I converter and the H-bridge are simulated from their Magic extraction (capacitance only), and bias, DAC and buffer from their schematics with junction areas and estimated wire loads. The Netlist column says which. signoff's own tables call all of these runs "schematic", which is listed in `signoff/pending`. Nothing here comes from the model, which is not built yet. Missed rows are on the pending list with their reasons and attempts.
+The figures below come from `signoff run signoff/funistim.toml` on a clean clone of commit e50fd6b, the commit whose CI run landed (1510 s for the spec group on 8 cores, on the same cells as the core run below). In every whole-driver bench and in vi_ac, vi_step, offset and gate, the V-I converter and the H-bridge are simulated from their Magic extraction (capacitance only), and bias, DAC and buffer from their schematics with junction areas and estimated wire loads. The Netlist column says which. signoff's own tables call all of these runs "schematic", which is listed in `signoff/pending`. Nothing here comes from the model, which is not built yet. Missed rows are on the pending list with their reasons and attempts.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Full scale before trim, middle code (function_tt) | 190 to 210 uA at tt | 197.0 uA | 177.7 uA | 222.3 uA | extracted core | function |
-| Frame errors of the function sequence (function) | 0 | 0 | 0 | 1, code 0 leaves 0.78 uA (pending) | extracted core | function |
+| Full scale before trim, middle code (function_tt) | 190 to 210 uA at tt | 196.4 uA | 177.1 uA | 221.4 uA | extracted core | function |
+| Frame errors of the function sequence (function) | 0 | 0 | 0 | 1, code 0 leaves 0.575 uA (pending) | extracted core | function |
 | Lowest terminal voltage, function sequence | -0.3 V | -0.017 V | -0.014 V | -0.020 V | extracted core | function |
-| Full-scale error after trim, worst of 4.5, 5.0, 5.5 V (trim) | 1% | 0.42% (code 34) | 0.11% (code 52) | 0.28% (code 10) | extracted core | trim |
-| Drift of the trimmed full scale, -20 to 85 C (trim_drift) | reported | 2.40% | 2.42% | 2.31% | extracted core | trim |
-| Settling to 1%, 0 to full scale, worse direction (settle) | 2 us (stretch 1 us) | 1.31 us | 1.82 us | 1.07 us | extracted core | settle |
-| Peak over final current at a phase start (overshoot, stretch) | 1.1 | 1.77 | 1.50 | 2.47 | extracted core | settle |
+| Full-scale error before trim, middle code, 5.0 V | reported | -1.78% | -12.71% | +13.37% | extracted core | trim |
+| Full-scale error after trim, worst of 4.5, 5.0, 5.5 V (trim) | 1% | 0.12% (code 35) | 0.27% (code 52) | 0.17% (code 11) | extracted core | trim |
+| Drift of the trimmed full scale, -20 to 85 C (trim_drift) | reported | 2.40% | 2.43% | 2.34% | extracted core | trim |
+| Settling to 1%, 0 to full scale, worse direction (settle) | 2 us (stretch 1 us) | 1.45 us | 1.60 us | 1.08 us | extracted core | settle |
+| Peak over final current at a phase start (overshoot, stretch) | 1.1 | 1.35 | 1.30 | 1.49 | extracted core | settle |
 | Positive against negative full scale (balance) | 0.5% | 0.015% | 0.015% | 0.015% | extracted core | balance |
-| Net charge of a +FS, reversal, -FS pulse | reported | 32.6 pC, 1.75% of a phase | 63.6 pC, 3.82% | 13.9 pC, 0.65% | extracted core | balance |
+| Net charge of a +FS, reversal, -FS pulse pair | reported | 10.6 pC, 0.58% of a phase | 3.7 pC, 0.23% | 1.3 pC, 0.06% | extracted core | balance |
 | 15 kohm against 1 kohm at 4.5 V after trim (compliance) | 1% | 0.14% | 0.36% | 0.11% | extracted core | compliance |
-| DNL of the 511 to 512 step, 30 samples (dnl) | 0.75 LSB | -0.24 to +1.94 LSB, sample 12 outside (pending) | | | extracted core | dnl, tt |
-| Code-0 intercept of the transfer, 30 samples (offset) | 5 LSB | -5.05 to +6.68 LSB, 5 outside (pending) | | | extracted core | offset, tt |
-| Current at code 0 (zero_code) | 0.195 uA | 0.074 uA | 0.126 uA | 0.78 uA (pending) | extracted core | offset |
-| Buffer phase margin, worst input level (buffer_pm) | 55 deg | 65.7 | 69.3 | 61.4 | schematic | buffer_ac |
-| V-I sense loop phase margin, worst code and trim (vi_pm) | 55 deg | 55.9 | 55.0 | 51.6 (pending) | extracted core | vi_ac |
-| V-I attenuator loop phase margin (vi_att_pm) | 55 deg | 74.9 | 69.4 | 80.8 | extracted core | vi_ac |
-| The same at 4.5 V (vi_att_pm_4v5) | 55 deg | 73.7 | 69.4 | 76.6 | extracted core | vi_ac |
-| Attenuator swing after large steps (att_cycle) | 1 mV | 2e-6 mV | 9e-7 mV | 2e-6 mV | extracted core | vi_step |
-| Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us | 0 us | 0.75 us | extracted core | startup, signoff sim |
-| Lowest terminal voltage, VDD first and VDD cycle (startup_vmin) | -0.3 V | -0.022 V | -0.045 V | -0.016 V | extracted core | startup, signoff sim |
-| The same, 10 us VDDL dropout in a +FS phase (startup_dropout_vmin) | -0.3 V | -0.039 V | -0.032 V | -0.046 V | extracted core | startup_dropout, signoff sim |
-| The same, 1 us RST_N pulse in a +FS phase (startup_reset_vmin) | -0.3 V | -0.039 V | -0.032 V | -0.046 V | extracted core | startup_reset, signoff sim |
-| The same, 1 us VDDL dropout in a +FS phase (startup_short_dropout_vmin) | -0.3 V | -0.039 V | -0.032 V | -0.046 V | extracted core | startup_short_dropout, signoff sim |
-| Electrode current while VDD rises, 1 us mean (startup_vdd_rise) | 0.2 uA | 0.070 uA | 0.035 uA | 0.068 uA | extracted core | startup, signoff sim |
+| DNL of the 511 to 512 step, 30 samples (dnl) | 0.75 LSB | -0.26 to +0.17 LSB | | | extracted core | dnl, tt |
+| Code-0 intercept of the transfer, 30 samples (offset) | 5 LSB | -3.58 to +2.17 LSB | | | extracted core | offset, tt |
+| Current at code 0 (zero_code) | 0.195 uA | 0.047 uA | 0.074 uA | 0.574 uA (pending) | extracted core | offset |
+| Buffer phase margin, worst input level (buffer_pm) | 55 deg | 62.8 | 67.2 | 57.5 | schematic | buffer_ac |
+| V-I sense loop phase margin, worst code and trim (vi_pm) | 55 deg | 78.7 | 90.2 | 89.1 | extracted core | vi_ac |
+| V-I attenuator loop phase margin (vi_att_pm) | 55 deg | 74.0 | 68.5 | 70.0 | extracted core | vi_ac |
+| The same at 4.5 V (vi_att_pm_4v5) | 55 deg | 72.4 | 68.5 | 67.4 | extracted core | vi_ac |
+| Attenuator swing after large steps (att_cycle) | 1 mV | 9e-7 mV | 2e-6 mV | 2e-7 mV | extracted core | vi_step |
+| The same, 30 mismatch samples (att_cycle_mismatch) | 1 mV | at most 1.9e-6 mV | | | extracted core | vi_step, tt |
+| Supply at 4 V to every bias current within 5% (startup) | 20 us | 0 us | 0 us | 0.75 us | extracted core | startup |
+| Lowest terminal voltage, VDD first and VDD cycle (startup_vmin) | -0.3 V | -0.022 V | -0.047 V | -0.016 V | extracted core | startup |
+| The same, 10 us VDDL dropout in a +FS phase (startup_dropout_vmin) | -0.3 V | -0.039 V | -0.032 V | -0.046 V | extracted core | startup_dropout |
+| The same, 1 us RST_N pulse in a +FS phase (startup_reset_vmin) | -0.3 V | -0.039 V | -0.032 V | -0.046 V | extracted core | startup_reset |
+| The same, 1 us VDDL dropout in a +FS phase (startup_short_dropout_vmin) | -0.3 V | -0.039 V | -0.033 V | -0.026 V | extracted core | startup_short_dropout |
+| Electrode current while VDD rises, 1 us mean (startup_vdd_rise) | 0.2 uA | 0.021 uA | 0.019 uA | 0.026 uA | extracted core | startup |
+| Phase current after a slow VDD ramp (ramp_phase) | 150 uA | 196.5 uA | 177.2 uA | 221.5 uA | extracted core | ramp |
+| Lowest terminal voltage through the slow ramp (ramp_vmin) | -0.3 V | -0.014 V | -0.011 V | -0.016 V | extracted core | ramp |
 | Lowest VDD at which the bridge gate opens (gate_vdd_open) | 2.0 V | 2.73 V | 3.06 V | 2.64 V | extracted core | gate |
-| Supply power at full scale less the output (power) | 3 mW | 1.87 mW | | | extracted core | power |
+| Supply power at full scale less the output (power) | 3 mW | 2.25 mW | | | extracted core | power |
 | DAC droop over 1 ms at 85 C (droop) | reported | -0.18 LSB | -0.09 LSB | -0.38 LSB | schematic | droop |
-| Sequencer checks (sequencer) | 0 failures | 0 of 22 | | | RTL | sequencer, Icarus |
+| Sequencer checks (sequencer) | 0 failures | 0 | | | RTL | sequencer, Icarus |
 
-The startup rows come from `signoff sim` runs of the four startup benches at each corner, after the startup sequence was split into them (see the design notes). The planted faults are caught: buffer_miller_slip (buffer_pm), att_cap_slip (att_cycle), vdd_detector_stale (gate_vdd_open) and, on the drawn core, mirror_cascode_swap (LVS). The power figure does not include the logic's own switching, because the logic runs as a d_cosim model. Two points have no row and are open. The net charge of a reversing pulse pair rose from about 0.6% of a phase to 0.65 to 3.82% with the offset repairs, and the DAC top plate dips to about -0.45 V while VDD ramps with VREF present (see the design notes).
-
-Since that run the sense loop was compensated on a replica of the sense current, OTA2 and the buffer got larger input pairs, the attenuator's `g1` capacitor doubled, and the logic's reset waits for the VDD detector. Runs made during that work, all on the extracted core with `signoff sim` at the corner named: vi_pm 79.0 (tt), 90.5 (slow_cold) and 89.3 deg (fast_hot) in the core run; the offset bench's 30 samples within -3.88 to +2.76 LSB before the buffer change; dnl -0.27 to +0.17 LSB over its 30 samples with the 2 pF on `g1`; overshoot 1.36, 1.33 and 1.48 and settle 1.41, 1.60 and 1.07 us (settle); code 0 at fast_hot 0.68 uA (offset and function, still pending); net charge 0.59% of a phase (balance, tt); ramp_phase 197.0 uA (tt) and 222.3 uA (fast_hot). The table above is replaced by the next whole CI run.
+The planted faults are caught in the same run: buffer_miller_slip (buffer_pm), att_cap_slip (att_cycle) and vdd_detector_stale (gate_vdd_open), and, on the drawn core, mirror_cascode_swap (LVS). The power figure does not include the logic's own switching, because the logic runs as a d_cosim model. The startup bench took 156 s of the run at tt under a machine load of about 8, above the plan's 2 minutes, which stays on the pending list. The DAC top plate dips to about -0.45 V while VDD ramps with VREF present (see the design notes), which has no row.
 
 ## Layout
 
@@ -79,15 +81,15 @@ Since that run the sense loop was compensated on a replica of the sense current,
 
 In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units) either side of M4 in the row below, with a dummy at each end and one under M6. The dummies have every terminal at VDD. M4 and each M5 unit have their own n-well, tied to d2 and d3 as in the netlist. The sense string, its taps and the tap tree share one group that is ordered along its signal nets and then reordered device by device while that shortens its high-impedance nets. These nets (the taps, the tree nodes, `tap`, `fb2`, `h`, `pg` and `fold`, set in `QUIET` in `layout/core.py`) take the lanes next to their row and their spine slots first, leave each transistor from whichever end of its source or drain stripe faces their track, raise a short transistor to the top of its row when they leave upwards, and have no other track in the lanes beside them. The reordering adds about 5 s to `make layout`. hbridge has rows of switches, level shifters and drive logic.
 
-`signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. The figures below are from the CI run of commit 4e0bb83.
+`signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. The figures below are from `signoff run signoff/core.toml` in a clean clone of commit b3e8758, whose cells are those of e50fd6b (SIGNOFF PASS).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vi_pm, sense loop phase margin | at least 55 deg | 55.9 | 55.0 | 51.6 (not met, pending) |
-| vi_att_pm, attenuator loop phase margin | at least 55 deg | 74.9 | 69.4 | 80.8 |
+| vi_pm, sense loop phase margin | at least 55 deg | 78.7 | 90.2 | 89.1 |
+| vi_att_pm, attenuator loop phase margin | at least 55 deg | 74.0 | 68.5 | 70.0 |
 | balance, positive against negative full scale | at most 0.5% | 0.015 | 0.011 | 0.015 |
 
-Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. Extraction of the final netlists puts 5355 fF of wiring in vi and 2151 fF in hbridge. The sense loop, compensated on a replica of the sense current, has 79.0 (tt), 90.5 (slow_cold) and 89.3 degrees (fast_hot) on the drawn core (core sign-off on the branch's final netlists, not yet a CI run), see the design notes, V-I converter.
+Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. The extracted netlists of that run hold 4039 fF (vi) and 1607 fF (hbridge) of parasitic capacitors in all. The sense loop is compensated on a replica of the sense current (see the design notes, V-I converter).
 
 ## Using the project
 

@@ -52,3 +52,19 @@ Command: `make crossings`, which runs `signoff sim crossings/crossings.toml bias
 
 Every row holds at every crossing. The attenuator loop at ff_hot_low now has 77.7 degrees, because OTA1's loads no longer enter triode at 4.5 V, and the vi_att_pm_4v5 row keeps that case at the three signed-off corners. The mirror's output resistance is still below the plan's 5 Mohm at ss_low_rc and just below it at ff_hot_low. That figure has no row, and the compliance row, which it serves, holds at slow_cold. These are schematic figures. On the extracted core the sense loop has less margin (see the README).
 
+
+## Run on the replica-compensated sense loop
+
+Command: `make crossings` at commit 63d9362, on the schematic cells after the sense loop's replica compensation, OTA2's 40 x 10 um pair, the buffer's 60 um pair and the 2 pF on the attenuator's `g1`.
+
+| Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
+|---|---|---|---|---|---|
+| bias_start.err_pct (bias current in uA) | 0.0 (8.04) | 0.0 (16.32) | 0.0 (10.97) | 0.0 (9.19) | 5 % |
+| droop.droop_lsb at 85 C | -0.10 | -0.38 | -0.11 | -0.29 | reported |
+| buffer_ac.pm_deg | 64.1 | 57.9 | 60.1 | 64.4 | 55 deg |
+| vi_ac.pm_deg | 104.8 | 92.0 | 103.1 | 92.9 | 55 deg |
+| vi_ac.att_pm_deg | 70.4 | 72.8 | 73.2 | 77.3 | 55 deg |
+| vi_ac.rout_mohm | 6.0 | 4.9 | **3.9** | 11.2 | 5 Mohm (plan) |
+| bridge.mismatch_pct | 0.0082 | 0.0131 | 0.0088 | 0.0145 | 0.5 % |
+
+Every row holds at every crossing. The buffer's margin is lowest at ff_hot_low (57.9 degrees), close to its 57.5 degrees at fast_hot in the signed-off run. The mirror's output resistance stays below the plan's 5 Mohm at ss_low_rc and ff_hot_low, as before, with no row. These are schematic figures.

@@ -47,7 +47,7 @@ Each note is a failure that was met while the driver was designed, with its caus
   Two other ways were tried and dropped. A 29 ns step limit cut the time points by another 20%, but the 1 us VDDL dropout at fast_hot then read -0.026 V instead of -0.046 V, so its dip was no longer resolved. A longer output latency of the logic (d_cosim delay of 10 or 20 ns with steps of 19 or 29 ns), with which ngspice never cuts a step back, moved every logic output against the supply and reset edges. With 20 ns the startup bench at fast_hot lost its +FS phase in each of four signoff sim runs, while the same deck and files run by hand in the same folder delivered it. With the long delay d_cosim posts most outputs from the call that accepts a step, which the 1 ns delay does only for an output that falls within 1 ns of the step's end. The cause of the lost phase was not found.
 - **A VREF current pulse while VDD ramps.** With VREF present, each bit's VREF-side PFET cannot turn off until VDD nears VREF while the VSS-side NFET already conducts, so VREF draws up to 0.76 (tt), 0.62 (slow_cold) and 0.89 mA (fast_hot) while VDD passes about 1 to 2.5 V. The startup bench on the extracted core and DAC block runs (10 us ramp, code 0, VDDL absent) give the same peaks. In the block runs the plate switches carry 467, 387 and 549 uA of it (at most 112, 94 and 129 uA in a 16-unit bit), and the VREF-supplied inverters that drive the VSS-side PFETs carry 29, 24 and 35 uA each, for about 1 us. The bottom plates never go more than 0.5 mV below VSS or above VREF, so no switch junction is forward biased and no switch sees more than VREF from drain to source. When the plates fall back to VSS, from VDD = 1.24 to 1.29 V on, the DAC output (the top plate of the array) follows them to -0.45 (tt), -0.48 (slow_cold) and -0.40 V (fast_hot) and stays below -0.1 V for 0.82 us, until the reset switches clear it. That forward-biases the n+ drains of the reset switches by at most 0.48 V while no frame can be valid. Its junction current was not measured. No row covers the pulse, and the startup bench prints its peak.
 - **The extracted whole driver ran for over 26 minutes a bench.** With vi and hbridge taken from their extraction, the function bench took 26 minutes at tt and passed the 30-minute limit at fast_hot. Step sizes showed 30 ps steps for as long as an SPI frame lasted, because each logic pin was driven through 50 ohm into 2 pF and the solver followed every edge of that 100 ps time constant. The logic pins now have no capacitor (only the co-simulated logic reads them), every simulation uses the KLU solver, and the co-simulated decks keep ngspice's default trtol of 7 and save only the vectors they measure. The function bench then took 16 minutes at tt with the limit cycle below still in the circuit and about 3 minutes a corner without it (function and settle runs at three corners, extracted core).
-- **Open: more net charge after the offset repairs.** The balance bench's net charge of a +FS phase, a reversal and a -FS phase of the same length rose from 0.62% (tt), 0.61% (slow_cold) and 0.43% (fast_hot) of one phase at the first landing to 1.75%, 3.82% and 0.65% (CI run of commit 4e0bb83, extracted core), while the two full-scale currents still agree within 0.015%. A rerun at tt (33.9 pC, extracted core, with the buffer, DAC and logic signals saved) splits it in two. The -FS phase ran 50 ns shorter, because it starts one clock cycle after the guard's 8 us (EN at 30.55 us) while the frame that ends it came 10 us after the reversal's frame, which accounted for 9.9 pC. That frame now comes 50 ns later, and the rerun reads 24.0 pC (1.28% of a phase). Its current also starts about 100 ns later after EN (about 650 against 550 ns) with the same buffer edge, and that accounts for the rest. Before it the mirror was cut off from full scale 8 us earlier, while before the +FS phase it had idled at code 0 since the start. The sense loop's state at code 0 was not traced further. The slow start of the sense loop from code 0 is therefore the circuit's part of the figure.
+- **More net charge after the offset repairs.** The balance bench's net charge of a +FS phase, a reversal and a -FS phase of the same length rose from 0.62% (tt), 0.61% (slow_cold) and 0.43% (fast_hot) of one phase at the first landing to 1.75%, 3.82% and 0.65% (CI run of commit 4e0bb83, extracted core), while the two full-scale currents still agree within 0.015%. A rerun at tt (33.9 pC, extracted core, with the buffer, DAC and logic signals saved) splits it in two. The -FS phase ran 50 ns shorter, because it starts one clock cycle after the guard's 8 us (EN at 30.55 us) while the frame that ends it came 10 us after the reversal's frame, which accounted for 9.9 pC. That frame now comes 50 ns later, and the rerun reads 24.0 pC (1.28% of a phase). Its current also starts about 100 ns later after EN (about 650 against 550 ns) with the same buffer edge, and that accounts for the rest. Before it the mirror was cut off from full scale 8 us earlier, while before the +FS phase it had idled at code 0 since the start. The sense loop's state at code 0 was not traced further. The slow start of the sense loop from code 0 is therefore the circuit's part of the figure. With the sense loop compensated on a replica of the sense current it reads 0.58% (tt), 0.23% (slow_cold) and 0.06% (fast_hot) of a phase (balance bench, extracted core, `signoff run` on e50fd6b), within the first landing's figures again.
 
 ## H-bridge
 
@@ -131,7 +131,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **The attenuator loop at 4.5 V, fast and hot.** At the ff_hot_low crossing (ff, 85 C, 4.5 V) the margin was 48.7 degrees at code 1023. At the top of the input range OTA1's loads carry the folding current and the whole NMOS pair current, 24 uA at that corner, so with 0.5 V across their resistors they were in triode, and so were the NMOS cascodes. The NMOS tail now carries 5 uA, which gave 69.8 degrees (vi_ac, ff_hot_low, schematic). On the extracted core the worst case then moved to code 512 with 58.8 degrees (fast_hot at 4.5 V), and xcc1 went from 0.8 to 1.2 pF. With the compensation of the drawn core the attenuator margin at 4.5 V is 74.8 (tt), 70.1 (slow_cold) and 76.1 degrees (fast_hot) (vi_ac, extracted). The row vi_att_pm_4v5 holds this case.
 - **Long OTA1 loads broke the 4.5 V margin.** 40 by 4 um loads for OTA1 gave attenuator margins of 48.7 to 52.4 degrees at 4.5 V and 50.1 degrees at slow_cold (vi_ac, schematic). They are 40 by 2 um.
 - **The phase-start overshoot came from the compensation capacitor's charging current.** In V-I block runs with a 300 ns input ramp at tt, the output peaks at 1.60 times full scale with 1.6 pF on t31, and the tap still lags its target while the output is at its peak. While the string rises, M2 supplies the string current plus xcc2 times the slope of t31, and the 16 output units copy both, so the excess is about 16 times xcc2 times that slope. A larger xcc2 raised the peak in the settle bench (1.71 at 3.2 pF and 1.81 at 2.4 pF, tt, extracted) and slowed the settling, and a larger capacitor on `pg` delayed the start of conduction. The slewing of `pg` from its ceiling at code 0 sets when the mirror turns on but not the size of the peak. The replica compensation above removed this current from the output. The remaining peak comes from the loop's slew and the lag of the tap, and is open against the stretch limit of 1.1.
-- **Open: the phase start became slower.** With the attenuator and buffer changes above, and with OTA2's 40 by 4 um loads, the settle bench gave 1.31 us and a peak of 2.02 times full scale at tt and 1.54 us and 1.60 times at slow_cold (extracted core), against 0.65 us and 1.28 times at tt before. V-I block runs did not change with the attenuator changes, so the buffer is the first suspect. The fast_hot run did not finish, and the final netlist has not been run in the settle bench.
+- **The phase start became slower.** With the attenuator and buffer changes above, and with OTA2's 40 by 4 um loads, the settle bench gave 1.31 us and a peak of 2.02 times full scale at tt and 1.54 us and 1.60 times at slow_cold (extracted core), against 0.65 us and 1.28 times at tt before. V-I block runs did not change with the attenuator changes, so the buffer is the first suspect. The fast_hot run did not finish. After the replica compensation the settle bench reads 1.45 (tt), 1.60 (slow_cold) and 1.08 us (fast_hot), with peaks of 1.35, 1.30 and 1.49 times full scale (extracted core, `signoff run` on e50fd6b), so the settle row holds and its 1 us stretch row is pending.
 - **The code-0 current at fast_hot is a sum of three bottom-rail errors.** In the offset bench at fast_hot (schematic, no mismatch) the buffer output sits at 7.5 mV at code 0, the attenuator node at 8.7 mV and the tap at 7.4 mV over 4.4 mV at `h`, which gives 1.0 uA. The 0.05 uA read after full scale is not a steady state: the step down drives `pg` to OTA2's ceiling, from where it creeps back by about 10 mV per microsecond. In V-I block runs with an ideal 0 V input, lowering the folding nodes (nc from a 2 by 7 um diode) kept the PMOS pairs out of triode and cut the current from 0.66 to 0.43 uA, a higher PMOS cascode bias for both OTAs gave 0.42 uA but broke OTA1 at 4.5 V, and a separate higher cascode bias for OTA2 alone left it unchanged. This is open.
 - **Code 0 at fast_hot after the OTA2 change.** The offset bench reads 0.675 uA at code 0 at fast_hot, 0.087 uA at slow_cold and 0.070 uA at tt (extracted core). At fast_hot the attenuator node sits at 11 mV and `h` at 5.5 mV, which alone gives 0.67 uA, so OTA2 added almost nothing in that run. The same deck run again outside signoff read 1.11 uA, with `pg` at OTA2's ceiling (4.77 V) and the tap 2.7 mV above `h`, so the figure depends on whether OTA2 reaches its ceiling within the 3 us at code 0. In a V-I operating point at code 0 and fast_hot OTA2's own error fell from 4.9 to 3.4 mV with the new pair.
 - **Sense units at a drawn width.** The sense string, R1 and R2 used res_high_po 1 um wide, which the kit does not draw. The units are now 1.41 um wide, 2.425 um long (822 ohm) for the string and 53.05 um long (12.2 kohm) for R1 and R2, lengths found from the kit's model with both heads at tt (822.3 against 822.4 ohm, 12209 against 12211 ohm). The head now takes 27% of a string unit against 36%, so the unit's temperature coefficient changed and the trimmed full scale drifts 2.40% over -20 to 85 C against 2.10% (trim bench, tt).
