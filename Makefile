@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl decks check-decks test typical trim layout layout-picture signoff crossings clean
+.PHONY: all rtl decks check-decks test typical trim layout layout-picture plots signoff crossings clean
 
 all: rtl decks
 
@@ -35,6 +35,11 @@ layout:
 # Picture of the drawn core for the README
 layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py --gds build/gds --out doc/core_layout.png
+
+# Datasheet plots from a whole run's spec folder (needs matplotlib)
+RUN ?= build/signoff/funistim/spec
+plots:
+	$(PYTHON) -m funistim.plots --run $(RUN) --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

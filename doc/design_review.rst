@@ -311,6 +311,12 @@ Review of the first landing
      - A polarisable electrode keeps charge between phases, and a second
        phase can drive its far terminal below VSS.
      - minor
-     - Open. The datasheet will state the condition on phase length and
-       electrode values, with a bench that shows it.
-     - not built yet (datasheet)
+     - The datasheet states the condition. Between phases the bridge leaves
+       the electrode floating, so the double layer keeps I*T/Cdl, and a
+       reversed phase closes its low switch before its current has risen,
+       so the far terminal starts at minus that voltage whatever the series
+       resistance. A terminal stays above -0.3 V when the double-layer
+       voltage at the start of a reversed phase is at most 0.3 V, that is
+       T <= 0.3 V * Cdl / I for a balanced pair.
+     - electrode bench, row electrode_vmin (3.5 us pair inside the
+       condition), with the 7 us pair outside it printed

@@ -225,7 +225,9 @@ def balance_deck() -> str:
         ".meas tran vmin_ela min v(ELA)",
         ".meas tran vmin_elb min v(ELB)",
     ]
-    return sequence_deck("balance bench", BALANCE_STEPS, BALANCE_STOP_US, extra, "i(vprobe) v(ELA) v(ELB)")
+    return sequence_deck("balance bench", BALANCE_STEPS, BALANCE_STOP_US, extra, "i(vprobe) v(ELA) v(ELB)",
+                         ("set wr_singlescale", "linearize i(vprobe) v(ELA) v(ELB)",
+                          "wrdata balance.dat i(vprobe) v(ELA) v(ELB)"))
 
 
 def power_deck() -> str:
@@ -517,6 +519,85 @@ def ramp_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
+# Polarisable electrode: a series resistance and a double-layer capacitance.
+# The low switch of a reversed phase closes before its current has risen, so
+# the far terminal starts at minus the double-layer voltage I*T/C. Pair
+# "inside" leaves about 0.2 V after 3.5 us phases, pair "outside" about 0.4 V
+# after 7 us. Pair "outside" starts on the pair of switches that closed last,
+# so only its reversal waits for the 8 us guard.
+ELECTRODE_RS_OHM = 1e3
+ELECTRODE_CDL_F = 3.3e-9
+ELECTRODE_PAIRS = {
+    "inside": (1000 + ARMED_NS, 3500, 1),
+    "outside": (27500, 7000, 0),
+}
+ELECTRODE_GUARD_NS = 8000 + 50
+ELECTRODE_STOP_US = 54.0
+
+
+def electrode_steps() -> list[Step]:
+    """A full-scale phase, its reversal of the same length, then off, for each pair."""
+    steps = []
+    for name, (start, phase, direction) in ELECTRODE_PAIRS.items():
+        sign = 1.0 if direction else -1.0
+        loaded = frame_end_ns(Frame(start, 0))
+        reverse = loaded + phase - frame_end_ns(Frame(0, 0))
+        off = reverse + ELECTRODE_GUARD_NS + phase
+        steps += [
+            Step(f"{name}_first", Frame(start, word(1, direction, 1023)), sign, phase / 1000 - 1),
+            Step(f"{name}_second", Frame(reverse, word(1, 1 - direction, 1023)), -sign,
+                 (ELECTRODE_GUARD_NS + phase) / 1000 - 1),
+            Step(f"{name}_off", Frame(off, word(0, 0, 0)), 0.0, 1.0),
+        ]
+    return steps
+
+
+def electrode_deck() -> str:
+    steps = electrode_steps()
+    frames = [step.frame for step in steps]
+    lines = ["* polarisable electrode bench", GENERATED, ""]
+    lines += [".include ../cells/funistim.spice", ".include ctrl.inc", ""] + SUPPLY_LINES + [""]
+    lines += stimulus_lines(frames) + DUT_LINES
+    lines += [
+        "",
+        "* electrode: series resistance, double layer, stray capacitance",
+        "vprobe ELA ela_load 0",
+        f"rseries ela_load layer {ELECTRODE_RS_OHM:g}",
+        f"clayer layer ELB {ELECTRODE_CDL_F:g}",
+        "cstray ela_load ELB 100p",
+        "rfloat ELB 0 100meg",
+        "",
+        "* Keep every step below the 10 ns co-simulation tick.",
+        ".options method=gear",
+        f".tran 10n {ELECTRODE_STOP_US:g}u 0 9n",
+        "",
+    ]
+    measures = []
+    for index, name in enumerate(ELECTRODE_PAIRS):
+        first = frame_end_ns(steps[3 * index].frame) / 1000
+        last = frame_end_ns(steps[3 * index + 2].frame) / 1000 + 1.0
+        turn = frame_end_ns(steps[3 * index + 1].frame) / 1000
+        measures += [
+            "",
+            f"* pair {name}: double layer at the end of the first phase, lowest terminal voltage",
+            f"meas tran layer_{name} find v(layer) at={turn:g}u",
+            f"meas tran far_{name} find v(ELB) at={turn:g}u",
+            f"meas tran ela_{name} min v(ELA) from={first:g}u to={last:g}u",
+            f"meas tran elb_{name} min v(ELB) from={first:g}u to={last:g}u",
+            f"let lowest = vector(2)",
+            f"let lowest[0] = ela_{name}",
+            f"let lowest[1] = elb_{name}",
+            f"let vmin_{name}_v = vecmin(lowest)",
+            f"let layer_{name}_v = abs(layer_{name} - far_{name})",
+            f"print vmin_{name}_v",
+            f"print layer_{name}_v",
+        ]
+    waves = ("set wr_singlescale", "linearize i(vprobe) v(ELA) v(ELB) v(layer)",
+             "wrdata electrode.dat i(vprobe) v(ELA) v(ELB) v(layer)")
+    lines += run_lines("i(vprobe) v(ELA) v(ELB) v(layer)", tuple(measures) + waves)
+    return "\n".join(lines) + "\n"
+
+
 DECKS = {
     "function.sp": function_deck,
     "settle.sp": settle_deck,
@@ -526,6 +607,7 @@ DECKS = {
     "startup.sp": startup_deck,
     **{f"{cut.bench}.sp": (lambda cut=cut: cut_deck(cut)) for cut in CUTS},
     "ramp.sp": ramp_deck,
+    "electrode.sp": electrode_deck,
 }
 
 

@@ -143,6 +143,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | trim, compliance | the trim procedure (`funistim/trim.py`), then full scale against 200 uA, or 15 kohm against 1 kohm at 4.5 V |
 | sequencer | the RTL sequencer in Icarus: guard interval after any bridge opening, reset while VDDL is absent |
 | ramp | VDD rising slowly from 1.4 to 3.4 V with VDDL and RST_N up, then a +FS phase, with its current and the lowest terminal voltage |
+| electrode | a 3.5 us and a 7 us pulse pair into 1 kohm in series with 3.3 nF (a polarisable electrode), with the double-layer voltage and the lowest terminal voltage of each |
 | gate | bias and H-bridge with ARMED, bias_ok and vddl_ok high, through a first VDD ramp, returns after a fast and a slow fall, and dips to 0 V and 1 V, with the lowest VDD at which the gate opens |
 
 The design review is in `doc/design_review.rst` and the failures met during design, with their causes and fixes, in `doc/design_notes.md`.

@@ -58,6 +58,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **arm_ok rose with VDD on a fast return.** With the detector fixed, a 1 us return after a 10 us fall still read 0.95 V at slow_cold (extracted hbridge). Below about 1 V none of the VDD-domain gates drives its output. arm_ok was left at 0.44 V after the fall, and its PFET junctions coupled it up to 0.81 V at VDD = 0.95 V, while `vdd_okn` was still near 0 V. The detector's `low` node is driven from `keep` at any VDD after a loss, so it is now a port of hb_por and pulls arm_ok down through its own NFET.
 - **The gate stayed blocked after a slow VDD ramp.** The re-arm latch clears only while ARMED is low and the detector already reads high. The logic left reset on vddl_ok, which reads high from about 1.6 V (design review, D2), and raised ARMED 8 us later, so a VDD ramp that took longer than that from 1.6 V to the detector's trip left the bridge closed until the next reset. The ramp bench shows it: with VDDL and RST_N up and VDD rising from 1.4 to 3.4 V over 40 us, the +FS phase loaded after the ramp delivered 7.5 pA (tt, schematic). The VDDL-domain copy of vddl_ok that resets the logic now also waits for the detector (a second NFET in series, gated by `vdd_ok`), so ARMED can only rise after the trip. The same phase then delivers 197.3 uA on the schematic and 197.0 uA on the extracted core (tt), and the rows ramp_phase and ramp_vmin hold the case.
 - **The gate bench needs ARMED to fall.** The re-arm latch blocks the gate after every VDD loss until ARMED is seen low, so with ARMED held high the gate would never open. The bench drops ARMED for 100 ns every 2 us, which puts each opening up to 2 us after the detector trips, and holds EN low, because arm_ok does not depend on EN and a phase at every ARMED pulse made the run about 60% longer. With ngspice's default reltol of 1e-3 the run takes about 30 s a corner.
+- **A charged double layer reaches the far terminal at once.** The review's picture of a polarisable electrode (a series resistance with a double-layer capacitance) held a terminal above VSS while the series-resistance drop of the reversed phase exceeded the double-layer voltage. The electrode bench shows that the drop does not help. Between phases the bridge leaves the electrode floating, and a reversed phase closes its low switch before its current has risen, so the far terminal starts at minus the double-layer voltage. At tt into 1 kohm in series with 3.3 nF (extracted core, `signoff sim`), a 3.5 us pair left 0.154 V and the far terminal fell to -0.160 V, and a 7 us pair left 0.355 V and it fell to -0.355 V. The datasheet therefore holds the double-layer voltage at a reversal to 0.3 V, and the row electrode_vmin keeps the case inside that condition.
 
 ## Bias
 
