@@ -1,0 +1,210 @@
+# Funistim datasheet
+
+Funistim is a biphasic current driver for a spinal-cord regeneration implant, delivered as a hard macro on SKY130. It drives 0 to 200 uA in 1024 steps through a pair of scaffold electrodes of up to 15 kohm, in either direction, and its full scale is set in production by a 6-bit trim and the procedure described below. The analog blocks run from 4.5 to 5.5 V on g5v0d10v5 devices over -20 to 85 C, and a 1.8 V SPI receiver loads code, direction and enable only from a complete frame.
+
+```
+ SCLK CS_N MOSI CLK RST_N        TRIM[5:0]
+        |                            |
+  +-----v------+  CODE, DAC_RST  +---v-------------------------------+
+  | ctrl (1.8V)|---[LS]--> DAC --> buffer --> vi: OTA1, M1, R1 = R2   |
+  +-----+------+        ^VREF    |           OTA2, M2/M4, sense taps |
+        | EN, DIR, ARMED         |           M3/M5 (x16) ---+        |
+        +----------------------->| hbridge: LS, BBM, 4 TG, dump |--> ELA, ELB
+                                 +-----------------------------------+
+  bias: beta multiplier with start-up, feeds buffer and OTAs, gives bias_ok and vddl_ok
+```
+
+A 10-bit split charge-scaling DAC on cap_mim_m3_1 turns the code into a voltage between 0 V and VREF. It is reset and reloaded at every frame, so it holds no charge from one phase to the next. A rail-to-rail buffer with complementary input pairs isolates the array. The V-I converter forces half of the buffer output across a res_high_po sense string (feed-forward voltage attenuation), and the trim code selects the tap of that string that closes the loop. A wide-swing cascode mirror copies 16 times the sense current to a transmission-gate H-bridge, which steers it out of ELA (positive) or ELB (negative). Between phases the bridge is open and the mirror current flows into a dump switch.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 4.5 to 5.5 V | analog and driver supply |
+| VDDL | supply | 1.62 to 1.98 V | logic supply |
+| VSS | ground | 0 V | ground and substrate |
+| VREF | input | 3.3 V | DAC reference, at most 100 ohm source resistance |
+| CLK | input | VDDL | 20 MHz clock |
+| RST_N | input | VDDL | asynchronous logic reset, active low |
+| SCLK, CS_N, MOSI | input | VDDL | SPI mode 0, SCLK at most 5 MHz |
+| TRIM[5:0] | input | VDDL | static full-scale trim code, 32 is the middle, a larger code gives a larger full scale |
+| ELA, ELB | output | VDD | electrode terminals, positive current flows out of ELA |
+
+## Frame and load sequence
+
+A frame is 16 bits, sent MSB first and sampled on the rising edges of SCLK while CS_N is low. All SPI pins are synchronised to CLK inside the logic.
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 15 | EN | 1 drives the electrode, 0 opens the bridge |
+| 14 | DIR | 1 is positive (out of ELA), 0 is negative |
+| 13 to 10 | | ignored |
+| 9 to 0 | CODE | output current, CODE x full scale / 1023 |
+
+A frame is loaded when CS_N rises after exactly 16 SCLK rising edges. A frame with fewer or more edges is discarded and the phase in progress continues unchanged.
+
+| Event | Timing |
+|---|---|
+| SCLK frequency | at most 5 MHz (CLK / 4) |
+| DAC reset after each load | 6 CLK cycles (300 ns), during which no current is delivered |
+| Output current within 1% of its final value | at most 2 us after the CS_N edge of the load (settle row) |
+| Guard interval after any bridge opening and after every reset | 160 CLK cycles (8 us) |
+| ARMED after reset | rises when the guard interval has run, a frame sent earlier waits for it |
+| Phase timeout | EN falls 19,990 CLK cycles after a load, so a phase whose next frame is lost ends within 1 ms of its CS_N edge |
+
+A phase that reverses DIR, and any phase that closes the pair opposite to the last one, opens the bridge first and waits for the guard interval before the new pair closes. The electrode of 15 kohm parallel 100 pF discharges in that time. A frame with EN = 0 opens the bridge at once. A reset, a VDDL loss and a VDD loss also open it, and the bridge stays blocked until VDD has passed its level detector (above 2 V at every corner) and ARMED has been seen low and high again.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| VDD | 4.5 to 5.5 V |
+| VDDL | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| VREF | 3.3 V through at most 100 ohm, no bypass capacitor needed |
+| CLK | 20 MHz |
+| Electrode | up to 15 kohm parallel 100 pF, or a polarisable electrode within the condition below |
+| Phase length | at most 1 ms |
+
+## Electrical characteristics
+
+The table holds every row of the specification and the project's own rows, with the value at each signed-off corner (tt is typical at 5.0 V and 27 C, slow_cold is slow devices and high passives at 4.5 V and -20 C, fast_hot is fast devices and low passives at 5.5 V and 85 C). "extracted core" means that the V-I converter and the H-bridge were simulated from their Magic extraction (capacitance only) and bias, DAC and buffer from their schematics with junction areas and estimated wire loads. "model against extracted core" compares the Verilog-A model with the same transistors. A row marked pending is not met and is listed with its attempts in the project's pending list.
+
+<!-- results table: begin -->
+<!-- generated by funistim/tables.py from signoff run signoff/funistim.toml on a clean clone of e50fd6b; edit the generator, not the table -->
+
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Verdict |
+|---|---|---|---|---|---|---|
+| function_tt | 190 to 210 uA | 196.4 |  |  | extracted core | met |
+| function | at most 0 | 0 | 0 | 1 | extracted core | missed, pending |
+| trim | at most 1 % | 0.121 | 0.266 | 0.166 | extracted core | met |
+| trim_drift | reported (stretch) | 2.4 | 2.43 | 2.34 | extracted core | measured |
+| settle | at most 2 us | 1.45 | 1.6 | 1.08 | extracted core | met |
+| settle_stretch | at most 1 us (stretch) | 1.45 | 1.6 | 1.08 | extracted core | missed |
+| balance | at most 0.5 % | 0.0151 | 0.0149 | 0.0149 | extracted core | met |
+| compliance | at most 1 % | 0.139 | 0.364 | 0.107 | extracted core | met |
+| dnl | -0.75 to 0.75 LSB | -0.261 to 0.172 (30 samples) |  |  | extracted core | met |
+| inl_model | at most 0.5 LSB (stretch) | not measured |  |  | model against extracted core | not measured |
+| buffer_pm | at least 55 deg | 62.76 | 67.23 | 57.47 | schematic | met |
+| vi_pm | at least 55 deg | 78.68 | 90.21 | 89.11 | extracted core | met |
+| vi_att_pm | at least 55 deg | 74.03 | 68.51 | 70.04 | extracted core | met |
+| startup | at most 20 us | 0 | 0 | 0.746 | extracted core | met |
+| power | at most 3 mW | 2.25 |  |  | extracted core | met |
+| droop | reported (stretch) | -0.178 | -0.0853 | -0.383 | schematic | measured |
+| model_fs | at most 0.5 % | not measured |  |  | model against extracted core | missed, pending |
+| spi_bench | at most 0 | not measured |  |  | RTL | missed, pending |
+| spi_reset | at most 0 | not measured |  |  | RTL | missed, pending |
+| spi_setup | at least 0 ns | not measured |  |  | routed netlist | missed, pending |
+| spi_hold | at least 0 ns | not measured |  |  | routed netlist | missed, pending |
+| spi_route | at most 0 | not measured |  |  | routed netlist | missed, pending |
+| sequencer | at most 0 | 0 |  |  | RTL | met |
+| startup_vmin | at least -0.3 V | -0.0224 | -0.0468 | -0.0163 | extracted core | met |
+| startup_dropout_vmin | at least -0.3 V | -0.039 | -0.0324 | -0.0461 | extracted core | met |
+| startup_reset_vmin | at least -0.3 V | -0.0387 | -0.0323 | -0.0456 | extracted core | met |
+| startup_short_dropout_vmin | at least -0.3 V | -0.039 | -0.0325 | -0.0258 | extracted core | met |
+| startup_vdd_rise | at most 0.2 uA | 0.0214 | 0.0193 | 0.0257 | extracted core | met |
+| overshoot | at most 1.1 (stretch) | 1.35 | 1.29 | 1.49 | extracted core | missed |
+| offset | -5 to 5 LSB | -3.58 to 2.17 (30 samples) |  |  | extracted core | met |
+| zero_code | at most 0.195 uA | 0.0472 | 0.0738 | 0.574 | extracted core | missed, pending |
+| vi_att_pm_4v5 | at least 55 deg | 72.45 | 68.51 | 67.37 | extracted core | met |
+| att_cycle | at most 1 mV | 9.3e-07 | 1.9e-06 | 2.1e-07 | extracted core | met |
+| att_cycle_mismatch | at most 1 mV | 2.9e-07 to 1.9e-06 (30 samples) |  |  | extracted core | met |
+| att_settle | at most 1 % | 0 | 0 | 0 | extracted core | met |
+| ramp_phase | at least 150 uA | 196.5 | 177.2 | 221.5 | extracted core | met |
+| ramp_vmin | at least -0.3 V | -0.0136 | -0.011 | -0.0161 | extracted core | met |
+| gate_vdd_open | at least 2 V | 2.73 | 3.06 | 2.64 | extracted core | met |
+| electrode_vmin | at least -0.3 V | not measured |  |  | extracted core | not judged |
+
+| Row | Figure | Condition |
+|---|---|---|
+| function_tt | function.fs_ua | full-scale output current before trim, at the middle trim code |
+| function | function.errors | frames of the function sequence whose output current is not the one that they program |
+| trim | trim.fs_error_after_pct | full-scale error after the trim procedure, worst of 4.5, 5.0 and 5.5 V at 27 C |
+| trim_drift | trim.drift_pct | full-scale drift at the 27 C trim code, worst over -20 to 85 C (reported) |
+| settle | settle.time_us | 0 to full-scale step into 15 kohm parallel 100 pF, to 1% of final, worse direction |
+| settle_stretch | settle.time_us | the same step to 1% in 1 us |
+| balance | balance.mismatch_pct | difference of positive and negative full-scale currents |
+| compliance | compliance.error_pct | full scale into 15 kohm against full scale into 1 kohm, at 4.5 V |
+| dnl | dnl.dnl_512_lsb | DNL of the 511 to 512 step of the output current, fixed-seed mismatch |
+| inl_model | model.inl_lsb | INL over all 1024 codes, on the model |
+| buffer_pm | buffer_ac.pm_deg | buffer loop phase margin, worst input level, electrode load |
+| vi_pm | vi_ac.pm_deg | V-I sense loop phase margin, worst code and trim, electrode load |
+| vi_att_pm | vi_ac.att_pm_deg | V-I attenuator loop phase margin, worst code, electrode load |
+| startup | startup.time_us | supply at 4 V to every bias current within 5% of its final value |
+| power | power.supply_mw | supply power at full-scale code, less the delivered output current |
+| droop | droop.droop_lsb | DAC output droop over one 1 ms phase at 85 C (reported) |
+| model_fs | model.fs_error_pct | model against transistors on trimmed full-scale current |
+| spi_bench | spi_tb.failures | failed checks of the self-checking SPI receiver bench |
+| spi_reset | spi_tb.unknown_outputs | outputs not 0 or 1 after reset in Icarus |
+| spi_setup | spi_flow.setup_slack_ns | worst setup slack, slow and fast libraries, 5% derate |
+| spi_hold | spi_flow.hold_slack_ns | worst hold slack, slow and fast libraries, 5% derate |
+| spi_route | spi_flow.violations | routing and DRC violations of the routed SPI receiver |
+| sequencer | sequencer.failures | failed checks of the sequencer testbench: guard after any bridge opening, reset while VDDL is absent |
+| startup_vmin | startup.vmin_v | lowest electrode terminal voltage while VDD rises with VDDL held off and through a VDD cycle that cuts a +FS phase short, VDDL present |
+| startup_dropout_vmin | startup_dropout.vmin_v | lowest electrode terminal voltage when a 10 us VDDL dropout cuts a +FS phase short, through the re-arm that follows |
+| startup_reset_vmin | startup_reset.vmin_v | lowest electrode terminal voltage when a 1 us RST_N pulse cuts a +FS phase short, through the re-arm that follows |
+| startup_short_dropout_vmin | startup_short_dropout.vmin_v | lowest electrode terminal voltage when a 1 us VDDL dropout cuts a +FS phase short, through the re-arm that follows |
+| startup_vdd_rise | startup.vdd_rise_ua | largest mean of the electrode current over any 1 us window while VDD rises from 0 (VDDL absent, then VDDL present), within 1 LSB because no frame can be valid then. The mean removes the sub-nanosecond spikes, up to about 120 uA and 50 fC each, that charge the far terminal's junction and route capacitance as switch events move the common mode, while the 2 pC of a bridge gate opening reads 2 uA. The raw peak is printed as startup.peak_vdd_rise_ua, for the record. |
+| overshoot | settle.peak_ratio | peak terminal current over its final value at a phase start from idle, worse direction |
+| offset | offset.offset_lsb | code-0 intercept of the line through codes 32 and 1023 of the output current, fixed-seed mismatch |
+| zero_code | offset.zero_ua | output current at code 0, before and after a full-scale code, one LSB of the 200 uA full scale |
+| vi_att_pm_4v5 | vi_ac.att_pm_deg | phase margin of the V-I attenuator loop, worst code, at a 4.5 V supply |
+| att_cycle | vi_step.att_cycle_mv | swing of the attenuator node over the last microsecond of a half-scale hold, after steps from full scale and from code 64 |
+| att_cycle_mismatch | vi_step.att_cycle_mv | the swing of att_cycle in each of 30 fixed-seed mismatch samples. One sample of the dnl bench fell into the limit cycle after the step from a DAC reset to half scale while the nominal corners settled. |
+| att_settle | vi_step.att_settle_err_pct | largest deviation of the attenuator node from its final value, from 2 us after each of those steps |
+| ramp_phase | ramp.fs_ua | settled current of a +FS phase loaded after VDD has risen from 1.4 to 3.4 V over 40 us, with VDDL and RST_N already up, so that the logic's guard ends before the VDD detector trips. It reads 0 if the bridge gate stays blocked. |
+| ramp_vmin | ramp.vmin_v | lowest electrode terminal voltage through the slow VDD ramp and the phase after it |
+| gate_vdd_open | gate.vdd_open_v | lowest VDD at which the bridge gate opens (arm_ok above half VDDL), with ARMED, bias_ok and vddl_ok high, over a first 10 us ramp, returns after a 1 us and a 10 us fall with 1 us to 30 us rises, and 3 us dips to 0 V and 1 V. The bound lies above the 1.6 V where the gate once opened with the ARMED level shifter undefined (design review, D2) and below the lowest trip of the detector, 2.3 V at fast_hot. |
+| electrode_vmin | electrode.vmin_inside_v | lowest terminal voltage through a +FS, reversal, -FS pulse pair of 3.5 us phases into 1 kohm in series with 3.3 nF (parallel 100 pF), which leaves about 0.2 V on the double layer and so meets the datasheet's condition I*T/Cdl <= 0.3 V. A -FS, reversal, +FS pair with 7 us phases, outside the condition, is printed as electrode.vmin_outside_v. |
+<!-- results table: end -->
+
+## Trim procedure
+
+The full scale varies by about -13% to +13% across the corners before trim. The trim code selects one of 64 taps of the sense string, and each step changes the full scale by about 0.64%, so the trimmed error is within half a step. The procedure is the product that production runs:
+
+1. Load code 1023 with EN = 1 and DIR = 1 into the 15 kohm test load at 27 C and 5.0 V.
+2. Binary-search the 6 trim bits from the top, keeping each bit while the full scale stays at or below 200 uA (6 measurements).
+3. Measure the code above the final bracket and keep whichever of the two codes is closer to 200 uA.
+4. Check that the full scale rises from the lower code to the upper one, which a wrongly wired trim would not.
+
+Each measurement averages the electrode current over the last 0.5 us of a 6.5 us phase. `make trim CORNER=tt` runs the procedure on the extracted driver at one corner and prints the error before and after trim. The measurements are in `funistim/trim_measure.py`, the search in `funistim/trim_search.py` and the bench driver in `funistim/trim_bench.py`.
+
+TRIM_RESULT
+
+![Trim search at each corner](trim.png)
+
+## Model
+
+MODEL_SECTION
+
+## Polarisable electrodes
+
+A scaffold electrode is usually not a resistor. Its double layer acts as a capacitance Cdl behind the series resistance Rs, and it keeps the charge of a phase. Between phases the bridge leaves the electrode floating, so after a phase of current I and length T the double layer holds
+
+    Vdl = I x T / Cdl
+
+When the next phase reverses, its low switch closes on the terminal that was driven before the new current has risen, so the other terminal starts at -Vdl, whatever Rs is. A terminal therefore stays above -0.3 V, the lowest terminal voltage that the driver's rows allow, when the double-layer voltage at the start of a reversed phase is at most 0.3 V:
+
+    I x T / Cdl <= 0.3 V, that is T <= 0.3 V x Cdl / I
+
+At full scale (200 uA) this allows 1.5 us of phase for each nF of double layer, so a 1 ms phase needs Cdl of at least 0.67 uF. Any charge left from earlier pulses adds to Vdl. A balanced pulse pair leaves up to 0.6% of one phase's charge (balance bench, net charge), which only the electrode's own leakage removes. On the driving side the terminal reaches I x (Rs + T / Cdl), which must stay within the compliance of 3.0 V that the 15 kohm specification load sets at full scale.
+
+ELECTRODE_RESULT
+
+![Polarisable electrode bench](electrode.png)
+
+## Curves
+
+![+FS, reversal and -FS into 15 kohm parallel 100 pF](pulse.png)
+
+![0 to full-scale step](settle.png)
+
+## Power
+
+POWER_SECTION
+
+## Layout
+
+![The drawn core, vi on the left and hbridge on the right](core_layout.png)
+
+LAYOUT_SECTION
