@@ -142,5 +142,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | sequencer | the RTL sequencer in Icarus: guard interval after any bridge opening, reset while VDDL is absent |
 | ramp | VDD rising slowly from 1.4 to 3.4 V with VDDL and RST_N up, then a +FS phase, with its current and the lowest terminal voltage |
 | gate | bias and H-bridge with ARMED, bias_ok and vddl_ok high, through a first VDD ramp, returns after a fast and a slow fall, and dips to 0 V and 1 V, with the lowest VDD at which the gate opens |
+| model | DAC bit weights, V-I gain, offset, compliance and settling pole from block runs at 27 C and 5.0 V, the trim search on the Verilog-A model (`model/funistim.va`), its transfer over all 1024 codes, and the transistors at the model's trim code |
+| dac_weights | the DAC into the buffer, codes 0, each single bit, 511 and 1023, each after a reset as the logic makes it, with the 511 to 512 step and the bit weights |
 
 The design review is in `doc/design_review.rst` and the failures met during design, with their causes and fixes, in `doc/design_notes.md`.

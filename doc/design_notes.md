@@ -159,3 +159,11 @@ The core is drawn by `make layout`, which reads the cell netlists, has Magic gen
 - **Wiring on `pg` costs margin at mid codes.** At code 512 the compensation into OTA2's folding node makes `pg` the second pole, so its 298 fF of wiring (158 fF of it to VDD), which runs along the mirror row and up a metal4 spine to OTA2 and the capacitors in the top row, lowers the margin. Removing the capacitance from `pg` to the supplies in the extracted netlist recovers 0.8 deg at fast_hot. It is left as drawn.
 - **Capacitor row moved down.** To shorten `pg`, the capacitor row was placed next to the mirror and then at the bottom of vi. LVS failed both times (VDD shorted to VSS, then `fold` and `fold1` to VDD), because the metal4 spines of nets in the channels on either side crossed the MIM top plates and their metal4 leads. The capacitors stay in the top row, where no spine crosses them.
 - **The sense loop missed 55 deg at fast_hot with its capacitor on the string.** The core run gave vi_pm of 55.9 (tt), 55.0 (slow_cold) and 51.6 deg (fast_hot), against 61.7, 59.7 and 60.7 deg on the schematic (vi_ac). The worst point is code 512 and trim 32 at tt and fast_hot, and code 16 and trim 32 at slow_cold. The taps carry 4.9 fF on average (less `t31`, which holds the bottom plate of the compensation capacitor, and `t63` at 23.4 fF, which reaches the mirror), the tree nodes 6.4 fF (396 fF in all) and `tap` 4.8 fF, against 8.4, 10.4 and 14.9 fF in the core run at 0ad2336. With vi_ac at trim 32 only (50.8 deg as extracted, fast_hot), removing the remaining capacitance of the taps recovers 3.4 deg, that of the tree, `tap` and `fb2` 2.9 deg, and both together 6.5 deg, so even a layout with no wiring on these nodes would stay near 57 deg there. A base string node, which joins two resistor heads over a short track, holds 2.3 to 2.7 fF, so the generated devices alone leave about half of a tap's present capacitance. The row was closed in the schematic by the replica compensation (see the V-I converter), which gives 79.0 (tt), 90.5 (slow_cold) and 89.3 deg (fast_hot) on the drawn core, with 74 fF on `tap` now that it reaches the capacitor row.
+
+## Model
+
+The model bench measures every parameter at the corner's process, 27 C and 5.0 V, the conditions of the trim search, because the model is compared with the transistors on the trimmed full scale that the search sets there.
+
+- **The pole read a step that never settled.** The V-I run holds the full code and then steps to code 64 in the same transient, and the first pole measurement searched for the 1% band over the whole run, so the step down counted as unsettled and the bench stopped with "waveform never settles within the band". The pole is now read only up to the end of the full-code window.
+- **The bit weights do not add up to the full code.** In the DAC run at tt the ten single-bit steps sum to 1022.35 LSB of the full-code output, 0.65 LSB short (model bench, tt, schematic DAC into the buffer), and the shortfall is -1.53 LSB at slow_cold and +1.58 LSB at fast_hot at their own supply and temperature (dac_weights bench). A 1.5 us hold gave the same weights as 0.6 us, so the codes are settled and the error is the level dependence of the capacitance on the top plate (the buffer's input pairs and the junctions of the reset switches), which no set of weights taken from code 0 can hold. The model's INL therefore has the weights' shape, 0.18 LSB at code 127 at tt, where the DAC's own curve is a bow. Its full scale is the sum of the weights, 0.065% below the DAC's full code at tt, which is part of the model's error against the transistors.
+- **A 511 to 512 step from the weights read 0.33 LSB.** The first dac_weights bench took the step from the weights (the MSB less the sum of the other nine), which carries the superposition error above and read +0.33 LSB at tt, against +0.06 LSB from the codes 511 and 512 themselves. The bench now runs both codes after their own resets and reads the step from them, and prints the weights' MSB error and the superposition error beside it.
