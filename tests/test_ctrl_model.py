@@ -1,0 +1,127 @@
+"""Tests of the controller reference model."""
+
+import pytest
+
+from funistim.ctrl_model import (DAC_RESET_CYCLES, GUARD_CYCLES, TIMEOUT_CYCLES, Controller, Pins, decode,
+                                 encode)
+
+
+def frame_pins(word, edges=16, half=2, gap=4):
+    """Pin levels per CLK cycle of one mode-0 frame; MOSI changes as SCLK falls."""
+    bits = [(word >> (15 - index)) & 1 if index < 16 else word & 1 for index in range(edges)]
+    pins = [Pins(cs_n=0, mosi=bits[0])] * half
+    for index, bit in enumerate(bits):
+        pins += [Pins(cs_n=0, sclk=1, mosi=bit)] * half
+        following = bits[index + 1] if index + 1 < edges else 0
+        pins += [Pins(cs_n=0, mosi=following)] * half
+    return pins + [Pins()] * gap
+
+
+def run(model, pins):
+    return [model.clock(level) for level in pins]
+
+
+def armed_model():
+    model = Controller()
+    run(model, [Pins()] * (GUARD_CYCLES + 5))
+    assert model.outputs().armed == 1
+    return model
+
+
+def test_frame_fields():
+    assert decode(0xC3FF) == decode(encode(1, 1, 1023))
+    assert decode(0x4001).enable == 0 and decode(0x4001).direction == 1 and decode(0x4001).code == 1
+    assert decode(0x8200).code == 512 and decode(0x3C00).code == 0
+
+
+def test_known_frame_loads_code_after_reset():
+    model = armed_model()
+    trace = run(model, frame_pins(encode(1, 0, 0x155)) + [Pins()] * 20)
+    assert model.loads == 1
+    final = trace[-1]
+    assert (final.en, final.dir, final.code, final.dac_rst) == (1, 0, 0x155, 0)
+    enabled = [index for index, out in enumerate(trace) if out.en]
+    released = [index for index, out in enumerate(trace) if out.en and not out.dac_rst]
+    coded = [index for index, out in enumerate(trace) if out.code]
+    assert released[0] - enabled[0] == DAC_RESET_CYCLES
+    assert coded[0] - released[0] == 1
+
+
+def test_bits_are_taken_at_the_rising_edge():
+    model = armed_model()
+    run(model, frame_pins(encode(1, 1, 0x2AA)) + [Pins()] * 20)
+    assert (model.outputs().dir, model.outputs().code) == (1, 0x2AA)
+
+
+@pytest.mark.parametrize("edges", [15, 17])
+def test_wrong_length_frames_load_nothing(edges):
+    model = armed_model()
+    trace = run(model, frame_pins(encode(1, 1, 1023), edges) + [Pins()] * 20)
+    assert model.loads == 0
+    assert all(out == trace[0] for out in trace)
+    assert trace[-1].en == 0 and trace[-1].dac_rst == 1
+
+
+def test_armed_after_guard_from_reset():
+    model = Controller()
+    trace = run(model, [Pins()] * 300)
+    assert trace.index(next(out for out in trace if out.armed)) == GUARD_CYCLES
+
+
+def test_reversal_waits_for_guard():
+    model = armed_model()
+    run(model, frame_pins(encode(1, 1, 1023)) + [Pins()] * 20)
+    trace = run(model, frame_pins(encode(1, 0, 1023)) + [Pins()] * 400)
+    opened = next(index for index, out in enumerate(trace) if not out.en)
+    closed = next(index for index, out in enumerate(trace) if index > opened and out.en)
+    assert closed - opened > GUARD_CYCLES and trace[closed].dir == 0
+
+
+def test_same_pair_closes_inside_guard():
+    model = armed_model()
+    run(model, frame_pins(encode(1, 1, 100)) + [Pins()] * 20)
+    run(model, frame_pins(encode(0, 0, 0)))
+    trace = run(model, frame_pins(encode(1, 1, 200)) + [Pins()] * 20)
+    assert trace[-1].en == 1 and trace[-1].code == 200
+    model = armed_model()
+    run(model, frame_pins(encode(1, 1, 100)) + [Pins()] * 20)
+    run(model, frame_pins(encode(0, 0, 0)))
+    trace = run(model, frame_pins(encode(1, 0, 200)) + [Pins()] * 20)
+    assert trace[-1].en == 0
+
+
+def test_phase_times_out():
+    model = armed_model()
+    trace = run(model, frame_pins(encode(1, 1, 1023)) + [Pins()] * (TIMEOUT_CYCLES + 50))
+    enabled = [index for index, out in enumerate(trace) if out.en]
+    assert len(enabled) == TIMEOUT_CYCLES
+    assert trace[-1].dac_rst == 1 and trace[-1].code == 0
+
+
+def test_reset_in_frame_loads_nothing():
+    model = armed_model()
+    pins = frame_pins(encode(1, 1, 1023))
+    run(model, pins[:30])
+    out = model.clock(Pins(rst_n=0, cs_n=0))
+    assert out == model.outputs() and (out.armed, out.dac_rst) == (0, 1)
+    run(model, pins[31:] + [Pins()] * 400)
+    assert model.loads == 0 and model.outputs().en == 0
+
+
+@pytest.mark.parametrize("level", [2, -1, "X", None, True, 0.5])
+def test_garbled_pin_fails(level):
+    with pytest.raises(ValueError):
+        Pins(mosi=level)
+
+
+@pytest.mark.parametrize("word", [0x10000, -1, "0x8000", 3.0, None])
+def test_garbled_word_fails(word):
+    with pytest.raises(ValueError):
+        decode(word)
+
+
+def test_garbled_frame_fields_fail():
+    with pytest.raises(ValueError):
+        encode(1, 1, 1024)
+    with pytest.raises(ValueError):
+        encode(2, 0, 0)
