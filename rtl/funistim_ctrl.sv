@@ -139,7 +139,7 @@ module funistim_ctrl #(
                     last_dir    <= frame_dir;
                     closed_once <= 1'b1;
                     phase_time  <= '0;
-                    reset_count <= 4'(DAC_RESET_CYCLES - 2);
+                    reset_count <= 4'(DAC_RESET_CYCLES - 1);
                     state       <= RESET;
                 end
             end else if (en && phase_time >= 15'(TIMEOUT_CYCLES - 1)) begin
@@ -157,7 +157,7 @@ module funistim_ctrl #(
                         last_dir    <= pend_dir;
                         closed_once <= 1'b1;
                         phase_time  <= '0;
-                        reset_count <= 4'(DAC_RESET_CYCLES - 2);
+                        reset_count <= 4'(DAC_RESET_CYCLES - 1);
                         state       <= RESET;
                     end
                     RESET: begin
