@@ -140,6 +140,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S |
 | trim, compliance | the trim procedure (`funistim/trim.py`), then full scale against 200 uA, or 15 kohm against 1 kohm at 4.5 V |
 | sequencer | the RTL sequencer in Icarus: guard interval after any bridge opening, reset while VDDL is absent |
+| spi_tb | the RTL receiver and sequencer under cocotb in Icarus, compared at every CLK edge with the Python model in `funistim/ctrl_model.py` (full, 15-edge and 17-edge frames, SCLK up to 5 MHz, CS_N gaps, reversals, EN = 0, timeout, resets inside a frame), then outputs held to 0 or 1 after reset with SCLK, CS_N, MOSI, CLK and RST_N floating |
 | ramp | VDD rising slowly from 1.4 to 3.4 V with VDDL and RST_N up, then a +FS phase, with its current and the lowest terminal voltage |
 | gate | bias and H-bridge with ARMED, bias_ok and vddl_ok high, through a first VDD ramp, returns after a fast and a slow fall, and dips to 0 V and 1 V, with the lowest VDD at which the gate opens |
 
