@@ -55,7 +55,7 @@ class Tally:
 
 
 class Rules:
-    """Timing rules of the README's Ports section, read from the DUT alone."""
+    """Timing rules of the frame interface, read from the DUT outputs alone."""
 
     def __init__(self, tally):
         self.tally = tally
