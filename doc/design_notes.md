@@ -164,5 +164,5 @@ The core is drawn by `make layout`, which reads the cell netlists, has Magic gen
 
 The spi_tb bench compares funistim_ctrl with a cycle-level Python model (`funistim/ctrl_model.py`) at every CLK edge, and `signoff sim signoff/funistim.toml spi_tb` runs it.
 
-- **The DAC reset lasted 5 cycles, not 6.** When the reset grew from 2 to 6 cycles, the count loaded at a phase start became `DAC_RESET_CYCLES - 2`. DAC_RST stays high for one cycle more than the loaded count, so it fell after 250 ns and CODE followed at 300 ns, while the dnl bench and the DNL fix assume 300 ns of reset and CODE 50 ns later. The first spi_tb run found it at every phase start (209 failed checks). The count is now `DAC_RESET_CYCLES - 1`, which holds DAC_RST for 300 ns and applies CODE 350 ns after the load, so every phase of the whole-driver benches starts 50 ns later than before. The settle bench then reads 1.649 us and an overshoot of 1.29 at slow_cold (extracted core, against 1.60 us and 1.33 before). spi_tb reads 0 failures in 64,726 checks and 0 unknown outputs, and the sequencer bench 0 failures in 22 checks (`signoff sim`, tt).
+- **The DAC reset lasted 5 cycles, not 6.** When the reset grew from 2 to 6 cycles, the count loaded at a phase start became `DAC_RESET_CYCLES - 2`. DAC_RST stays high for one cycle more than the loaded count, so it fell after 250 ns and CODE followed at 300 ns, while the dnl bench and the DNL fix assume 300 ns of reset and CODE 50 ns later. The first spi_tb run found it at every phase start (209 failed checks). The count is now `DAC_RESET_CYCLES - 1`, which holds DAC_RST for 300 ns and applies CODE 350 ns after the load, so every phase of the whole-driver benches starts 50 ns later than before. The settle bench then reads 1.649 us and an overshoot of 1.29 at slow_cold (extracted core, against 1.60 us and 1.33 before), and the function bench 0 frame errors with 196.4 uA of full scale at tt (extracted core). spi_tb reads 0 failures in 64,726 checks and 0 unknown outputs, and the sequencer bench 0 failures in 22 checks (`signoff sim`, tt).
 - **The timeout counts from the phase start.** EN falls 19,990 cycles after it rose, so every phase lasts at most 999.5 us. A phase that waited for the guard or for ARMED therefore ends up to 8.05 us more than 1 ms after the CS_N edge of its frame. The bench and the model take the phase length as the rule.
