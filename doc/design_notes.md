@@ -168,3 +168,10 @@ The model bench measures every parameter at the corner's process, 27 C and 5.0 V
 - **The pole read a step that never settled.** The V-I run holds the full code and then steps to code 64 in the same transient, and the first pole measurement searched for the 1% band over the whole run, so the step down counted as unsettled and the bench stopped with "waveform never settles within the band". The pole is now read only up to the end of the full-code window.
 - **The bit weights do not add up to the full code.** In the DAC run at tt the ten single-bit steps sum to 1022.35 LSB of the full-code output, 0.65 LSB short (model bench, tt, schematic DAC into the buffer), and the shortfall is -1.53 LSB at slow_cold and +1.58 LSB at fast_hot at their own supply and temperature (dac_weights bench). A 1.5 us hold gave the same weights as 0.6 us, so the codes are settled and the error is the level dependence of the capacitance on the top plate (the buffer's input pairs and the junctions of the reset switches), which no set of weights taken from code 0 can hold. The model's INL therefore has the weights' shape, 0.18 LSB at code 127 at tt, where the DAC's own curve is a bow. Its full scale is the sum of the weights, 0.065% below the DAC's full code at tt, which is part of the model's error against the transistors.
 - **A 511 to 512 step from the weights read 0.33 LSB.** The first dac_weights bench took the step from the weights (the MSB less the sum of the other nine), which carries the superposition error above and read +0.33 LSB at tt, against +0.06 LSB from the codes 511 and 512 themselves. The bench now runs both codes after their own resets and reads the step from them, and prints the weights' MSB error and the superposition error beside it.
+
+## Logic
+
+The spi_tb bench compares funistim_ctrl with a cycle-level Python model (`funistim/ctrl_model.py`) at every CLK edge, and `signoff sim signoff/funistim.toml spi_tb` runs it.
+
+- **The DAC reset lasted 5 cycles, not 6.** When the reset grew from 2 to 6 cycles, the count loaded at a phase start became `DAC_RESET_CYCLES - 2`. DAC_RST stays high for one cycle more than the loaded count, so it fell after 250 ns and CODE followed at 300 ns, while the dnl bench and the DNL fix assume 300 ns of reset and CODE 50 ns later. The first spi_tb run found it at every phase start (209 failed checks). The count is now `DAC_RESET_CYCLES - 1`, which holds DAC_RST for 300 ns and applies CODE 350 ns after the load, so every phase of the whole-driver benches starts 50 ns later than before. The settle bench then reads 1.649 us and an overshoot of 1.29 at slow_cold (extracted core, against 1.60 us and 1.33 before), and the function bench 0 frame errors with 196.4 uA of full scale at tt (extracted core). spi_tb reads 0 failures in 64,726 checks and 0 unknown outputs, and the sequencer bench 0 failures in 22 checks (`signoff sim`, tt).
+- **The timeout counts from the phase start.** EN falls 19,990 cycles after it rose, so every phase lasts at most 999.5 us. A phase that waited for the guard or for ARMED therefore ends up to 8.05 us more than 1 ms after the CS_N edge of its frame. The bench and the model take the phase length as the rule.
