@@ -140,6 +140,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S |
 | trim, compliance | the trim procedure (`funistim/trim.py`), then full scale against 200 uA, or 15 kohm against 1 kohm at 4.5 V |
 | sequencer | the RTL sequencer in Icarus: guard interval after any bridge opening, reset while VDDL is absent |
+| spi_flow | the stock OpenROAD flow of the logic on sky130_fd_sc_hd (`flow/run.sh`), with the worst setup and hold slack over the slow and fast libraries at a 5% derate, the routing, antenna and electrical violations, and the logic's power at typical |
 | ramp | VDD rising slowly from 1.4 to 3.4 V with VDDL and RST_N up, then a +FS phase, with its current and the lowest terminal voltage |
 | gate | bias and H-bridge with ARMED, bias_ok and vddl_ok high, through a first VDD ramp, returns after a fast and a slow fall, and dips to 0 V and 1 V, with the lowest VDD at which the gate opens |
 

@@ -159,3 +159,9 @@ The core is drawn by `make layout`, which reads the cell netlists, has Magic gen
 - **Wiring on `pg` costs margin at mid codes.** At code 512 the compensation into OTA2's folding node makes `pg` the second pole, so its 298 fF of wiring (158 fF of it to VDD), which runs along the mirror row and up a metal4 spine to OTA2 and the capacitors in the top row, lowers the margin. Removing the capacitance from `pg` to the supplies in the extracted netlist recovers 0.8 deg at fast_hot. It is left as drawn.
 - **Capacitor row moved down.** To shorten `pg`, the capacitor row was placed next to the mirror and then at the bottom of vi. LVS failed both times (VDD shorted to VSS, then `fold` and `fold1` to VDD), because the metal4 spines of nets in the channels on either side crossed the MIM top plates and their metal4 leads. The capacitors stay in the top row, where no spine crosses them.
 - **The sense loop missed 55 deg at fast_hot with its capacitor on the string.** The core run gave vi_pm of 55.9 (tt), 55.0 (slow_cold) and 51.6 deg (fast_hot), against 61.7, 59.7 and 60.7 deg on the schematic (vi_ac). The worst point is code 512 and trim 32 at tt and fast_hot, and code 16 and trim 32 at slow_cold. The taps carry 4.9 fF on average (less `t31`, which holds the bottom plate of the compensation capacitor, and `t63` at 23.4 fF, which reaches the mirror), the tree nodes 6.4 fF (396 fF in all) and `tap` 4.8 fF, against 8.4, 10.4 and 14.9 fF in the core run at 0ad2336. With vi_ac at trim 32 only (50.8 deg as extracted, fast_hot), removing the remaining capacitance of the taps recovers 3.4 deg, that of the tree, `tap` and `fb2` 2.9 deg, and both together 6.5 deg, so even a layout with no wiring on these nodes would stay near 57 deg there. A base string node, which joins two resistor heads over a short track, holds 2.3 to 2.7 fF, so the generated devices alone leave about half of a tap's present capacitance. The row was closed in the schematic by the replica compensation (see the V-I converter), which gives 79.0 (tt), 90.5 (slow_cold) and 89.3 deg (fast_hot) on the drawn core, with 74 fF on `tap` now that it reaches the capacitor row.
+
+## Logic flow
+
+`flow/run.sh` runs the stock ORFS flow on funistim_ctrl with sky130_fd_sc_hd, repairing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% early and late derate in the SDC, and then times the routed design and reports its power at both corners and at typical (`flow/timing.tcl`).
+
+- **Hold repair ran out of buffers.** With one clock uncertainty of 0.25 ns for setup and hold and a hold margin of 0.2 ns, clock tree repair found 120 endpoints short of hold and stopped at its buffer limit (RSZ-0060). The uncertainty stands for jitter of the bench clock, which a hold check of one edge against itself does not see, so hold now gets 0.05 ns. Repair then inserted 4 hold buffers and the routed design kept 0.21 ns of hold slack at the fast library.
