@@ -4,9 +4,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl decks check-decks test typical layout layout-picture signoff crossings clean
+.PHONY: all rtl gate decks check-decks test typical layout layout-picture signoff crossings clean
 
-all: rtl decks
+all: rtl gate decks
 
 # Compile the controller for d_cosim
 rtl: build/rtl/ctrl_cosim.vvp
@@ -14,6 +14,31 @@ rtl: build/rtl/ctrl_cosim.vvp
 build/rtl/ctrl_cosim.vvp: rtl/funistim_ctrl.sv benches/ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/ctrl_cosim.sv rtl/funistim_ctrl.sv
+
+# Route the controller with the stock flow
+FLOW_RESULTS := build/flow/results/sky130hd/funistim_ctrl/base
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+$(FLOW_RESULTS)/6_final.v: rtl/funistim_ctrl.sv flow/config.mk flow/constraint.sdc flow/timing.tcl flow/run.sh
+	rm -rf build/flow
+	bash flow/run.sh
+
+# Compile the routed netlist for d_cosim
+gate: build/gate/ctrl_cosim.vvp
+
+# Give the cell models the ten-nanosecond tick of the co-simulation, because
+# their 1 ps precision would let a rejected analog step reverse Icarus time.
+build/gate/cells.v: $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+	mkdir -p build/gate
+	sed 's|`timescale 1ns / 1ps|`timescale 10ns / 10ns|' $^ > $@
+
+# Check the netlist with the sequencer testbench first, because zero-delay
+# models race if the clock tree ever reaches one register a step late.
+build/gate/ctrl_cosim.vvp: $(FLOW_RESULTS)/6_final.v build/gate/cells.v benches/ctrl_cosim.sv benches/sequencer_tb.sv
+	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY= -o build/gate/sequencer_tb.vvp benches/sequencer_tb.sv build/gate/cells.v $<
+	vvp -n build/gate/sequencer_tb.vvp | tee build/gate/sequencer.log
+	grep -q '^failures = 0$$' build/gate/sequencer.log
+	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY= -o $@ benches/ctrl_cosim.sv build/gate/cells.v $<
 
 # Write the generated whole-driver decks
 decks:
@@ -40,10 +65,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole driver at typical
-typical: rtl
+typical: gate
 	signoff sim signoff/funistim.toml function --corner tt
 
-signoff: rtl layout
+signoff: gate layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

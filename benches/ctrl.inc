@@ -15,7 +15,8 @@ aclk clk_rate clk_d ctrl_clock
 
 actrl [clk_d rst_d vok_d sclk_d csn_d mosi_d]
 + [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qrst qen qdir qarm] ctrl_model
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"]
+* Run the routed netlist of the stock flow (make gate) with functional cell models
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/gate/ctrl_cosim.vvp"]
 
 * Delay the outputs by a sky130_fd_sc_hd flop's clock-to-output time. An output
 * that moved on the clock edge itself let a rejected analog step fall back

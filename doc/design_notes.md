@@ -164,4 +164,6 @@ The core is drawn by `make layout`, which reads the cell netlists, has Magic gen
 
 `flow/run.sh` runs the stock ORFS flow on funistim_ctrl with sky130_fd_sc_hd, repairing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% early and late derate in the SDC, and then times the routed design and reports its power at both corners and at typical (`flow/timing.tcl`).
 
+The whole-driver decks run the routed netlist (`6_final.v`) in the co-simulation, built by `make gate` with the kit's functional cell models and zero cell delay. The cell models carry a 1 ps precision, which would let a rejected analog step reverse Icarus time, so `make gate` compiles a copy under `build/gate` with the 10 ns tick of the wrapper. Because zero-delay registers can race when the clock tree reaches one of them a step late, `make gate` first runs the sequencer testbench on the netlist and stops on any failure. The function bench at tt gave the same figures with the routed netlist as with the RTL (196.41 uA full scale, 0 frame errors, 16,919 time points), in 391 s against 355 s (`signoff sim` of the function bench at tt on the extracted core, the gate-level run beside a one-core flow run).
+
 - **Hold repair ran out of buffers.** With one clock uncertainty of 0.25 ns for setup and hold and a hold margin of 0.2 ns, clock tree repair found 120 endpoints short of hold and stopped at its buffer limit (RSZ-0060). The uncertainty stands for jitter of the bench clock, which a hold check of one edge against itself does not see, so hold now gets 0.05 ns. Repair then inserted 4 hold buffers and the routed design kept 0.21 ns of hold slack at the fast library.
