@@ -20,7 +20,7 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 10.0 [get_ports {sclk cs_n mosi}]
 set_input_delay -clock clk -min 1.0 [get_ports {sclk cs_n mosi}]
 
-# RST_N and vddl_ok clear the flops asynchronously; 10 ns bounds their recovery and removal paths
+# RST_N and vddl_ok clear the flops asynchronously, and 10 ns bounds their recovery and removal paths
 set_input_delay -clock clk -max 10.0 [get_ports {rst_n vddl_ok}]
 set_input_delay -clock clk -min 1.0 [get_ports {rst_n vddl_ok}]
 
