@@ -175,3 +175,13 @@ The spi_tb bench compares funistim_ctrl with a cycle-level Python model (`funist
 
 - **The DAC reset lasted 5 cycles, not 6.** When the reset grew from 2 to 6 cycles, the count loaded at a phase start became `DAC_RESET_CYCLES - 2`. DAC_RST stays high for one cycle more than the loaded count, so it fell after 250 ns and CODE followed at 300 ns, while the dnl bench and the DNL fix assume 300 ns of reset and CODE 50 ns later. The first spi_tb run found it at every phase start (209 failed checks). The count is now `DAC_RESET_CYCLES - 1`, which holds DAC_RST for 300 ns and applies CODE 350 ns after the load, so every phase of the whole-driver benches starts 50 ns later than before. The settle bench then reads 1.649 us and an overshoot of 1.29 at slow_cold (extracted core, against 1.60 us and 1.33 before), and the function bench 0 frame errors with 196.4 uA of full scale at tt (extracted core). spi_tb reads 0 failures in 64,726 checks and 0 unknown outputs, and the sequencer bench 0 failures in 22 checks (`signoff sim`, tt).
 - **The timeout counts from the phase start.** EN falls 19,990 cycles after it rose, so every phase lasts at most 999.5 us. A phase that waited for the guard or for ARMED therefore ends up to 8.05 us more than 1 ms after the CS_N edge of its frame. The bench and the model take the phase length as the rule.
+
+## Logic flow
+
+`flow/run.sh` runs the stock ORFS flow on funistim_ctrl with sky130_fd_sc_hd, repairing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% early and late derate in the SDC, and then times the routed design and reports its power at both corners and at typical (`flow/timing.tcl`).
+
+The die is 83 um square at 55% utilization. The spi_flow bench gives a worst setup slack of 22.34 ns (slow library), a worst hold slack of 0.21 ns (fast library), no routing, antenna, slew, capacitance or fanout violation, and 145.6 uW of logic power at typical (117.8 uW slow, 168.8 uW fast), in 117 s (`signoff sim` of spi_flow). The power assumes the 20 MHz clock and frames sent back to back at the 5 MHz SCLK limit (activity per clock cycle of 0.5 on SCLK, 0.25 on MOSI, 0.03 on CS_N and 0 on RST_N and vddl_ok). About half of it is the clock tree and the rest almost all the registers' internal power, so with the SPI pins held still the same report gives 139.4 uW at typical.
+
+The whole-driver decks run the routed netlist (`6_final.v`) in the co-simulation, built by `make gate` with the kit's functional cell models and zero cell delay. The cell models carry a 1 ps precision, which would let a rejected analog step reverse Icarus time, so `make gate` compiles a copy under `build/gate` with the 10 ns tick of the wrapper. Because zero-delay registers can race when the clock tree reaches one of them a step late, `make gate` first runs the sequencer testbench on the netlist and stops on any failure. The function bench at tt gave the same figures with the routed netlist as with the RTL (196.41 uA full scale, 0 frame errors, 16,919 time points), in 391 s against 355 s (`signoff sim` of the function bench at tt on the extracted core, the gate-level run beside a one-core flow run).
+
+- **Hold repair ran out of buffers.** With one clock uncertainty of 0.25 ns for setup and hold and a hold margin of 0.2 ns, clock tree repair found 120 endpoints short of hold and stopped at its buffer limit (RSZ-0060). The uncertainty stands for jitter of the bench clock, which a hold check of one edge against itself does not see, so hold now gets 0.05 ns. Repair then inserted 4 hold buffers and the routed design kept 0.21 ns of hold slack at the fast library.
