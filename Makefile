@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gate decks check-decks test typical trim layout layout-picture plots signoff crossings clean
+.PHONY: all rtl gate decks check-decks test typical trim layout layout-picture plots tables signoff crossings clean
 
 all: rtl gate decks
 
@@ -60,6 +60,11 @@ layout:
 # Picture of the drawn core for the README
 layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py --gds build/gds --out doc/core_layout.png
+
+# Results tables of a whole run into the README and the datasheet
+LABEL ?= the last signoff run in build/signoff/funistim
+tables:
+	$(PYTHON) -m funistim.tables --run $(dir $(RUN)) --label "$(LABEL)" README.md doc/datasheet.md
 
 # Datasheet plots from a whole run's spec folder (needs matplotlib)
 RUN ?= build/signoff/funistim/spec

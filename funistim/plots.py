@@ -6,6 +6,9 @@ import re
 import sys
 from pathlib import Path
 
+from funistim.measure import MeasureError
+from funistim.model_measure import inl_profile_lsb
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 TRIM_RUN = re.compile(r"^run \d+: trim (\d+), ([\d.]+) V, (-?[\d.]+) C, [\d.]+ kohm: ([\d.]+) uA")
@@ -57,17 +60,20 @@ def read_transfer(path: Path) -> tuple[list[int], list[float], list[float]]:
     """Code, model current in uA and INL in LSB from the model bench's transfer.csv."""
     if not path.is_file():
         raise PlotError(f"{path} does not exist")
-    codes, currents, inl = [], [], []
+    codes, currents = [], []
     with path.open() as handle:
         for row in csv.DictReader(handle):
             try:
                 codes.append(int(row["code"]))
-                currents.append(float(row["current_ua"]))
-                inl.append(float(row["inl_lsb"]))
+                currents.append(float(row["current_a"]) * 1e6)
             except (KeyError, TypeError, ValueError):
-                raise PlotError(f"{path}: row {row} is not code, current_ua, inl_lsb") from None
-    if len(codes) != 1024:
-        raise PlotError(f"{path} holds {len(codes)} codes, 1024 expected")
+                raise PlotError(f"{path}: row {row} is not code, current_a") from None
+    if codes != list(range(1024)):
+        raise PlotError(f"{path} does not hold codes 0 to 1023 in order")
+    try:
+        inl = inl_profile_lsb(currents)
+    except MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
     return codes, currents, inl
 
 

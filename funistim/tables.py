@@ -9,8 +9,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-BEGIN = "<!-- results table: begin -->"
-END = "<!-- results table: end -->"
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # Benches whose decks take vi and hbridge from their extraction
 EXTRACTED = {
@@ -142,12 +141,108 @@ def table(rows: list[dict], values: dict, status: dict) -> list[str]:
     return lines
 
 
-def replace_between(text: str, lines: list[str], note: str) -> str:
-    if BEGIN not in text or END not in text:
-        raise TableError("the document has no results table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + BEGIN + "\n" + note + "\n\n" + "\n".join(lines) + "\n" + END + tail
+def bench_figures(run: Path, bench: str, corner: str) -> dict[str, float]:
+    """The 'name = value' lines that one bench printed at one corner."""
+    folder = run / "spec" / bench / corner
+    figures: dict[str, float] = {}
+    for log in ("command.log", "post.log", "run.log"):
+        path = folder / log
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line.strip())
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise TableError(f"{folder} holds no figures")
+    return figures
+
+
+def figure_of(figures: dict[str, float], name: str, where: str) -> float:
+    if name not in figures:
+        raise TableError(f"{where} printed no {name}")
+    return figures[name]
+
+
+def corner_table(run: Path, bench: str, header: str, columns: list[tuple[str, str, str]]) -> list[str]:
+    """One line a corner; columns are (figure, format, suffix)."""
+    lines = [header, "|" + "---|" * (len(columns) + 1)]
+    for corner in CORNERS:
+        figures = bench_figures(run, bench, corner)
+        cells = [f"{figure_of(figures, name, f'{bench} at {corner}'):{form}}{suffix}" for name, form, suffix in columns]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def trim_table(run: Path, values: dict) -> list[str]:
+    return corner_table(run, "trim", "| Corner | Error before trim (code 32, 5.0 V) | Trim code | Error after trim, "
+                        "worst of 4.5, 5.0 and 5.5 V | Drift of the trimmed code, -20 to 85 C |", [
+                            ("fs_error_before_pct", "+.2f", "%"), ("trim_code", ".0f", ""),
+                            ("fs_error_after_pct", ".2f", "%"), ("drift_pct", ".2f", "%")])
+
+
+MODEL_ROWS = [
+    ("fs_error_pct", "Trimmed full scale, model against transistors (%)", ".3f"),
+    ("fs_model_ua", "Trimmed full scale of the model (uA)", ".2f"),
+    ("fs_transistor_ua", "Trimmed full scale of the transistors (uA)", ".2f"),
+    ("trim_code", "Trim code found on the model", ".0f"),
+    ("gain", "Gain at trim 32 (uA/V)", ".2f"),
+    ("offset_lsb", "Offset (LSB)", ".2f"),
+    ("compliance_v", "Compliance, 1% fall of the current (V)", ".3f"),
+    ("pole_ns", "Settling pole (ns)", ".0f"),
+    ("inl_lsb", "INL over all 1024 codes (LSB)", ".2f"),
+]
+
+
+def model_table(run: Path, values: dict) -> list[str]:
+    figures = {corner: bench_figures(run, "model", corner) for corner in CORNERS}
+    lines = ["| Parameter | tt | slow_cold | fast_hot |", "|---|---|---|---|"]
+    for name, label, form in MODEL_ROWS:
+        cells = [f"{figure_of(figures[corner], name, f'model at {corner}'):{form}}" for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def electrode_table(run: Path, values: dict) -> list[str]:
+    return corner_table(run, "electrode", "| Corner | Double layer, 3.5 us pair | Lowest terminal, 3.5 us pair "
+                        "| Double layer, 7 us pair | Lowest terminal, 7 us pair |", [
+                            ("layer_inside_v", ".3f", " V"), ("vmin_inside_v", ".3f", " V"),
+                            ("layer_outside_v", ".3f", " V"), ("vmin_outside_v", ".3f", " V")])
+
+
+def power_table(run: Path, values: dict) -> list[str]:
+    analog = [value for where, value in values.get("power", []) if where == "tt"]
+    if not analog:
+        raise TableError("the run holds no power figure at tt")
+    logic = figure_of(bench_figures(run, "spi_flow", "tt"), "power_uw", "spi_flow") / 1000.0
+    return [
+        "| Supply power at full scale, tt, 5.0 V, 27 C | mW |",
+        "|---|---|",
+        f"| Analog blocks, less the delivered output current (power bench, extracted core) | {analog[0]:.3f} |",
+        f"| Logic at 20 MHz, frames back to back (spi_flow, routed netlist, typical library) | {logic:.3f} |",
+        f"| Total | {analog[0] + logic:.3f} |",
+    ]
+
+
+SECTIONS = {
+    "results": lambda run, values, rows, status: table(rows, values, status),
+    "trim": lambda run, values, rows, status: trim_table(run, values),
+    "model": lambda run, values, rows, status: model_table(run, values),
+    "electrode": lambda run, values, rows, status: electrode_table(run, values),
+    "power": lambda run, values, rows, status: power_table(run, values),
+}
+
+
+def replace_between(text: str, lines: list[str], note: str, section: str = "results") -> str:
+    begin, end = f"<!-- {section} table: begin -->", f"<!-- {section} table: end -->"
+    if begin not in text or end not in text:
+        raise TableError(f"the document has no {section} table markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n" + note + "\n\n" + "\n".join(lines) + "\n" + end + tail
+
+
+def sections_in(text: str) -> list[str]:
+    return [name for name in SECTIONS if f"<!-- {name} table: begin -->" in text]
 
 
 def main(argv: list[str]) -> int:
@@ -162,12 +257,17 @@ def main(argv: list[str]) -> int:
         rows = load_rows(args.config)
         values = read_values(args.run / "spec" / "values.csv")
         status = read_status(args.run / "report.json")
-        lines = table(rows, values, status)
         note = (f"<!-- generated by funistim/tables.py from {args.label}; edit the generator, "
                 f"not the table -->")
         for document in args.documents:
-            document.write_text(replace_between(document.read_text(), lines, note))
-            print(f"wrote the results table into {document}", flush=True)
+            text = document.read_text()
+            found = sections_in(text)
+            if not found:
+                raise TableError(f"{document} has no table markers")
+            for section in found:
+                text = replace_between(text, SECTIONS[section](args.run, values, rows, status), note, section)
+                print(f"wrote the {section} table into {document}", flush=True)
+            document.write_text(text)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

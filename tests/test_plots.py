@@ -48,10 +48,12 @@ def test_trim_runs_fail_without_a_run(tmp_path):
 
 def test_transfer_needs_every_code(tmp_path):
     path = tmp_path / "transfer.csv"
-    rows = ["code,current_ua,inl_lsb"] + [f"{code},{code * 0.2:.4f},0.0" for code in range(1024)]
+    bow = [0.5 * 4 * code * (1023 - code) / 1023**2 for code in range(1024)]
+    rows = ["code,current_a"] + [f"{code},{(code + bow[code]) * 0.2e-6:.9e}" for code in range(1024)]
     path.write_text("\n".join(rows) + "\n")
     codes, currents, inl = read_transfer(path)
-    assert codes[-1] == 1023 and currents[512] == pytest.approx(102.4)
+    assert codes[-1] == 1023 and currents[512] == pytest.approx(102.5, abs=0.01)
+    assert max(inl) == pytest.approx(0.5, abs=0.01)
     path.write_text("\n".join(rows[:-1]) + "\n")
     with pytest.raises(PlotError):
         read_transfer(path)

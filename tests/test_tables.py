@@ -5,6 +5,8 @@ import json
 import pytest
 
 from funistim.tables import (
+    bench_figures,
+    trim_table,
     TableError,
     corner_cells,
     limit_text,
@@ -71,3 +73,26 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         read_values(tmp_path / "values.csv")
     with pytest.raises(TableError):
         replace_between("no markers here", ["| a |"], "note")
+
+
+def test_bench_figures_read_the_printed_lines(tmp_path):
+    for corner, error in (("tt", "0.12"), ("slow_cold", "0.27"), ("fast_hot", "0.17")):
+        folder = tmp_path / "spec" / "trim" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            "searching the trim code at 27 C and 5.0 V\n"
+            f"fs_error_before_pct = -1.7762\ntrim_code = 35\nfs_error_after_pct = {error}\ndrift_pct = 2.4\n")
+    assert bench_figures(tmp_path, "trim", "tt")["trim_code"] == 35.0
+    lines = trim_table(tmp_path, {})
+    assert lines[2] == "| tt | -1.78% | 35 | 0.12% | 2.40% |"
+    assert lines[4].startswith("| fast_hot |") and "0.17%" in lines[4]
+
+
+def test_bench_figures_fail_when_missing(tmp_path):
+    with pytest.raises(TableError):
+        bench_figures(tmp_path, "trim", "tt")
+    folder = tmp_path / "spec" / "trim" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("trim_code = 35\n")
+    with pytest.raises(TableError):
+        trim_table(tmp_path, {})

@@ -130,7 +130,7 @@ Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row
 
 ## Using the project
 
-You need `signoff` (the project's sign-off command), ngspice 45 with XSPICE and the Icarus d_cosim shim, Icarus Verilog, Python 3.11 with pytest, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
+You need `signoff` (the project's sign-off command), ngspice 45 with XSPICE, OSDI and the Icarus d_cosim shim, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Python 3.11 with pytest and cocotb 2.1.0, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
 
 Run the whole driver at typical (the function bench, which prints the full scale and the frame errors):
 
@@ -151,17 +151,36 @@ Run each block's shortest bench at the crossings of the specification's ranges (
 make crossings
 ```
 
-Run the tests of the Python measurements and the trim procedure:
+Trim the driver at one corner (tt, slow_cold or fast_hot). This runs the production trim procedure on the extracted driver and prints the full-scale error before and after trim:
+
+```
+make trim CORNER=slow_cold
+```
+
+Run the logic's stock OpenROAD flow and build its routed netlist for the co-simulation:
+
+```
+make gate
+```
+
+Run the tests of the Python measurements, the trim procedure and the logic's reference model:
 
 ```
 make test
 ```
 
-`.ci/run` installs the Python test tools, builds the controller for co-simulation, draws the core, checks that the generated decks match their generator, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+After a whole `signoff run signoff/funistim.toml`, write its results into the README and the datasheet and redraw the datasheet's plots (matplotlib needed):
+
+```
+make tables LABEL="the run's name"
+make plots
+```
+
+`.ci/run` installs the Python test tools, builds the controller for co-simulation, runs the logic's flow for its routed netlist, draws the core, checks that the generated decks match their generator, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The Verilog-A model is compiled by OpenVAF inside its bench.
 
 ## Benches
 
-Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks`), and their figures are computed after each run by `funistim/post.py`. The controller runs in them as a d_cosim model on Icarus. SCLK, CS_N, MOSI and RST_N are PWL sources with 2 ns edges through 50 ohm, with no pin capacitor because only the co-simulated logic reads them. The 20 MHz clock is an event-driven oscillator inside the co-simulation, because an analog clock pin made each run about ten times longer, and the controller's outputs reach the level shifters through a 0.35 ns delay and a 1.8 V buffer stage. VREF is fed through 100 ohm with no bypass capacitor, and the electrode is 15 kohm parallel 100 pF unless a bench says otherwise.
+Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks`), and their figures are computed after each run by `funistim/post.py`. The controller runs in them as its routed gate-level netlist from the stock OpenROAD flow (`make gate`), with the kit's functional cell models and zero cell delay, as a d_cosim model on Icarus. The function bench at tt gave the same figures and the same 16,919 time points with it as with the RTL, in 1.10 times the run time (`signoff sim`, extracted core). SCLK, CS_N, MOSI and RST_N are PWL sources with 2 ns edges through 50 ohm, with no pin capacitor because only the co-simulated logic reads them. The 20 MHz clock is an event-driven oscillator inside the co-simulation, because an analog clock pin made each run about ten times longer, and the controller's outputs reach the level shifters through a 0.35 ns delay and a 1.8 V buffer stage. VREF is fed through 100 ohm with no bypass capacitor, and the electrode is 15 kohm parallel 100 pF unless a bench says otherwise.
 
 | Bench | What it runs |
 |---|---|

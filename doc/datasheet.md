@@ -50,7 +50,7 @@ A frame is loaded when CS_N rises after exactly 16 SCLK rising edges. A frame wi
 | Output current within 1% of its final value | at most 2 us after the CS_N edge of the load (settle row) |
 | Guard interval after any bridge opening and after every reset | 160 CLK cycles (8 us) |
 | ARMED after reset | rises when the guard interval has run, a frame sent earlier waits for it |
-| Phase timeout | EN falls 19,990 CLK cycles after a load, so a phase whose next frame is lost ends within 1 ms of its CS_N edge |
+| Phase timeout | EN falls 19,990 CLK cycles after it rose, so no phase lasts longer than 999.5 us even if its next frame is lost |
 
 A phase that reverses DIR, and any phase that closes the pair opposite to the last one, opens the bridge first and waits for the guard interval before the new pair closes. The electrode of 15 kohm parallel 100 pF discharges in that time. A frame with EN = 0 opens the bridge at once. A reset, a VDDL loss and a VDD loss also open it, and the bridge stays blocked until VDD has passed its level detector (above 2 V at every corner) and ARMED has been seen low and high again.
 
@@ -169,13 +169,27 @@ The full scale varies by about -13% to +13% across the corners before trim. The 
 
 Each measurement averages the electrode current over the last 0.5 us of a 6.5 us phase. `make trim CORNER=tt` runs the procedure on the extracted driver at one corner and prints the error before and after trim. The measurements are in `funistim/trim_measure.py`, the search in `funistim/trim_search.py` and the bench driver in `funistim/trim_bench.py`.
 
-TRIM_RESULT
+<!-- trim table: begin -->
+<!-- trim table: end -->
+
+These come from the trim bench of the run named above the results table (extracted core). The full scale rises about 0.64% for each trim step.
 
 ![Trim search at each corner](trim.png)
 
 ## Model
 
-MODEL_SECTION
+`model/funistim.va` is a Verilog-A model of the driver for OpenVAF, from the logic outputs to the electrode terminals. The current that leaves ELA and returns into ELB is
+
+    I = EN x sign(DIR) x G(TRIM) x (sum of the weights of the set CODE bits + offset) x L(V)
+
+through one settling pole. G(TRIM) scales the measured gain at trim 32 by the sense string below the selected tap, 159 / (191 - TRIM), and L(V) is a logistic limit that has fallen by 1% at the compliance voltage. The model bench measures every parameter from block runs at the corner's process, 27 C and 5.0 V, trims the model with the trim procedure's search and compares its trimmed full scale with the transistors at the same trim code. The model's ports and parameters are described in [the model's guide](model.md).
+
+<!-- model table: begin -->
+<!-- model table: end -->
+
+The model has no output resistance, no DAC reset sequence and no phase-start overshoot. Its INL follows the measured bit weights, whose sum falls short of the DAC's full code by up to 1.6 LSB because the capacitance on the DAC's top plate depends on its level.
+
+![Trimmed transfer and INL](transfer.png)
 
 ## Polarisable electrodes
 
@@ -189,7 +203,10 @@ When the next phase reverses, its low switch closes on the terminal that was dri
 
 At full scale (200 uA) this allows 1.5 us of phase for each nF of double layer, so a 1 ms phase needs Cdl of at least 0.67 uF. Any charge left from earlier pulses adds to Vdl. A balanced pulse pair leaves up to 0.6% of one phase's charge (balance bench, net charge), which only the electrode's own leakage removes. On the driving side the terminal reaches I x (Rs + T / Cdl), which must stay within the compliance of 3.0 V that the 15 kohm specification load sets at full scale.
 
-ELECTRODE_RESULT
+The electrode bench shows both sides of this condition with 1 kohm in series with 3.3 nF (parallel 100 pF). A +FS, reversal, -FS pair of 3.5 us phases stays inside it, and a -FS, reversal, +FS pair of 7 us phases is outside it.
+
+<!-- electrode table: begin -->
+<!-- electrode table: end -->
 
 ![Polarisable electrode bench](electrode.png)
 
@@ -201,10 +218,19 @@ ELECTRODE_RESULT
 
 ## Power
 
-POWER_SECTION
+<!-- power table: begin -->
+<!-- power table: end -->
 
 ## Layout
 
 ![The drawn core, vi on the left and hbridge on the right](core_layout.png)
 
-LAYOUT_SECTION
+The core (vi and hbridge) is drawn by a klayout.db script from the cell netlists with devices from Magic's generators. The output mirror's M2, M3 (16 units), M6 and their cascodes sit in a common-centroid row with dummies. Both cells are clean in Magic DRC, match the netlists in netgen LVS and are resimulated from their capacitance extraction in every whole-driver bench.
+
+| Block | Size | Area |
+|---|---|---|
+| vi | 258.9 x 587.0 um | 0.152 mm2 |
+| hbridge | 158.1 x 181.0 um | 0.029 mm2 |
+| funistim_ctrl (stock OpenROAD flow, sky130_fd_sc_hd) | 83 x 83 um | 0.007 mm2 |
+
+Bias, DAC and buffer are not drawn yet and are simulated from their schematics with estimated wire loads.
