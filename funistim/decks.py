@@ -338,6 +338,13 @@ CUTS = [
     Cut("startup_short_dropout", "peak_short_dropout", (5.0, 10.0), vddl=(0.0, 0.2, 0.8, 1.0)),
 ]
 
+# Routes between the core and the pads, as in the analog top
+CORE_ROUTE_LINES = [
+    "* routes between the core and the pads, as in the analog top",
+    "cw_imirror imirror 0 50f",
+    "cw_ela ELA 0 100f",
+    "cw_elb ELB 0 100f",
+]
 # Blocks of the analog top, with ammeters in the bias lines
 CORE_BLOCKS = [
     "xbias VDD VDDL 0 ib_buf_p ib_vi_p bias_ok vddl_ok bias",
@@ -349,10 +356,7 @@ CORE_BLOCKS = [
     "xvi VDD VDDL 0 ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi_tap vi_tap vi_att vi_att vi",
     "xhb VDD VDDL 0 en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge",
     "",
-    "* routes between the core and the pads, as in the analog top",
-    "cw_imirror imirror 0 50f",
-    "cw_ela ELA 0 100f",
-    "cw_elb ELB 0 100f",
+    *CORE_ROUTE_LINES,
 ]
 # Vectors that the measures and the waveform file read
 STARTUP_SAVES = "v(VDD) v(ELA) v(ELB) i(vprobe) i(vref) i(vib_buf) i(vib_vi)"

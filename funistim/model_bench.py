@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from funistim.decks import ENABLE_LINES, logic_output_lines, trim_lines
+from funistim.decks import CORE_ROUTE_LINES, ENABLE_LINES, electrode_lines, logic_output_lines, trim_lines
 from funistim.measure import CODES, MeasureError
 from funistim.model_measure import BITS, code_levels
 from funistim.trim_bench import ELECTRODE_OHM, FULL_CODE, HOLD_US, START_NS, WINDOW_US
@@ -57,10 +57,7 @@ VI_CHAIN_LINES = [
     "xvi VDD VDDL 0 ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi_tap vi_tap vi_att vi_att vi",
     "xhb VDD VDDL 0 en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge",
     "",
-    "* routes between the core and the pads, as in the analog top",
-    "cw_imirror imirror 0 50f",
-    "cw_ela ELA 0 100f",
-    "cw_elb ELB 0 100f",
+    *CORE_ROUTE_LINES,
 ]
 
 
@@ -132,12 +129,8 @@ def vi_deck(header: Path, netlist: Path, high: float, low: float) -> str:
         "clevel vdac 0 3.2p",
         "",
         "* logic outputs: enabled, positive, middle trim",
-    ] + ENABLE_LINES + trim_lines(TRIM_MIDDLE) + ["", *VI_CHAIN_LINES, "",
-        "* electrode, current probed at ELA",
-        "vprobe ELA ela_load 0",
-        f"rload ela_load ELB {ELECTRODE_OHM:g}",
-        "cload ela_load ELB 100p",
-        "rfloat ELB 0 100meg",
+    ] + ENABLE_LINES + trim_lines(TRIM_MIDDLE) + ["", *VI_CHAIN_LINES, ""]
+    lines += electrode_lines(f"{ELECTRODE_OHM:g}") + [
         "",
     ] + MONITOR_LINES + [""] + SIMULATION_LINES + [
         ".save vprobe#branch vmonitor#branch ela elb",
