@@ -1,13 +1,10 @@
 """DAC bit weights at the corner."""
 
 import sys
-import time
 
 from funistim.measure import CODES, MeasureError, dnl_lsb, require
-from funistim.model_bench import ModelBench
+from funistim.model_bench import ModelBench, run_with_spice
 from funistim.model_measure import bit_weights, superposed
-from funistim.ngspice import Ngspice, SimulationError
-from funistim.trim_bench import environment
 
 
 def weight_figures(levels: dict[int, float]) -> list[str]:
@@ -26,23 +23,12 @@ def weight_figures(levels: dict[int, float]) -> list[str]:
     ]
 
 
+def dac_figures(spice, folder, header, netlist, vddl) -> list[str]:
+    return weight_figures(ModelBench(spice, folder, header, netlist).dac_levels())
+
+
 def main() -> int:
-    started = time.monotonic()
-    spice = None
-    try:
-        header, netlist, folder, _ = environment()
-        spice = Ngspice(folder / "ngspice.log")
-        lines = weight_figures(ModelBench(spice, folder, header, netlist).dac_levels())
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"dac_weights bench failed: {error}", file=sys.stderr, flush=True)
-        return 1
-    finally:
-        if spice is not None:
-            spice.close()
-    for line in lines:
-        print(line, flush=True)
-    print(f"dac_weights bench: {time.monotonic() - started:.1f} s", flush=True)
-    return 0
+    return run_with_spice(dac_figures, "dac_weights bench")
 
 
 if __name__ == "__main__":

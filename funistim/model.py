@@ -3,7 +3,6 @@
 import json
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from funistim.measure import CODES, MeasureError
@@ -13,6 +12,7 @@ from funistim.model_bench import (
     ModelParameters,
     ModelRuns,
     check_monitors,
+    run_with_spice,
     vi_timing,
 )
 from funistim.model_measure import (
@@ -24,9 +24,8 @@ from funistim.model_measure import (
     pole_from_step,
     worst_inl_lsb,
 )
-from funistim.ngspice import Ngspice, SimulationError
 from funistim.trim import TRIM_TEMP, TRIM_VDD
-from funistim.trim_bench import FullScaleBench, Setting, environment
+from funistim.trim_bench import FullScaleBench, Setting
 from funistim.trim_search import search_trim
 
 SOURCE = Path(__file__).resolve().parent.parent / "model" / "funistim.va"
@@ -133,22 +132,7 @@ def model_figures(spice, folder: Path, header: Path, netlist: Path, vddl: float)
 
 
 def main() -> int:
-    started = time.monotonic()
-    spice = None
-    try:
-        header, netlist, folder, vddl = environment()
-        spice = Ngspice(folder / "ngspice.log")
-        lines = model_figures(spice, folder, header, netlist, vddl)
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr, flush=True)
-        return 1
-    finally:
-        if spice is not None:
-            spice.close()
-    for line in lines:
-        print(line, flush=True)
-    print(f"model bench: {time.monotonic() - started:.1f} s", flush=True)
-    return 0
+    return run_with_spice(model_figures, "model bench")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Block runs and model runs of the model bench."""
 
 import math
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +9,8 @@ from pathlib import Path
 from funistim.decks import CORE_ROUTE_LINES, ENABLE_LINES, electrode_lines, logic_output_lines, trim_lines
 from funistim.measure import CODES, MeasureError
 from funistim.model_measure import BITS, code_levels
-from funistim.trim_bench import ELECTRODE_OHM, FULL_CODE, HOLD_US, START_NS, WINDOW_US
+from funistim.ngspice import Ngspice, SimulationError
+from funistim.trim_bench import ELECTRODE_OHM, FULL_CODE, HOLD_US, START_NS, WINDOW_US, environment
 from funistim.trim_measure import window_average
 from funistim.trim_search import TRIM_BITS, TRIM_MIDDLE
 
@@ -385,3 +387,23 @@ def check_monitors(monitors: dict[str, float]) -> None:
         if abs(value - reference) > 1e-6 * reference:
             raise MeasureError(f"temperature monitor of the {name} run differs by "
                                f"{100 * (value - reference) / reference:.4f}%")
+
+
+def run_with_spice(figures, title: str) -> int:
+    """Run a procedure on one ngspice session; print its figures, or fail with exit status 1."""
+    started = time.monotonic()
+    spice = None
+    try:
+        header, netlist, folder, vddl = environment()
+        spice = Ngspice(folder / "ngspice.log")
+        lines = figures(spice, folder, header, netlist, vddl)
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{title} failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    finally:
+        if spice is not None:
+            spice.close()
+    for line in lines:
+        print(line, flush=True)
+    print(f"{title}: {time.monotonic() - started:.1f} s", flush=True)
+    return 0
