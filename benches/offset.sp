@@ -14,12 +14,14 @@ cdac vdac 0 3.2p
 
 xbuf VDD 0 ib_buf vdac vbuf vbuf buffer
 xvi VDD VDDL 0 ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror tap tap att att vi
-xhb VDD VDDL 0 en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge
+vmirror imirror bridge_in 0
+xhb VDD VDDL 0 en dir armed bias_ok vddl_ok bridge_in ELA ELB arm_ok vddl_ok_l hbridge
 
-* logic outputs: enabled, positive, middle trim, ARMED after the start
+* logic outputs: positive, middle trim, ARMED after the start
 * ARMED rises in 10 ns. A 2 ns edge stopped one mismatch sample with a timestep too
-* small in the bridge's switch drivers.
-ven en_src 0 {vddl}
+* small in the bridge's switch drivers. EN is low at code 0, as the logic drives it,
+* so the bridge dumps the mirror current there.
+ven en_src 0 pwl(0 0 3u 0 3.02u {vddl} 13u {vddl} 13.02u 0)
 ren en_src en 50
 cen en 0 2p
 vdir dir_src 0 {vddl}
@@ -42,7 +44,7 @@ cload ela_load ELB 100p
 rfloat ELB 0 100meg
 
 .options method=gear
-.save i(vprobe) v(vdac) v(vbuf) v(att) v(xvi.h) v(tap)
+.save i(vprobe) i(vmirror) v(vdac) v(vbuf) v(att) v(xvi.h) v(tap)
 .tran 10n 16u 0 50n
 
 * held currents
@@ -50,6 +52,10 @@ rfloat ELB 0 100meg
 .meas tran i_32 avg i(vprobe) from=9.5u to=10u
 .meas tran i_1023 avg i(vprobe) from=12.5u to=13u
 .meas tran i_zero_last avg i(vprobe) from=15.5u to=16u
+
+* mirror current that the bridge dumps at code 0
+.meas tran m_zero_first avg i(vmirror) from=2.5u to=3u
+.meas tran m_zero_last avg i(vmirror) from=15.5u to=16u
 
 * block errors at code 32
 .meas tran e_buf_32 avg par('v(vbuf)-v(vdac)') from=9.5u to=10u

@@ -94,10 +94,18 @@ module sequencer_tb;
         // Stop, then a frame of the opposite direction must wait for the guard
         send(frame(0, 0, 10'd0));
         check(!en && dac_rst && code == 0, "EN = 0 frame stops the phase");
-        send(frame(1, 1, 10'd0));
+        send(frame(1, 1, 10'd200));
         check(!en, "opposite pair held open after EN = 0");
         cycles_until_enable(waited, 400);
-        check($realtime - opened >= 8000.0, $sformatf("guard after EN = 0 of %0.0f ns", $realtime - opened));
+        check(en && $realtime - opened >= 8000.0, $sformatf("guard after EN = 0 of %0.0f ns", $realtime - opened));
+
+        // Hold the bridge open at code 0, and close it again for the next code
+        send(frame(1, 1, 10'd0));
+        repeat (20) @(posedge clk);
+        check(!en && dir && !dac_rst && code == 0, "code 0 leaves the bridge open");
+        send(frame(1, 1, 10'd300));
+        repeat (10) @(posedge clk);
+        check(en && dir && !dac_rst && code == 300, "next code closes the bridge");
 
         // Time out a phase within 1 ms of its load, leaving 200 ns for the bridge path
         send(frame(1, 1, 10'd1023));

@@ -235,14 +235,15 @@ Review of the first landing
      - Code 0 left 1.13 uA at fast_hot, and under mismatch the transfer's
        offset spread from -18 to +44 LSB (dnl bench, 30 samples at tt).
      - serious
-     - Offset fixed, code 0 at fast_hot open. Degenerated current sources,
-       OTA2's 40 x 10 um pair at 15 uA a side and the buffer's 60 um pair
-       bring the offset of 30 samples at tt to -3.58 to +2.17 LSB on the
-       extracted core. Code 0 reads 0.047 (tt) and 0.074 uA (slow_cold) but
-       0.574 uA at fast_hot, where the buffer cannot sink its output to 0 V,
-       which stays in the pending list with its attempts.
+     - Degenerated current sources, OTA2's 40 x 10 um pair at 15 uA a side
+       and the buffer's 60 um pair bring the offset of 30 samples at tt to
+       -3.58 to +2.17 LSB on the extracted core. The mirror still carries
+       0.574 uA at code 0 at fast_hot, where the buffer cannot sink its
+       output to 0 V, so the logic holds EN low at code 0 and the bridge
+       dumps that current.
      - offset bench, rows offset (5 LSB in each of 30 samples at tt) and
-       zero_code (1 LSB at every corner); function row at every corner
+       zero_code (1 LSB at every corner), with the dumped current printed;
+       function row at every corner; sequencer bench (code 0 keeps EN low)
    * - E3
      - While VDD ramped through about 1.6 V the bridge gate opened for
        nanoseconds and 116 uA (2 pC) flowed into the electrode.

@@ -95,6 +95,7 @@ class Sequencer:
         self.reset()
 
     def reset(self):
+        self.active = 0
         self.en = 0
         self.dir = 0
         self.dac_rst = 1
@@ -114,37 +115,37 @@ class Sequencer:
         guard_done = self.guard == 0
         armed = int(self.armed or guard_done)
         guard = self.guard - 1 if self.guard else 0
-        age = self.phase_age + 1 if self.en else self.phase_age
-        was = (self.en, self.dir, self.armed)
+        age = self.phase_age + 1 if self.active else self.phase_age
+        was_armed = self.armed
 
         if word is not None:
             frame = decode(word)
             self.dac_rst, self.code = 1, 0
             if not frame.enable:
                 # Stop the phase and open the bridge
-                if self.en:
+                if self.active:
                     guard = GUARD_CYCLES
-                self.en = 0
+                self.active = self.en = 0
                 self.mode = "idle"
             else:
                 self.pending = frame
                 opposite = self.last_dir is not None and frame.direction != self.last_dir
-                if self.en and frame.direction != self.dir:
+                if self.active and frame.direction != self.dir:
                     # Reverse through the guard interval
-                    self.en = 0
+                    self.active = self.en = 0
                     guard = GUARD_CYCLES
                     self.mode = "waiting"
-                elif not was[2] or (not self.en and not guard_done and opposite):
+                elif not was_armed or (not self.active and not guard_done and opposite):
                     self.mode = "waiting"
                 else:
                     age = self.start()
-        elif self.en and self.phase_age >= TIMEOUT_CYCLES - 1:
+        elif self.active and self.phase_age >= TIMEOUT_CYCLES - 1:
             # End a phase whose next frame was lost
-            self.en, self.dac_rst, self.code = 0, 1, 0
+            self.active, self.en, self.dac_rst, self.code = 0, 0, 1, 0
             guard = GUARD_CYCLES
             self.mode = "idle"
         elif self.mode == "waiting":
-            if was[2] and (guard_done or self.pending.direction == self.last_dir):
+            if was_armed and (guard_done or self.pending.direction == self.last_dir):
                 age = self.start()
         elif self.mode == "resetting":
             if self.reset_left == 0:
@@ -159,7 +160,9 @@ class Sequencer:
         return self.outputs()
 
     def start(self) -> int:
-        self.en = 1
+        # Close the bridge for a nonzero code only; code 0 leaves it dumping
+        self.active = 1
+        self.en = int(self.pending.code != 0)
         self.dir = self.last_dir = self.pending.direction
         self.reset_left = DAC_RESET_CYCLES - 1
         self.mode = "resetting"

@@ -33,12 +33,14 @@ def offset_figures(values: dict[str, float]) -> list[str]:
     low = require(values, f"i_{LOW_CODE}")
     high = require(values, f"i_{HIGH_CODE}")
     zero = zero_current(require(values, "i_zero_first"), require(values, "i_zero_last"))
+    dumped = zero_current(require(values, "m_zero_first"), require(values, "m_zero_last"))
     return [
         f"fs_ua = {high * 1e6:.4f}",
         f"lsb_na = {(high - low) / (HIGH_CODE - LOW_CODE) * 1e9:.4f}",
         f"offset_lsb = {offset_lsb(low, high):.4f}",
-        f"zero_ua = {zero * 1e6:.4f}",
-        f"zero_lsb = {zero * 1e6 / LSB_UA:.4f}",
+        f"zero_ua = {zero * 1e6:.6f}",
+        f"zero_lsb = {zero * 1e6 / LSB_UA:.6f}",
+        f"mirror_zero_ua = {dumped * 1e6:.4f}",
     ] + [f"{name}_mv = {require(values, f'e_{name}_{LOW_CODE}') * 1e3:.4f}" for name in BLOCKS]
 
 

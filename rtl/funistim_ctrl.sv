@@ -70,6 +70,10 @@ module funistim_ctrl #(
     typedef enum logic [1:0] {IDLE, INTERPHASE, RESET, RUN} state_t;
     state_t state;
 
+    // A phase runs while active, but EN closes the bridge only for a nonzero
+    // code. At code 0 the bridge dumps the mirror current, because the V-I
+    // converter's offset would otherwise reach the electrode.
+    logic        active;
     logic        frame_en, frame_dir;
     logic [9:0]  frame_code;
     logic        pend_dir;
@@ -95,6 +99,7 @@ module funistim_ctrl #(
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state       <= IDLE;
+            active      <= 1'b0;
             en          <= 1'b0;
             dir         <= 1'b0;
             dac_rst     <= 1'b1;
@@ -113,28 +118,31 @@ module funistim_ctrl #(
             if (guard_done) armed <= 1'b1;
 
             if (!guard_done) guard <= guard - 8'd1;
-            if (en) phase_time <= phase_time + 15'd1;
+            if (active) phase_time <= phase_time + 15'd1;
 
             if (load && !frame_en) begin
                 // Stop the phase and let the electrode discharge
                 state   <= IDLE;
                 dac_rst <= 1'b1;
                 code    <= '0;
-                if (en) guard <= 8'(INTERPHASE_CYCLES);
+                if (active) guard <= 8'(INTERPHASE_CYCLES);
+                active  <= 1'b0;
                 en      <= 1'b0;
             end else if (load) begin
                 pend_dir  <= frame_dir;
                 pend_code <= frame_code;
                 dac_rst   <= 1'b1;
                 code      <= '0;
-                if (en && frame_dir != dir) begin
+                if (active && frame_dir != dir) begin
+                    active <= 1'b0;
                     en    <= 1'b0;
                     guard <= 8'(INTERPHASE_CYCLES);
                     state <= INTERPHASE;
-                end else if (!armed || (!en && !guard_done && opposite)) begin
+                end else if (!armed || (!active && !guard_done && opposite)) begin
                     state <= INTERPHASE;
                 end else begin
-                    en          <= 1'b1;
+                    active      <= 1'b1;
+                    en          <= frame_code != '0;
                     dir         <= frame_dir;
                     last_dir    <= frame_dir;
                     closed_once <= 1'b1;
@@ -142,9 +150,10 @@ module funistim_ctrl #(
                     reset_count <= 4'(DAC_RESET_CYCLES - 1);
                     state       <= RESET;
                 end
-            end else if (en && phase_time >= 15'(TIMEOUT_CYCLES - 1)) begin
+            end else if (active && phase_time >= 15'(TIMEOUT_CYCLES - 1)) begin
                 // Time out a phase whose next frame was lost
                 state   <= IDLE;
+                active  <= 1'b0;
                 en      <= 1'b0;
                 dac_rst <= 1'b1;
                 code    <= '0;
@@ -152,7 +161,8 @@ module funistim_ctrl #(
             end else begin
                 case (state)
                     INTERPHASE: if (armed && (guard_done || pend_dir == last_dir)) begin
-                        en          <= 1'b1;
+                        active      <= 1'b1;
+                        en          <= pend_code != '0;
                         dir         <= pend_dir;
                         last_dir    <= pend_dir;
                         closed_once <= 1'b1;

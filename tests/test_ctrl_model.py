@@ -90,6 +90,44 @@ def test_same_pair_closes_inside_guard():
     assert trace[-1].en == 0
 
 
+def test_code_zero_leaves_bridge_open():
+    model = armed_model()
+    trace = run(model, frame_pins(encode(1, 1, 0)) + [Pins()] * 20)
+    assert model.loads == 1
+    assert all(out.en == 0 and out.code == 0 for out in trace)
+    assert trace[-1].dir == 1 and trace[-1].dac_rst == 0
+
+
+def test_code_zero_inside_phase_opens_and_code_closes():
+    model = armed_model()
+    run(model, frame_pins(encode(1, 0, 700)) + [Pins()] * 20)
+    assert model.outputs().en == 1
+    trace = run(model, frame_pins(encode(1, 0, 0)) + [Pins()] * 20)
+    assert trace[-1].en == 0 and trace[-1].code == 0 and trace[-1].dir == 0
+    trace = run(model, frame_pins(encode(1, 0, 3)) + [Pins()] * 20)
+    assert trace[-1].en == 1 and trace[-1].code == 3
+    released = [index for index, out in enumerate(trace) if out.en and not out.dac_rst]
+    enabled = [index for index, out in enumerate(trace) if out.en]
+    assert released[0] - enabled[0] == DAC_RESET_CYCLES
+
+
+def test_code_zero_phase_still_guards_a_reversal():
+    model = armed_model()
+    run(model, frame_pins(encode(1, 1, 0)) + [Pins()] * 20)
+    trace = run(model, frame_pins(encode(1, 0, 500)) + [Pins()] * 400)
+    closed = next(index for index, out in enumerate(trace) if out.en)
+    assert closed > GUARD_CYCLES and trace[closed].dir == 0
+
+
+def test_code_zero_phase_times_out():
+    model = armed_model()
+    run(model, frame_pins(encode(1, 1, 0)))
+    run(model, [Pins()] * TIMEOUT_CYCLES)
+    assert model.outputs().dac_rst == 1 and model.sequencer.active == 0
+    trace = run(model, frame_pins(encode(1, 0, 500)) + [Pins()] * 400)
+    assert trace[-1].en == 1 and trace[-1].dir == 0 and trace[-1].code == 500
+
+
 def test_phase_times_out():
     model = armed_model()
     trace = run(model, frame_pins(encode(1, 1, 1023)) + [Pins()] * (TIMEOUT_CYCLES + 50))

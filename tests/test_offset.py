@@ -60,11 +60,17 @@ def test_figures_from_a_run_log(tmp_path, monkeypatch, capsys):
     assert result["fs_ua"] == pytest.approx(1025 * LSB * 1e6, abs=1e-3)
     assert result["lsb_na"] == pytest.approx(LSB * 1e9, abs=1e-3)
     assert (result["buf_mv"], result["att_mv"], result["tap_mv"]) == pytest.approx((1.5, -0.5, 2.0))
+    assert result["mirror_zero_ua"] == pytest.approx(0.6, abs=1e-4)
 
 
 def test_missing_measure_fails(tmp_path, monkeypatch):
     print("a log without the code-0 measure after full scale")
     assert run(tmp_path, monkeypatch, "offset_missing.log") == 1
+
+
+def test_missing_mirror_measure_fails(tmp_path, monkeypatch):
+    print("a log without the dumped mirror current after full scale")
+    assert run(tmp_path, monkeypatch, "offset_no_mirror.log") == 1
 
 
 def test_garbled_measure_fails(tmp_path, monkeypatch):

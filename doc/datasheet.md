@@ -39,7 +39,7 @@ A frame is 16 bits, sent MSB first and sampled on the rising edges of SCLK while
 | 15 | EN | 1 drives the electrode, 0 opens the bridge |
 | 14 | DIR | 1 is positive (out of ELA), 0 is negative |
 | 13 to 10 | | ignored |
-| 9 to 0 | CODE | output current, CODE x full scale / 1023 |
+| 9 to 0 | CODE | output current, CODE x full scale / 1023, none at code 0 |
 
 A frame is loaded when CS_N rises after exactly 16 SCLK rising edges. A frame with fewer or more edges is discarded and the phase in progress continues unchanged.
 
@@ -50,9 +50,11 @@ A frame is loaded when CS_N rises after exactly 16 SCLK rising edges. A frame wi
 | Output current within 1% of its final value | at most 2 us after the CS_N edge of the load (settle row) |
 | Guard interval after any bridge opening and after every reset | 160 CLK cycles (8 us) |
 | ARMED after reset | rises when the guard interval has run, a frame sent earlier waits for it |
-| Phase timeout | EN falls 19,990 CLK cycles after it rose, so no phase lasts longer than 999.5 us even if its next frame is lost |
+| Phase timeout | a phase ends 19,990 CLK cycles after it started, so no phase lasts longer than 999.5 us even if its next frame is lost |
 
 A phase that reverses DIR, and any phase that closes the pair opposite to the last one, opens the bridge first and waits for the guard interval before the new pair closes. The electrode of 15 kohm parallel 100 pF discharges in that time. A frame with EN = 0 opens the bridge at once. A reset, a VDDL loss and a VDD loss also open it, and the bridge stays blocked until VDD has passed its level detector (above 2 V at every corner) and ARMED has been seen low and high again.
+
+A frame with EN = 1 and CODE = 0 starts or continues a phase in its direction, with the same guard and timeout as any other code, but the logic holds its EN output low until a frame brings a nonzero code. The high switches stay open and the dump takes the mirror current, so the electrode carries no current at code 0 whatever the V-I converter's offset. The offset bench prints the dumped current as offset.mirror_zero_ua. Codes 1 and above are not gated and carry the converter's offset (offset row).
 
 ## Operating conditions
 

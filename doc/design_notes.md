@@ -175,7 +175,8 @@ The model bench measures every parameter at the corner's process, 27 C and 5.0 V
 The spi_tb bench compares funistim_ctrl with a cycle-level Python model (`funistim/ctrl_model.py`) at every CLK edge, and `signoff sim signoff/funistim.toml spi_tb` runs it.
 
 - **The DAC reset lasted 5 cycles, not 6.** When the reset grew from 2 to 6 cycles, the count loaded at a phase start became `DAC_RESET_CYCLES - 2`. DAC_RST stays high for one cycle more than the loaded count, so it fell after 250 ns and CODE followed at 300 ns, while the dnl bench and the DNL fix assume 300 ns of reset and CODE 50 ns later. The first spi_tb run found it at every phase start (209 failed checks). The count is now `DAC_RESET_CYCLES - 1`, which holds DAC_RST for 300 ns and applies CODE 350 ns after the load, so every phase of the whole-driver benches starts 50 ns later than before. The settle bench then reads 1.649 us and an overshoot of 1.29 at slow_cold (extracted core, against 1.60 us and 1.33 before), and the function bench 0 frame errors with 196.4 uA of full scale at tt (extracted core). spi_tb reads 0 failures in 64,726 checks and 0 unknown outputs, and the sequencer bench 0 failures in 22 checks (`signoff sim`, tt).
-- **The timeout counts from the phase start.** EN falls 19,990 cycles after it rose, so every phase lasts at most 999.5 us. A phase that waited for the guard or for ARMED therefore ends up to 8.05 us more than 1 ms after the CS_N edge of its frame. The bench and the model take the phase length as the rule.
+- **The timeout counts from the phase start.** A phase ends 19,990 cycles after it started, so every phase lasts at most 999.5 us. A phase that waited for the guard or for ARMED therefore ends up to 8.05 us more than 1 ms after the CS_N edge of its frame. The bench and the model take the phase length as the rule.
+- **Code 0 at fast_hot is gated in the logic.** The V-I converter keeps its mirror on at code 0 by the sum of the bottom-rail errors of the buffer and both OTAs (0.574 uA at fast_hot in the offset bench), and none of the circuit attempts in the V-I converter notes brought it within 1 LSB without costing margin or settling. Turning the mirror fully off would also make OTA2 slew `pg` further at the next phase start. The logic now keeps EN low for a phase whose code is 0 and raises it with the first nonzero code, so the bridge's high switches stay open and the dump takes the mirror current while the sense loop keeps its state. The phase itself runs as before (direction, guard, timeout), so a code-0 frame followed by a reversal still waits for the guard. The sequencer bench checks both edges, and the reference model of spi_tb follows the same rule (90 failed checks in the full-frame scenario with the earlier logic).
 
 ## Logic flow
 
