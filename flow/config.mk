@@ -18,9 +18,10 @@ export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Report power at typical as well, outside the repaired corners
 export TYPICAL_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-# Place a small die
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY    = 0.70
+# Leave the router room. At 55% the detailed router spent 27 iterations on
+# four violations, about 8 minutes for this small block.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
 
 # Repair hold past zero to cover the gap to a one-corner timer
 export HOLD_SLACK_MARGIN  = 0.2

@@ -182,8 +182,9 @@ The spi_tb bench compares funistim_ctrl with a cycle-level Python model (`funist
 
 `flow/run.sh` runs the stock ORFS flow on funistim_ctrl with sky130_fd_sc_hd, repairing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% early and late derate in the SDC, and then times the routed design and reports its power at both corners and at typical (`flow/timing.tcl`).
 
-The die is 83 um square at 55% utilization. The spi_flow bench gives a worst setup slack of 22.34 ns (slow library), a worst hold slack of 0.21 ns (fast library), no routing, antenna, slew, capacitance or fanout violation, and 145.6 uW of logic power at typical (117.8 uW slow, 168.8 uW fast), in 117 s (`signoff sim` of spi_flow). The power assumes the 20 MHz clock and frames sent back to back at the 5 MHz SCLK limit (activity per clock cycle of 0.5 on SCLK, 0.25 on MOSI, 0.03 on CS_N and 0 on RST_N and vddl_ok). About half of it is the clock tree and the rest almost all the registers' internal power, so with the SPI pins held still the same report gives 139.4 uW at typical.
+The die is 99 um square at 40% utilization (49% after repair). The flow script gives a worst setup slack of 22.32 ns (slow library), a worst hold slack of 0.21 ns (fast library), no routing, antenna, slew, capacitance or fanout violation, and 140.4 uW of logic power at typical, in 131 s of ORFS on 2 cores (`flow/run.sh` with code 0 gated in the logic). At 83 um and 55% the same logic gave 22.34 ns, 0.21 ns and 145.6 uW (117.8 uW slow, 168.8 uW fast) in 117 s of `signoff sim` of spi_flow. The power assumes the 20 MHz clock and frames sent back to back at the 5 MHz SCLK limit (activity per clock cycle of 0.5 on SCLK, 0.25 on MOSI, 0.03 on CS_N and 0 on RST_N and vddl_ok). About half of it is the clock tree and the rest almost all the registers' internal power, so with the SPI pins held still the same report gives 139.4 uW at typical.
 
 The whole-driver decks run the routed netlist (`6_final.v`) in the co-simulation, built by `make gate` with the kit's functional cell models and zero cell delay. The cell models carry a 1 ps precision, which would let a rejected analog step reverse Icarus time, so `make gate` compiles a copy under `build/gate` with the 10 ns tick of the wrapper. Because zero-delay registers can race when the clock tree reaches one of them a step late, `make gate` first runs the sequencer testbench on the netlist and stops on any failure. The function bench at tt gave the same figures with the routed netlist as with the RTL (196.41 uA full scale, 0 frame errors, 16,919 time points), in 391 s against 355 s (`signoff sim` of the function bench at tt on the extracted core, the gate-level run beside a one-core flow run).
 
+- **The detailed router took 8 minutes at 55% utilization.** After the code-0 gate was added to the logic, `make gate` spent 475 s in detailed routing on 2 cores, 27 iterations of which held 4 violations, before it reached none. Both the build and the spi_flow bench run the flow, so this came twice into every CI run. At 40% utilization and a placement density of 0.6 the router finished in 46 s and the flow in 131 s, with the same slack.
 - **Hold repair ran out of buffers.** With one clock uncertainty of 0.25 ns for setup and hold and a hold margin of 0.2 ns, clock tree repair found 120 endpoints short of hold and stopped at its buffer limit (RSZ-0060). The uncertainty stands for jitter of the bench clock, which a hold check of one edge against itself does not see, so hold now gets 0.05 ns. Repair then inserted 4 hold buffers and the routed design kept 0.21 ns of hold slack at the fast library.
