@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from funistim.offset import LOW_CODE as OFFSET_LOW_CODE
 from funistim.spi import Frame, Waveform, frame_end_ns, spi_waveforms, word
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -156,9 +157,12 @@ BALANCE_STOP_US = 50.0
 POWER_STEPS = [Step("fs", Frame(1000 + ARMED_NS, word(1, 1, 1023)), 1.0, 8.0)]
 POWER_STOP_US = 21.0
 
-# Codes of the DNL bench, each held 4.5 us after its reset
+# Codes of the DNL bench, each held 4.5 us after its reset. Code 32 comes
+# after code 0 and is held 7 us, because the sense loop can take 4 us to turn
+# the mirror on from code 0.
 DNL_CODES = [0, 32, 511, 512, 1023]
 DNL_HOLD_US = 4.5
+DNL_LONG_HOLDS_US = {32: 7.0}
 DNL_RESET_NS = 300.0
 DNL_GAP_NS = 50.0
 
@@ -245,7 +249,8 @@ def power_deck() -> str:
     return sequence_deck("power bench", POWER_STEPS, POWER_STOP_US, extra, "i(vdd) i(vddl) i(vref) i(vprobe)")
 
 
-def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.0) -> tuple[list[str], list[float]]:
+def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.0,
+                       long_holds_us: dict[int, float] | None = None) -> tuple[list[str], list[float]]:
     """CODE and DAC_RST driven at the logic outputs, with the load sequence for each code."""
     bits = [Waveform(0) for _ in range(10)]
     reset = Waveform(1)
@@ -259,7 +264,7 @@ def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.
         reset.set(reset_end, 0)
         for index, wave in enumerate(bits):
             wave.set(reset_end + DNL_GAP_NS, (code >> index) & 1)
-        time = reset_end + DNL_GAP_NS + hold_us * 1000.0
+        time = reset_end + DNL_GAP_NS + (long_holds_us or {}).get(code, hold_us) * 1000.0
         ends.append(time)
     lines = []
     for index, wave in enumerate(bits):
@@ -273,7 +278,7 @@ def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.
 def dnl_deck() -> str:
     lines = ["* dnl bench", GENERATED, "", ".include ../cells/funistim.spice", ""] + SUPPLY_LINES
     lines += ["", "* logic outputs: enabled, positive, middle trim"] + ENABLE_LINES + trim_lines(32)
-    code_lines, ends = logic_output_lines(DNL_CODES, DNL_HOLD_US)
+    code_lines, ends = logic_output_lines(DNL_CODES, DNL_HOLD_US, long_holds_us=DNL_LONG_HOLDS_US)
     lines += code_lines
     lines += [""] + DUT_LINES + ["", "* A 1 kohm electrode settles within the hold."] + electrode_lines("1k")
     lines += [
@@ -285,7 +290,16 @@ def dnl_deck() -> str:
     ]
     for code, end in zip(DNL_CODES, ends):
         lines.append(f".meas tran i_{code} avg i(vprobe) from={end / 1000 - WINDOW_US:g}u to={end / 1000:g}u")
-    lines.append(".end")
+    end = ends[DNL_CODES.index(OFFSET_LOW_CODE)] / 1000
+    window = f"from={end - WINDOW_US:g}u to={end:g}u"
+    lines += [
+        "",
+        f"* block errors at code {OFFSET_LOW_CODE}",
+        f".meas tran e_buf_{OFFSET_LOW_CODE} avg par('v(xdut.vbuf)-v(xdut.vdac)') {window}",
+        f".meas tran e_att_{OFFSET_LOW_CODE} avg par('v(xdut.vi_att)-v(xdut.vbuf)') {window}",
+        f".meas tran e_tap_{OFFSET_LOW_CODE} avg par('v(xdut.vi_tap)-v(xdut.xvi.h)') {window}",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 

@@ -128,15 +128,41 @@ def test_balance_figures(tmp_path, monkeypatch, capsys):
     assert result["net_charge_pc"] == pytest.approx(20.0)
 
 
+BLOCK_ERRORS = "e_buf_32 = 1.5e-3\ne_att_32 = -5e-4\ne_tap_32 = 2e-3\n"
+
+
 def test_dnl_figures(tmp_path, monkeypatch, capsys):
     lsb = FS / 1023
     currents = {0: 0.0, 32: 32 * lsb, 511: 511 * lsb, 512: 512.5 * lsb, 1023: FS}
-    log = "".join(f"i_{code} = {value:e}\n" for code, value in currents.items())
+    log = "".join(f"i_{code} = {value:e}\n" for code, value in currents.items()) + BLOCK_ERRORS
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
     assert post.main(["post", "dnl"]) == 0
     result = figures(capsys.readouterr().out.splitlines())
     assert result["dnl_512_lsb"] == pytest.approx(0.5, abs=1e-3)
     assert result["inl_32_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert result["offset_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert (result["buf_mv"], result["att_mv"], result["tap_mv"]) == pytest.approx((1.5, -0.5, 2.0))
+
+
+def test_dnl_offset_of_a_shifted_transfer(tmp_path, monkeypatch, capsys):
+    print("a transfer 3 LSB high with 0.4 uA at code 0")
+    lsb = FS / 1023
+    currents = {0: 0.4e-6, 32: 35 * lsb, 511: 514 * lsb, 512: 515 * lsb, 1023: 1026 * lsb}
+    log = "".join(f"i_{code} = {value:e}\n" for code, value in currents.items()) + BLOCK_ERRORS
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
+    assert post.main(["post", "dnl"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["offset_lsb"] == pytest.approx(3.0, abs=1e-3)
+    assert result["converter_zero_ua"] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_dnl_without_block_errors_fails(tmp_path, monkeypatch):
+    print("a dnl log without the block errors at code 32")
+    lsb = FS / 1023
+    currents = {0: 0.0, 32: 32 * lsb, 511: 511 * lsb, 512: 512 * lsb, 1023: FS}
+    log = "".join(f"i_{code} = {value:e}\n" for code, value in currents.items())
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
+    assert post.main(["post", "dnl"]) == 1
 
 
 def test_power_figures(tmp_path, monkeypatch, capsys):

@@ -192,8 +192,8 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | power | supply power at full scale, less the delivered current |
 | startup | VDD first with VDDL held off for 10 us after VDD is up, then a +FS phase cut short by a VDD cycle with VDDL present, with the bias start-up time of both VDD rises, the lowest terminal voltage and the electrode currents |
 | startup_dropout, startup_reset, startup_short_dropout | a +FS phase cut short by a 10 us VDDL dropout, a 1 us RST_N pulse or a 1 us VDDL dropout, through the re-arm, with the lowest terminal voltage and the electrode current after the return |
-| dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs, each after a 300 ns DAC reset as the logic makes it, into 1 kohm parallel 100 pF, under mismatch. EN stays high, so code 0 reads the V-I converter's own current, which the logic would dump |
-| offset | buffer, V-I converter and bridge from a DAC-level source through 1 kohm, codes 32 and 1023 for the transfer's code-0 intercept and code 0 before and after full scale with EN low as the logic drives it, with the mirror current that the bridge dumps there, under mismatch at tt |
+| dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs, each after a 300 ns DAC reset as the logic makes it, into 1 kohm parallel 100 pF, under mismatch, with the DNL of the 511 to 512 step, the code-0 intercept of the line through codes 32 and 1023 and the buffer, attenuator and tap errors at code 32. EN stays high, so code 0 reads the V-I converter's own current, which the logic would dump |
+| offset | buffer, V-I converter and bridge from a DAC-level source through 1 kohm, code 0 before and after full scale with EN low as the logic drives it, with the mirror current that the bridge dumps there, and codes 32 and 1023 for the nominal code-0 intercept |
 | vi_step | V-I converter stepped from full scale, from code 64 and from 0 V to half scale, with the swing and settling of the attenuator node, nominal and in 30 mismatch samples |
 | buffer_ac, vi_ac | loop gain of the buffer and of both V-I loops, with the V-I output resistance |
 | bridge | V-I converter and H-bridge at full scale, trim 32, 2.5 us in each direction, for the core's balance row |

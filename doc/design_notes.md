@@ -49,6 +49,7 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **The extracted whole driver ran for over 26 minutes a bench.** With vi and hbridge taken from their extraction, the function bench took 26 minutes at tt and passed the 30-minute limit at fast_hot. Step sizes showed 30 ps steps for as long as an SPI frame lasted, because each logic pin was driven through 50 ohm into 2 pF and the solver followed every edge of that 100 ps time constant. The logic pins now have no capacitor (only the co-simulated logic reads them), every simulation uses the KLU solver, and the co-simulated decks keep ngspice's default trtol of 7 and save only the vectors they measure. The function bench then took 16 minutes at tt with the limit cycle below still in the circuit and about 3 minutes a corner without it (function and settle runs at three corners, extracted core).
 - **More net charge after the offset repairs.** The balance bench's net charge of a +FS phase, a reversal and a -FS phase of the same length rose from 0.62% (tt), 0.61% (slow_cold) and 0.43% (fast_hot) of one phase at the first landing to 1.75%, 3.82% and 0.65% (CI run of commit 4e0bb83, extracted core), while the two full-scale currents still agree within 0.015%. A rerun at tt (33.9 pC, extracted core, with the buffer, DAC and logic signals saved) splits it in two. The -FS phase ran 50 ns shorter, because it starts one clock cycle after the guard's 8 us (EN at 30.55 us) while the frame that ends it came 10 us after the reversal's frame, which accounted for 9.9 pC. That frame now comes 50 ns later, and the rerun reads 24.0 pC (1.28% of a phase). Its current also starts about 100 ns later after EN (about 650 against 550 ns) with the same buffer edge, and that accounts for the rest. Before it the mirror was cut off from full scale 8 us earlier, while before the +FS phase it had idled at code 0 since the start. The sense loop's state at code 0 was not traced further. The slow start of the sense loop from code 0 is therefore the circuit's part of the figure. With the sense loop compensated on a replica of the sense current it reads 0.58% (tt), 0.23% (slow_cold) and 0.06% (fast_hot) of a phase (balance bench, extracted core, `signoff run` on e50fd6b), within the first landing's figures again.
 - **Some mismatch samples run ten times longer.** In `signoff run` on 726f946, offset samples 20, 22, 23 and 26 took 460 to 520 s against about 30 s for the others, and dnl sample 20 took 1176 s against about 130 s. Offset sample 20 needed 20,544 time points against 1,390 in sample 19, and its attenuator node sat 4.1 mV from its target at code 32 against 1.1 mV. The figures of these samples are within their rows. The cause, perhaps a small oscillation of a loop at low codes in these samples, was not traced, and it is the largest single part of the CI time on the pending list.
+- **The offset samples ran twice over.** The offset bench ran its own 30 mismatch samples of the buffer, V-I converter and bridge for the offset row, while the dnl bench ran 30 samples of the whole driver that already held codes 32 and 1023. The offset row now takes its code-0 intercept from the dnl bench, which holds code 32 for 7 us (as the offset bench did, because the sense loop can take 4 us to turn the mirror on from code 0) and prints the buffer, attenuator and tap errors at code 32. The intercept now includes the DAC. The offset bench runs at the three corners without mismatch for the zero_code row. At tt without mismatch the dnl bench reads -0.017 LSB of offset, -0.043 LSB of DNL and 0.047 uA at code 0 with EN held high, in 133 s (`signoff sim` of dnl at tt, extracted core).
 
 ## H-bridge
 
