@@ -129,14 +129,18 @@ def test_balance_figures(tmp_path, monkeypatch, capsys):
 
 
 BLOCK_ERRORS = "e_buf_32 = 1.5e-3\ne_att_32 = -5e-4\ne_tap_32 = 2e-3\n"
+LSB_A = FS / 1023
+
+
+def dnl_run(tmp_path, monkeypatch, currents, errors=BLOCK_ERRORS):
+    """Exit status of the dnl figures for held currents given in LSB of the nominal scale."""
+    log = "".join(f"i_{code} = {value * LSB_A:e}\n" for code, value in currents.items()) + errors
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
+    return post.main(["post", "dnl"])
 
 
 def test_dnl_figures(tmp_path, monkeypatch, capsys):
-    lsb = FS / 1023
-    currents = {0: 0.0, 32: 32 * lsb, 511: 511 * lsb, 512: 512.5 * lsb, 1023: FS}
-    log = "".join(f"i_{code} = {value:e}\n" for code, value in currents.items()) + BLOCK_ERRORS
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
-    assert post.main(["post", "dnl"]) == 0
+    assert dnl_run(tmp_path, monkeypatch, {0: 0, 32: 32, 511: 511, 512: 512.5, 1023: 1023}) == 0
     result = figures(capsys.readouterr().out.splitlines())
     assert result["dnl_512_lsb"] == pytest.approx(0.5, abs=1e-3)
     assert result["inl_32_lsb"] == pytest.approx(0.0, abs=1e-3)
@@ -146,11 +150,8 @@ def test_dnl_figures(tmp_path, monkeypatch, capsys):
 
 def test_dnl_offset_of_a_shifted_transfer(tmp_path, monkeypatch, capsys):
     print("a transfer 3 LSB high with 0.4 uA at code 0")
-    lsb = FS / 1023
-    currents = {0: 0.4e-6, 32: 35 * lsb, 511: 514 * lsb, 512: 515 * lsb, 1023: 1026 * lsb}
-    log = "".join(f"i_{code} = {value:e}\n" for code, value in currents.items()) + BLOCK_ERRORS
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
-    assert post.main(["post", "dnl"]) == 0
+    zero = 0.4e-6 / LSB_A
+    assert dnl_run(tmp_path, monkeypatch, {0: zero, 32: 35, 511: 514, 512: 515, 1023: 1026}) == 0
     result = figures(capsys.readouterr().out.splitlines())
     assert result["offset_lsb"] == pytest.approx(3.0, abs=1e-3)
     assert result["converter_zero_ua"] == pytest.approx(0.4, abs=1e-4)
@@ -158,11 +159,7 @@ def test_dnl_offset_of_a_shifted_transfer(tmp_path, monkeypatch, capsys):
 
 def test_dnl_without_block_errors_fails(tmp_path, monkeypatch):
     print("a dnl log without the block errors at code 32")
-    lsb = FS / 1023
-    currents = {0: 0.0, 32: 32 * lsb, 511: 511 * lsb, 512: 512 * lsb, 1023: FS}
-    log = "".join(f"i_{code} = {value:e}\n" for code, value in currents.items())
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
-    assert post.main(["post", "dnl"]) == 1
+    assert dnl_run(tmp_path, monkeypatch, {0: 0, 32: 32, 511: 511, 512: 512, 1023: 1023}, errors="") == 1
 
 
 def test_power_figures(tmp_path, monkeypatch, capsys):
