@@ -321,3 +321,50 @@ Review of the first landing
        T <= 0.3 V * Cdl / I for a balanced pair.
      - electrode bench, row electrode_vmin (3.5 us pair inside the
        condition), with the 7 us pair outside it printed
+
+Review of the second landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The buffer held a 2.6 V, 100 MHz cycle at code 1023 in 6 of the 60
+       mismatch samples of the dnl and offset benches at tt, each of which
+       ran ten to twenty times longer than the others. buffer_ac, a
+       small-signal run without mismatch, saw nothing.
+     - serious
+     - On a large rising step the PMOS pair's tail surge cuts off the
+       cascodes under both Miller capacitors, and the output stage then runs
+       uncompensated. 50 fF from the output straight to each output gate
+       keeps it compensated until the cascodes recover (see the design
+       notes).
+     - offset and dnl benches, 30 samples at tt, with no sample above 1.4
+       times the median run time; buffer_ac at every corner. The rows on
+       buffer_ac under mismatch and on the peak-to-peak of the held codes
+       are not built yet.
+   * - G3
+     - Code 0 left 0.20 to 0.58 uA in 8 of the dnl bench's 30 samples at
+       tt, while the zero_code row runs without mismatch.
+     - serious
+     - The logic holds EN low at code 0, so the bridge dumps the mirror
+       current in every sample and at every corner.
+     - offset bench, row zero_code at every corner with EN as the logic
+       drives it; sequencer bench. The dnl bench holds EN high and prints
+       the converter's own code-0 current of each sample. A row over the
+       samples with EN as the logic drives it is not built yet.
+   * - G7
+     - A whole CI run took 2228 s, above the 30 minutes at which CI aims.
+     - minor
+     - The offset row takes its figure from the dnl bench's 30 samples, and
+       the offset bench runs only its three corners. The buffer fix removes
+       the slow samples, the logic is routed at 40% utilization (131 s of
+       flow against 557 s), and the signoff configurations run at the same
+       time.
+     - CI time printed by .ci/run
