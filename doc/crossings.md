@@ -68,3 +68,13 @@ Command: `make crossings` at commit 63d9362, on the schematic cells after the se
 | bridge.mismatch_pct | 0.0082 | 0.0131 | 0.0088 | 0.0145 | 0.5 % |
 
 Every row holds at every crossing. The buffer's margin is lowest at ff_hot_low (57.9 degrees), close to its 57.5 degrees at fast_hot in the signed-off run. The mirror's output resistance stays below the plan's 5 Mohm at ss_low_rc and ff_hot_low, as before, with no row. These are schematic figures.
+
+## Buffer with direct output-gate capacitors
+
+Command: `signoff sim crossings/crossings.toml buffer_ac --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic -j 4`, after the 50 fF capacitors from the buffer's output to its output gates (xcmp, xcmn) were added. The other blocks did not change and were not run again.
+
+| Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
+|---|---|---|---|---|---|
+| buffer_ac.pm_deg | 62.4 | 56.6 | 58.4 | 63.1 | 55 deg |
+
+The margin falls by 1.3 to 1.7 degrees at each crossing and stays above the row's 55 degrees, lowest at ff_hot_low as before.
