@@ -97,8 +97,10 @@ xon out gn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 as=2.32 ad=2.32 ps=16.58
 * cascoded miller compensation
 xccp out foldp2 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, holds the crossover of the 60 um PMOS pair
 xccn out foldn2 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ as xccp
-xcmp out gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF straight to the output gate, keeps the output stage compensated while a fast edge cuts off the cascode under xccp or xccn
-xcmn out gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcmp
+xcmp out gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF straight to the output gate, keeps the output stage compensated while a fast edge cuts off the cascodes under xccp and xccn
+
+* Keep gn free of such a capacitor. One there slowed the NMOS gate near 0 V and
+* doubled the DAC's superposition error.
 
 cw_gp gp VSS 5f $ wire estimate
 cw_gn gn VSS 5f $ wire estimate

@@ -342,9 +342,9 @@ Review of the second landing
      - serious
      - On a large rising step the PMOS pair's tail surge cuts off the
        cascodes under both Miller capacitors, and the output stage then runs
-       uncompensated. 50 fF from the output straight to each output gate
-       keeps it compensated until the cascodes recover (see the design
-       notes).
+       uncompensated. 50 fF from the output straight to the gate of the
+       output PMOS keeps it compensated until the cascodes recover (see the
+       design notes).
      - offset and dnl benches, 30 samples at tt, with no sample above 1.4
        times the median run time; buffer_ac at every corner. The rows on
        buffer_ac under mismatch and on the peak-to-peak of the held codes

@@ -69,12 +69,12 @@ Command: `make crossings` at commit 63d9362, on the schematic cells after the se
 
 Every row holds at every crossing. The buffer's margin is lowest at ff_hot_low (57.9 degrees), close to its 57.5 degrees at fast_hot in the signed-off run. The mirror's output resistance stays below the plan's 5 Mohm at ss_low_rc and ff_hot_low, as before, with no row. These are schematic figures.
 
-## Buffer with direct output-gate capacitors
+## Buffer with a direct output-gate capacitor
 
-Command: `signoff sim crossings/crossings.toml buffer_ac --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic -j 4`, after the 50 fF capacitors from the buffer's output to its output gates (xcmp, xcmn) were added. The other blocks did not change and were not run again.
+Command: `signoff sim crossings/crossings.toml buffer_ac --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc --schematic -j 4`, after the 50 fF capacitor from the buffer's output to the gate of its output PMOS (xcmp) was added. The other blocks did not change and were not run again.
 
 | Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
 |---|---|---|---|---|---|
-| buffer_ac.pm_deg | 62.4 | 56.6 | 58.4 | 63.1 | 55 deg |
+| buffer_ac.pm_deg | 62.8 | 57.3 | 58.8 | 63.3 | 55 deg |
 
-The margin falls by 1.3 to 1.7 degrees at each crossing and stays above the row's 55 degrees, lowest at ff_hot_low as before.
+The margin falls by 0.6 to 1.3 degrees at each crossing and stays above the row's 55 degrees, lowest at ff_hot_low as before.

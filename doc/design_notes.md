@@ -95,8 +95,8 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
   - a 60 by 5 um pair with 0.7 pF Miller capacitors gave 1.48 mV and 62.8 (tt), 67.2 (slow_cold) and 57.3 degrees (fast_hot). This was kept. Over the 30 samples of the offset bench the buffer's deviation is 1.79 mV, OTA1's 1.55 mV and OTA2's 3.69 mV, and the offset lies within -8.36 and +3.82 LSB with 2 samples outside 5 LSB, both with more than -8 mV from OTA2 (offset bench, tt, extracted core). The slower slew of the larger capacitors moved the phase start to 1.35 (tt), 1.88 (slow_cold) and 1.05 us (fast_hot) against 1.31, 1.82 and 1.07 us (settle bench, extracted core).
   Over the 30 samples of the dnl bench the 511 to 512 step now lies within -0.27 and +0.17 LSB (tt, extracted core).
 - **Code 0 at fast_hot.** At 0 V the output NMOS is in triode and sinks the class-AB minimum current of xop, 10.9 uA at fast_hot through about 520 ohm, which left 5.7 mV (operating point) and 7.5 mV in the offset bench. A wider xon with its replica doubled the minimum current as well (2.70 against 2.94 mV), and half-size class-AB devices gave 2.52 mV (operating points, fast_hot). With the 60 um pair the operating point gives 3.6 mV, and the offset bench reads 0.678 uA at code 0 (fast_hot, extracted core). The logic now keeps EN low at code 0, so the bridge dumps this current (see Logic).
-  The planted fault buffer_miller_slip now draws both capacitors at 8.7 um in place of 18.7 um, which gives 17.6 to 33.8 degrees. A 1.87 um slip left the loop gain without a unity crossing at 1.65 V, so buffer_ac printed no margin at all.
-- **A limit cycle at code 1023 under mismatch.** Offset samples 5, 20, 22, 23 and 26 and dnl sample 20 (tt, extracted core) held the buffer output in a 2.6 V, 8 to 10 ns cycle for as long as code 1023 was held, and each ran ten to twenty times longer than its siblings. buffer_ac saw nothing, because the cycle is large-signal: 30 samples at 3.0 to 3.4 V gave 61.7 to 63.7 degrees, sample 26 among them at 62.9. Sample 26, rerun by hand with the cascode currents saved, showed the start. On the step into the upper range the 60 um PMOS pair dumps its tail into `foldn1` (xip1 at 40 to 48 uA), which cuts off xnc1 and collapses the top mirror, while xin2 still draws 16 uA from `foldp2` and starves xpc2. With the cascodes under xccp and xccn off, the Miller capacitors only follow the output (`foldp2` from 2.3 to 4.6 V, `foldn2` from -0.16 to 1.74 V), the output stage runs uncompensated, and xpc2 and xnc2 conduct only at the ends of each swing. A 3 ns kick of 1 mA on the output put even the buffer without mismatch into the same cycle at any level from 1.0 to 3.6 V (tt and slow_cold, buffer with the V-I converter, schematic), so mismatch only decides whether the end of a slew lands in it. A 5 uA NMOS tail did not stop a kicked cycle (1.9 V peak to peak). 50 fF from the output straight to each output gate (xcmp, xcmn) keeps the output stage compensated while the cascodes recover. 100 fF gave only 55.5 degrees at fast_hot, and series resistors of 12.2 or 48.8 kohm gained under a degree. With 50 fF the 30 offset samples at tt hold the buffer output within 9 pV peak to peak over the last microsecond of code 1023 and each runs 14 to 24 s (median 17.9 s), the offset lies within -4.24 and +2.65 LSB, buffer_ac gives 60.8 (tt), 65.5 (slow_cold) and 56.3 degrees (fast_hot), 59.8 to 61.7 degrees over 30 samples at tt with 3.2 V among the input levels, and the settle bench 1.649 us at slow_cold as before (`signoff sim`, extracted core). The trigger remains, since the tail surge still cuts the cascodes off for a moment, and keeping them on would need folding currents above both tails together.
+  The planted fault buffer_miller_slip now draws both capacitors at 8.7 um in place of 18.7 um, which gives 17.6 to 33.8 degrees, and 19.6 to 29.7 degrees with xcmp (buffer_ac on a patched copy). A 1.87 um slip left the loop gain without a unity crossing at 1.65 V, so buffer_ac printed no margin at all.
+- **A limit cycle at code 1023 under mismatch.** Offset samples 5, 20, 22, 23 and 26 and dnl sample 20 (tt, extracted core) held the buffer output in a 2.6 V, 8 to 10 ns cycle for as long as code 1023 was held, and each ran ten to twenty times longer than its siblings. buffer_ac saw nothing, because the cycle is large-signal: 30 samples at 3.0 to 3.4 V gave 61.7 to 63.7 degrees, sample 26 among them at 62.9. Sample 26, rerun by hand with the cascode currents saved, showed the start. On the step into the upper range the 60 um PMOS pair dumps its tail into `foldn1` (xip1 at 40 to 48 uA), which cuts off xnc1 and collapses the top mirror, while xin2 still draws 16 uA from `foldp2` and starves xpc2. With the cascodes under xccp and xccn off, the Miller capacitors only follow the output (`foldp2` from 2.3 to 4.6 V, `foldn2` from -0.16 to 1.74 V), the output stage runs uncompensated, and xpc2 and xnc2 conduct only at the ends of each swing. A 3 ns kick of 1 mA on the output put even the buffer without mismatch into the same cycle at any level from 1.0 to 3.6 V (tt and slow_cold, buffer with the V-I converter, schematic), so mismatch only decides whether the end of a slew lands in it. A 5 uA NMOS tail did not stop a kicked cycle (1.9 V peak to peak). 50 fF from the output straight to each output gate stopped it, but the one on `gn` doubled the DAC's superposition error (0.66 to 1.30 LSB at tt in the dac_weights bench, 1.26 LSB with a 1.5 us hold), which raised the model's INL from 0.18 to 0.53 LSB at tt and missed its 0.5 LSB stretch row (CI run of 49644d7, extracted core). Near 0 V that capacitor slows the NMOS gate, which moves by about 2 V between the reset level and the low codes, and at code 4 the buffer output was still 2 mV short after 0.6 us (hand rerun of the dac_weights deck). 25 fF on both gates gave 1.00 LSB and 12.2 kohm in series with each 50 fF gave 1.36 LSB, while 50 fF on `gp` alone (xcmp) gave 0.69 LSB. With xcmp alone the 30 offset samples at tt hold the buffer output within 6 pV peak to peak over the last microsecond of code 1023 and each runs 12 to 25 s (median 19 s), the kicked buffer recovers to 21 uV within 0.5 us in each of 30 samples at tt and at slow_cold and fast_hot without mismatch, buffer_ac gives 61.3 (tt), 65.9 (slow_cold) and 57.1 degrees (fast_hot), and the superposition error is 0.69 (tt), -1.58 (slow_cold) and 1.61 LSB (fast_hot) (`signoff sim`, extracted core, schematic buffer). The trigger remains, since the tail surge still cuts the cascodes off for a moment, and keeping them on would need folding currents above both tails together.
 
 ## V-I converter
 
