@@ -29,6 +29,11 @@ def zero_current(*currents: float) -> float:
     return max(abs(current) for current in currents)
 
 
+def block_error_lines(values: dict[str, float]) -> list[str]:
+    """Buffer, attenuator and tap errors at the low code, in mV."""
+    return [f"{name}_mv = {require(values, f'e_{name}_{LOW_CODE}') * 1e3:.4f}" for name in BLOCKS]
+
+
 def offset_figures(values: dict[str, float]) -> list[str]:
     low = require(values, f"i_{LOW_CODE}")
     high = require(values, f"i_{HIGH_CODE}")
@@ -41,7 +46,7 @@ def offset_figures(values: dict[str, float]) -> list[str]:
         f"zero_ua = {zero * 1e6:.6f}",
         f"zero_lsb = {zero * 1e6 / LSB_UA:.6f}",
         f"mirror_zero_ua = {dumped * 1e6:.4f}",
-    ] + [f"{name}_mv = {require(values, f'e_{name}_{LOW_CODE}') * 1e3:.4f}" for name in BLOCKS]
+    ] + block_error_lines(values)
 
 
 def main(argv: list[str]) -> int:

@@ -94,14 +94,13 @@ def dnl_figures(values: dict[str, float], folder: Path) -> list[str]:
     current = {code: require(values, f"i_{code}") for code in decks.DNL_CODES}
     zero, full = current[0], current[1023]
     low = offset.LOW_CODE
-    errors = [f"{name}_mv = {require(values, f'e_{name}_{low}') * 1e3:.4f}" for name in offset.BLOCKS]
     return [
         f"lsb_na = {(full - zero) / 1023 * 1e9:.4f}",
         f"inl_32_lsb = {(current[32] - zero) / ((full - zero) / 1023) - 32:.4f}",
         f"dnl_512_lsb = {dnl_lsb(zero, full, current[511], current[512]):.4f}",
         f"offset_lsb = {offset.offset_lsb(current[low], current[offset.HIGH_CODE]):.4f}",
         f"converter_zero_ua = {abs(zero) * 1e6:.4f}",
-    ] + errors
+    ] + offset.block_error_lines(values)
 
 
 def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
