@@ -345,10 +345,20 @@ Review of the second landing
        uncompensated. 50 fF from the output straight to the gate of the
        output PMOS keeps it compensated until the cascodes recover (see the
        design notes).
-     - offset and dnl benches, 30 samples at tt, with no sample above 1.4
-       times the median run time; buffer_ac at every corner. The rows on
-       buffer_ac under mismatch and on the peak-to-peak of the held codes
-       are not built yet.
+     - dnl bench, 30 samples at tt in CI, none above 1.4 times the median
+       run time; the offset deck's 30 samples at tt run by hand with the
+       buffer's peak-to-peak at code 1023 measured (see the design notes);
+       buffer_ac at every corner. The rows on buffer_ac under mismatch and
+       on the peak-to-peak of the held codes are not built yet.
+   * - G2
+     - Code 512 lay -7.4 to +3.1 LSB off the line through codes 32 and 1023
+       in the dnl bench's 30 samples at tt, following each sample's
+       full-scale error, from the threshold mismatch of the single sense
+       transistor M2 against the 16 units of M3.
+     - serious
+     - Not repaired yet. The sense mirror needs the area and overdrive that
+       bring the INL at codes 128 to 768 within 2 LSB in every sample.
+     - none yet
    * - G3
      - Code 0 left 0.20 to 0.58 uA in 8 of the dnl bench's 30 samples at
        tt, while the zero_code row runs without mismatch.
@@ -359,6 +369,30 @@ Review of the second landing
        drives it; sequencer bench. The dnl bench holds EN high and prints
        the converter's own code-0 current of each sample. A row over the
        samples with EN as the logic drives it is not built yet.
+   * - G4
+     - Between pulses the electrode floats with one low switch closed, so a
+       polarisable electrode keeps each pulse's residual charge, and over a
+       pulse train it adds up.
+     - minor
+     - Not repaired yet. Both low switches should close once a phase and its
+       guard have ended, until the next phase starts.
+     - none yet; the electrode bench runs one pair inside and one outside
+       the datasheet's condition
+   * - G5
+     - The VDDL detector trips near 0.94 V, while the logic is timed only
+       from 1.62 V, so a VDDL sag to 1.0 to 1.5 V leaves untimed logic
+       driving an armed bridge.
+     - minor
+     - Not repaired yet. The detector should trip near 1.45 V with
+       hysteresis.
+     - none yet
+   * - G6
+     - The droop bench holds code 512 only, while code 1023 puts 3.3 V on
+       the reset switch.
+     - minor
+     - Not repaired yet. The bench should hold code 1023 as well and report
+       the worse.
+     - droop bench, code 512 only
    * - G7
      - A whole CI run took 2228 s, above the 30 minutes at which CI aims.
      - minor
