@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gate decks check-decks test typical trim layout layout-picture plots tables signoff crossings clean
+.PHONY: all rtl gate decks check-decks test typical trim layout layout-picture plots tables signoff crossings low-codes clean
 
 all: rtl gate decks
 
@@ -88,6 +88,10 @@ signoff: gate layout
 
 clean:
 	rm -rf build
+
+# Codes 1 to 3 in the offset bench's 30 mismatch samples (outside CI)
+low-codes: gate layout
+	signoff sim records/low_codes.toml offset --corner tt --samples 30 --out build/low_codes -j 3 | tee build/low_codes.log
 
 # Run each block's shortest bench at the crossings of the ranges (outside CI)
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc

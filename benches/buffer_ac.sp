@@ -24,13 +24,14 @@ rel iout 0 1k
 * break the loop with a voltage injection
 vinj inn out dc 0 ac 1
 
-* sweep the input level and keep the worst margin
+* Sweep the input level and keep the worst margin. 3.272 V is the DAC output at
+* code 1023 (droop bench, tt), where the buffer once fell into a limit cycle under mismatch.
 .control
 save v(out) v(inn)
 let pmmin = 1000
 let ugfmax = 0
 let gainmin = 1000
-foreach level 0.05 1.65 3.3
+foreach level 0.05 0.8 1.65 2.5 3.272 3.3
   alter vin dc = $level
   op
   ac dec 20 1 1g

@@ -157,15 +157,25 @@ BALANCE_STOP_US = 50.0
 POWER_STEPS = [Step("fs", Frame(1000 + ARMED_NS, word(1, 1, 1023)), 1.0, 8.0)]
 POWER_STOP_US = 21.0
 
-# Codes of the DNL bench, each held 4.5 us after its reset. Code 32 comes
-# after code 0 and is held 7 us, because the sense loop can take 4 us to turn
-# the mirror on from code 0.
-DNL_CODES = [0, 32, 511, 512, 1023]
+# Codes of the dnl bench, each held 4.5 us after its reset. EN is low at code
+# 0, as the logic drives it. Code 32 comes after code 0 and is held 7 us,
+# because the sense loop can take 4 us to turn the mirror on from code 0.
+DNL_CODES = [0, 32, 128, 256, 511, 512, 768, 1023]
+DNL_INL_CODES = [128, 256, 511, 512, 768]
 DNL_HOLD_US = 4.5
 DNL_LONG_HOLDS_US = {32: 7.0}
 DNL_RESET_NS = 300.0
 DNL_GAP_NS = 50.0
+# Peak-to-peak window at the end of every held code
+DNL_SWING_US = 1.0
 
+
+# ngspice cuts a step back to a logic output that came inside it and redoes it.
+# Icarus cannot go back a whole 10 ns tick, so a redo that failed and fell that
+# far behind would void the run with a time reversal. The co-simulated decks
+# allow 19 ns steps, which takes a redo cut back by more than half. A 29 ns
+# limit missed the dip of a 1 us VDDL dropout at fast_hot.
+COSIM_STEP_LIMIT = "19n"
 
 # Trtol lines of every co-simulated deck
 DEFAULT_TRTOL = (
@@ -181,10 +191,8 @@ def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str
     lines += driver_lines([step.frame for step in steps])
     lines += [
         "",
-        "* Keep every step below the 10 ns co-simulation tick, because Icarus cannot",
-        "* follow a rejected step back by more than one tick.",
         ".options method=gear",
-        f".tran 10n {stop_us:g}u 0 9n",
+        f".tran 10n {stop_us:g}u 0 {COSIM_STEP_LIMIT}",
         "",
     ]
     lines += extra
@@ -250,14 +258,20 @@ def power_deck() -> str:
 
 
 def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.0,
-                       long_holds_us: dict[int, float] | None = None) -> tuple[list[str], list[float]]:
-    """CODE and DAC_RST driven at the logic outputs, with the load sequence for each code."""
+                       long_holds_us: dict[int, float] | None = None,
+                       enable: Waveform | None = None) -> tuple[list[str], list[float]]:
+    """CODE and DAC_RST driven at the logic outputs, with the load sequence for each code.
+
+    An EN waveform, if given, is set at each reset as the logic sets it: low for code 0.
+    """
     bits = [Waveform(0) for _ in range(10)]
     reset = Waveform(1)
     time = start_ns
     ends = []
     for code in codes:
         reset.set(time, 1)
+        if enable is not None:
+            enable.set(time, int(code != 0))
         for wave in bits:
             wave.set(time, 0)
         reset_end = time + DNL_RESET_NS
@@ -277,19 +291,28 @@ def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.
 
 def dnl_deck() -> str:
     lines = ["* dnl bench", GENERATED, "", ".include ../cells/funistim.spice", ""] + SUPPLY_LINES
-    lines += ["", "* logic outputs: enabled, positive, middle trim"] + ENABLE_LINES + trim_lines(32)
-    code_lines, ends = logic_output_lines(DNL_CODES, DNL_HOLD_US, long_holds_us=DNL_LONG_HOLDS_US)
+    lines += ["", "* logic outputs: positive, middle trim, EN low at code 0"]
+    enable = Waveform(0)
+    code_lines, ends = logic_output_lines(DNL_CODES, DNL_HOLD_US, long_holds_us=DNL_LONG_HOLDS_US, enable=enable)
+    lines += wrap(f"ven en_src 0 pwl({enable.pwl('{vddl}')})")
+    lines += ["ren en_src en 50", "cen en 0 2p"] + ENABLE_LINES[1:] + trim_lines(32)
     lines += code_lines
     lines += [""] + DUT_LINES + ["", "* A 1 kohm electrode settles within the hold."] + electrode_lines("1k")
     lines += [
         "",
         ".options method=gear",
+        ".save i(vprobe) v(xdut.vbuf) v(xdut.vdac) v(xdut.vi_att) v(xdut.vi_tap) v(xdut.xvi.h)",
         f".tran 10n {ends[-1] / 1000 + 0.1:g}u 0 50n",
         "",
         "* held currents",
     ]
     for code, end in zip(DNL_CODES, ends):
         lines.append(f".meas tran i_{code} avg i(vprobe) from={end / 1000 - WINDOW_US:g}u to={end / 1000:g}u")
+    lines += ["", f"* swing over the last {DNL_SWING_US:g} us of every held code"]
+    for code, end in zip(DNL_CODES, ends):
+        window = f"from={end / 1000 - DNL_SWING_US:g}u to={end / 1000:g}u"
+        lines.append(f".meas tran pp_i_{code} pp i(vprobe) {window}")
+        lines.append(f".meas tran pp_buf_{code} pp v(xdut.vbuf) {window}")
     end = ends[DNL_CODES.index(OFFSET_LOW_CODE)] / 1000
     window = f"from={end - WINDOW_US:g}u to={end:g}u"
     lines += [
@@ -320,11 +343,6 @@ STARTUP_RISE_US = [
     (STARTUP_VDD_CYCLE_US[2], STARTUP_VDD_CYCLE_US[3] + 1.0),
 ]
 
-# ngspice cuts a step back to a logic output that came inside it and redoes it.
-# Icarus cannot go back a whole 10 ns tick, so a redo that failed and fell that
-# far behind would void the run with a time reversal. The startup decks allow
-# 19 ns steps, which takes a redo cut back by more than half.
-STARTUP_STEP_LIMIT = "19n"
 
 
 @dataclass(frozen=True)
@@ -388,9 +406,8 @@ def startup_top(title: str, frame: Frame, reset_ns: float, reset_pulses: tuple[t
     lines += ["", "* supply sequence", *supplies, "", "* analog blocks", *CORE_BLOCKS]
     lines += [
         "",
-        "* Allow steps of up to two co-simulation ticks less 1 ns.",
         ".options method=gear",
-        f".tran 10n {stop_us:g}u 0 {STARTUP_STEP_LIMIT}",
+        f".tran 10n {stop_us:g}u 0 {COSIM_STEP_LIMIT}",
     ]
     return lines
 
@@ -515,9 +532,8 @@ def ramp_deck() -> str:
     lines += DUT_LINES + [""] + electrode_lines("15k")
     lines += [
         "",
-        "* Keep every step below the 10 ns co-simulation tick.",
         ".options method=gear",
-        f".tran 10n {RAMP_STOP_US:g}u 0 9n",
+        f".tran 10n {RAMP_STOP_US:g}u 0 {COSIM_STEP_LIMIT}",
         "",
         *run_lines("i(vprobe) v(ELA) v(ELB)", (
             "",
@@ -585,9 +601,8 @@ def electrode_deck() -> str:
         "cstray ela_load ELB 100p",
         "rfloat ELB 0 100meg",
         "",
-        "* Keep every step below the 10 ns co-simulation tick.",
         ".options method=gear",
-        f".tran 10n {ELECTRODE_STOP_US:g}u 0 9n",
+        f".tran 10n {ELECTRODE_STOP_US:g}u 0 {COSIM_STEP_LIMIT}",
         "",
     ]
     measures = []

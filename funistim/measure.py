@@ -128,6 +128,24 @@ def dnl_lsb(zero: float, full: float, low: float, high: float) -> float:
     return (high - low) / lsb - 1.0
 
 
+def line_inl_lsb(low_code: int, low: float, high_code: int, high: float, code: int, current: float) -> float:
+    """Deviation of one code from the line through two held codes, in LSB of that line."""
+    if not 0 <= low_code < high_code:
+        raise MeasureError(f"codes {low_code} and {high_code} do not span a line")
+    lsb = (high - low) / (high_code - low_code)
+    if lsb <= 0.0:
+        raise MeasureError(f"code {high_code} does not give more current than code {low_code}")
+    return (current - low) / lsb - (code - low_code)
+
+
+def worst_magnitude(values: dict[str, float]) -> tuple[str, float]:
+    """Name and value of the entry farthest from zero, with its sign."""
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
 def peak_ratio(times: list[float], values: list[float], start: float, stop: float, final: float) -> float:
     """Largest value between start and stop as a multiple of the final value.
 

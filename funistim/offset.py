@@ -10,6 +10,8 @@ LOW_CODE = 32
 HIGH_CODE = 1023
 LSB_UA = 200.0 / HIGH_CODE
 BLOCKS = ("buf", "att", "tap")
+# Codes just above 0, where the mirror turns on again
+LOW_CODES = (1, 2, 3)
 
 
 def offset_lsb(low: float, high: float, low_code: int = LOW_CODE, high_code: int = HIGH_CODE) -> float:
@@ -46,7 +48,7 @@ def offset_figures(values: dict[str, float]) -> list[str]:
         f"zero_ua = {zero * 1e6:.6f}",
         f"zero_lsb = {zero * 1e6 / LSB_UA:.6f}",
         f"mirror_zero_ua = {dumped * 1e6:.4f}",
-    ] + block_error_lines(values)
+    ] + [f"code{code}_ua = {require(values, f'i_{code}') * 1e6:.4f}" for code in LOW_CODES] + block_error_lines(values)
 
 
 def main(argv: list[str]) -> int:

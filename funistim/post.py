@@ -9,6 +9,7 @@ from funistim.measure import (
     MeasureError,
     dnl_lsb,
     frame_errors,
+    line_inl_lsb,
     mismatch_pct,
     peak_average,
     peak_ratio,
@@ -16,6 +17,7 @@ from funistim.measure import (
     require,
     settle_time,
     supply_power_mw,
+    worst_magnitude,
 )
 
 
@@ -93,14 +95,26 @@ def power_figures(values: dict[str, float], folder: Path) -> list[str]:
 def dnl_figures(values: dict[str, float], folder: Path) -> list[str]:
     current = {code: require(values, f"i_{code}") for code in decks.DNL_CODES}
     zero, full = current[0], current[1023]
-    low = offset.LOW_CODE
-    return [
+    low, high = offset.LOW_CODE, offset.HIGH_CODE
+    inl = {code: line_inl_lsb(low, current[low], high, current[high], code, current[code])
+           for code in decks.DNL_INL_CODES}
+    worst_code, worst_inl = worst_magnitude(inl)
+    current_swing = {code: require(values, f"pp_i_{code}") for code in decks.DNL_CODES}
+    buffer_swing = {code: require(values, f"pp_buf_{code}") for code in decks.DNL_CODES}
+    lines = [
         f"lsb_na = {(full - zero) / 1023 * 1e9:.4f}",
-        f"inl_32_lsb = {(current[32] - zero) / ((full - zero) / 1023) - 32:.4f}",
         f"dnl_512_lsb = {dnl_lsb(zero, full, current[511], current[512]):.4f}",
-        f"offset_lsb = {offset.offset_lsb(current[low], current[offset.HIGH_CODE]):.4f}",
-        f"converter_zero_ua = {abs(zero) * 1e6:.4f}",
-    ] + offset.block_error_lines(values)
+        f"offset_lsb = {offset.offset_lsb(current[low], current[high]):.4f}",
+        f"zero_ua = {abs(zero) * 1e6:.6f}",
+    ]
+    lines += [f"inl_{code}_lsb = {value:.4f}" for code, value in inl.items()]
+    lines.append(f"inl_lsb = {worst_inl:.4f}")
+    lines.append(f"inl_worst_code = {worst_code}")
+    lines += [f"i_pp_{code}_ua = {value * 1e6:.4f}" for code, value in current_swing.items()]
+    lines += [f"buf_pp_{code}_mv = {value * 1e3:.4f}" for code, value in buffer_swing.items()]
+    lines.append(f"i_pp_ua = {max(current_swing.values()) * 1e6:.4f}")
+    lines.append(f"buf_pp_mv = {max(buffer_swing.values()) * 1e3:.4f}")
+    return lines + offset.block_error_lines(values)
 
 
 def startup_figures(values: dict[str, float], folder: Path) -> list[str]:

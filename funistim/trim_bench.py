@@ -21,6 +21,8 @@ START_NS = 300.0
 HOLD_US = 6.5
 WINDOW_US = 0.5
 STEP_NS = 10.0
+# Let the settled part of the phase take 50 ns steps, as the model's full-scale bench does
+MAX_STEP_NS = 50.0
 
 
 def bench_deck(header: Path, netlist: Path, title: str = "trim bench") -> str:
@@ -42,7 +44,7 @@ def bench_deck(header: Path, netlist: Path, title: str = "trim bench") -> str:
         "* The shared library falls back to Sparse 1.3 unless KLU is asked for, and runs slower.",
         ".options method=gear klu reltol=1e-4",
         ".save vprobe#branch vmonitor#branch ela",
-        f".tran {STEP_NS:g}n {ends[-1] / 1000 + 0.05:g}u",
+        f".tran {STEP_NS:g}n {ends[-1] / 1000 + 0.05:g}u 0 {MAX_STEP_NS:g}n",
         ".end",
     ]
     return "\n".join(lines) + "\n"

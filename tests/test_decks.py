@@ -44,4 +44,4 @@ def test_window_reaches_the_re_arm(cut):
     print(f"{cut.bench}: the measuring window ends after ARMED can rise again")
     released = max(offset for offset in (cut.vddl or cut.reset))
     assert cut.window[1] > released + decks.ARMED_NS / 1000.0
-    assert f".tran 10n {decks.CUT_US + cut.window[1]:g}u 0 {decks.STARTUP_STEP_LIMIT}" in decks.cut_deck(cut)
+    assert f".tran 10n {decks.CUT_US + cut.window[1]:g}u 0 {decks.COSIM_STEP_LIMIT}" in decks.cut_deck(cut)

@@ -6,6 +6,7 @@ from funistim.measure import (
     MeasureError,
     dnl_lsb,
     frame_errors,
+    line_inl_lsb,
     mismatch_pct,
     peak_average,
     peak_ratio,
@@ -13,6 +14,7 @@ from funistim.measure import (
     require,
     settle_time,
     supply_power_mw,
+    worst_magnitude,
 )
 
 FS = 200e-6
@@ -155,6 +157,29 @@ def test_dnl_of_ideal_and_missing_code():
 def test_dnl_inverted_scale_fails():
     with pytest.raises(MeasureError):
         dnl_lsb(200e-6, 0.0, 0.0, 0.0)
+
+
+def test_line_inl_of_a_bowed_transfer():
+    print("code 512 two LSB above the line through codes 32 and 1023, which has an offset of 3 LSB")
+    assert line_inl_lsb(32, 35 * LSB, 1023, 1026 * LSB, 512, 517 * LSB) == pytest.approx(2.0)
+    assert line_inl_lsb(32, 35 * LSB, 1023, 1026 * LSB, 512, 513 * LSB) == pytest.approx(-2.0)
+    assert line_inl_lsb(32, 64 * LSB, 1023, 2046 * LSB, 512, 512 * LSB) == pytest.approx(-256.0)
+
+
+def test_line_inl_needs_a_rising_line():
+    with pytest.raises(MeasureError):
+        line_inl_lsb(32, 40 * LSB, 1023, 30 * LSB, 512, 512 * LSB)
+    with pytest.raises(MeasureError):
+        line_inl_lsb(1023, 1023 * LSB, 32, 32 * LSB, 512, 512 * LSB)
+
+
+def test_worst_magnitude_in_both_orders():
+    assert worst_magnitude({"a": 0.5, "b": -1.5}) == ("b", -1.5)
+    assert worst_magnitude({"b": -1.5, "a": 0.5}) == ("b", -1.5)
+    assert worst_magnitude({"a": 1.5, "b": -0.5}) == ("a", 1.5)
+    assert worst_magnitude({"b": -0.5, "a": 1.5}) == ("a", 1.5)
+    with pytest.raises(MeasureError):
+        worst_magnitude({})
 
 
 def test_settle_time_inside_at_start():

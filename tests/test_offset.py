@@ -61,6 +61,7 @@ def test_figures_from_a_run_log(tmp_path, monkeypatch, capsys):
     assert result["lsb_na"] == pytest.approx(LSB * 1e9, abs=1e-3)
     assert (result["buf_mv"], result["att_mv"], result["tap_mv"]) == pytest.approx((1.5, -0.5, 2.0))
     assert result["mirror_zero_ua"] == pytest.approx(0.6, abs=1e-4)
+    assert (result["code1_ua"], result["code2_ua"], result["code3_ua"]) == pytest.approx((0.1, 0.3, 0.5))
 
 
 def test_missing_measure_fails(tmp_path, monkeypatch):
@@ -71,6 +72,14 @@ def test_missing_measure_fails(tmp_path, monkeypatch):
 def test_missing_mirror_measure_fails(tmp_path, monkeypatch):
     print("a log without the dumped mirror current after full scale")
     assert run(tmp_path, monkeypatch, "offset_no_mirror.log") == 1
+
+
+def test_missing_low_code_fails(tmp_path, monkeypatch):
+    print("a log without code 2")
+    text = (CASES / "offset_run.log").read_text()
+    (tmp_path / "run.log").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("i_2 ")))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert offset.main(["offset"]) == 1
 
 
 def test_garbled_measure_fails(tmp_path, monkeypatch):

@@ -132,34 +132,81 @@ BLOCK_ERRORS = "e_buf_32 = 1.5e-3\ne_att_32 = -5e-4\ne_tap_32 = 2e-3\n"
 LSB_A = FS / 1023
 
 
-def dnl_run(tmp_path, monkeypatch, currents, errors=BLOCK_ERRORS):
-    """Exit status of the dnl figures for held currents given in LSB of the nominal scale."""
+def dnl_run(tmp_path, monkeypatch, currents, errors=BLOCK_ERRORS, swings=None):
+    """Exit status of the dnl figures for held currents given in LSB of the nominal scale.
+
+    Swings are (current in uA, buffer output in mV) peak to peak for each code, 0.01 and 0.1 by default.
+    """
     log = "".join(f"i_{code} = {value * LSB_A:e}\n" for code, value in currents.items()) + errors
+    for code in currents:
+        current_pp, buffer_pp = (swings or {}).get(code, (0.01, 0.1))
+        log += f"pp_i_{code} = {current_pp * 1e-6:e}\npp_buf_{code} = {buffer_pp * 1e-3:e}\n"
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
     return post.main(["post", "dnl"])
 
 
+def ideal_codes(shift=0.0):
+    return {code: code + shift for code in (0, 32, 128, 256, 511, 512, 768, 1023)}
+
+
 def test_dnl_figures(tmp_path, monkeypatch, capsys):
-    assert dnl_run(tmp_path, monkeypatch, {0: 0, 32: 32, 511: 511, 512: 512.5, 1023: 1023}) == 0
+    codes = ideal_codes()
+    codes[512] = 512.5
+    assert dnl_run(tmp_path, monkeypatch, codes) == 0
     result = figures(capsys.readouterr().out.splitlines())
     assert result["dnl_512_lsb"] == pytest.approx(0.5, abs=1e-3)
-    assert result["inl_32_lsb"] == pytest.approx(0.0, abs=1e-3)
     assert result["offset_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert result["inl_512_lsb"] == pytest.approx(0.5, abs=1e-3)
+    assert result["inl_128_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert result["inl_lsb"] == pytest.approx(0.5, abs=1e-3)
     assert (result["buf_mv"], result["att_mv"], result["tap_mv"]) == pytest.approx((1.5, -0.5, 2.0))
 
 
-def test_dnl_offset_of_a_shifted_transfer(tmp_path, monkeypatch, capsys):
+def test_dnl_offset_and_code_zero_of_a_shifted_transfer(tmp_path, monkeypatch, capsys):
     print("a transfer 3 LSB high with 0.4 uA at code 0")
-    zero = 0.4e-6 / LSB_A
-    assert dnl_run(tmp_path, monkeypatch, {0: zero, 32: 35, 511: 514, 512: 515, 1023: 1026}) == 0
+    codes = ideal_codes(3.0)
+    codes[0] = 0.4e-6 / LSB_A
+    assert dnl_run(tmp_path, monkeypatch, codes) == 0
     result = figures(capsys.readouterr().out.splitlines())
     assert result["offset_lsb"] == pytest.approx(3.0, abs=1e-3)
-    assert result["converter_zero_ua"] == pytest.approx(0.4, abs=1e-4)
+    assert result["zero_ua"] == pytest.approx(0.4, abs=1e-4)
+    assert result["inl_lsb"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_dnl_worst_inl_in_both_orders(tmp_path, monkeypatch, capsys):
+    print("a transfer bowed -1.5 LSB at code 256 and +1 LSB at code 768, then the reverse")
+    for low, high, worst in ((-1.5, 1.0, -1.5), (1.0, -1.5, -1.5), (1.5, -1.0, 1.5)):
+        codes = ideal_codes()
+        codes[256] += low
+        codes[768] += high
+        assert dnl_run(tmp_path, monkeypatch, codes) == 0
+        result = figures(capsys.readouterr().out.splitlines())
+        assert result["inl_lsb"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_dnl_swings_pick_the_largest_code(tmp_path, monkeypatch, capsys):
+    print("a limit cycle at code 1023, then at code 32")
+    for code in (1023, 32):
+        assert dnl_run(tmp_path, monkeypatch, ideal_codes(), swings={code: (50.0, 2500.0)}) == 0
+        result = figures(capsys.readouterr().out.splitlines())
+        assert result["i_pp_ua"] == pytest.approx(50.0)
+        assert result["buf_pp_mv"] == pytest.approx(2500.0)
+        assert result[f"buf_pp_{code}_mv"] == pytest.approx(2500.0)
+    assert dnl_run(tmp_path, monkeypatch, ideal_codes()) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["i_pp_ua"] == pytest.approx(0.01) and result["buf_pp_mv"] == pytest.approx(0.1)
 
 
 def test_dnl_without_block_errors_fails(tmp_path, monkeypatch):
     print("a dnl log without the block errors at code 32")
-    assert dnl_run(tmp_path, monkeypatch, {0: 0, 32: 32, 511: 511, 512: 512, 1023: 1023}, errors="") == 1
+    assert dnl_run(tmp_path, monkeypatch, ideal_codes(), errors="") == 1
+
+
+def test_dnl_without_a_held_code_fails(tmp_path, monkeypatch):
+    print("a dnl log that lacks code 768")
+    codes = ideal_codes()
+    del codes[768]
+    assert dnl_run(tmp_path, monkeypatch, codes) == 1
 
 
 def test_power_figures(tmp_path, monkeypatch, capsys):
