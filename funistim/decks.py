@@ -300,7 +300,10 @@ def dnl_deck() -> str:
     lines += [""] + DUT_LINES + ["", "* A 1 kohm electrode settles within the hold."] + electrode_lines("1k")
     lines += [
         "",
-        ".options method=gear",
+        "* Loosen the truncation error of the DAC's reset and load edges, which took",
+        "* nine tenths of the steps. The held currents are set by reltol and moved",
+        "* by under 0.01 LSB at tt, while the run took 110 s against 200 s.",
+        ".options method=gear trtol=20",
         ".save i(vprobe) v(xdut.vbuf) v(xdut.vdac) v(xdut.vi_att) v(xdut.vi_tap) v(xdut.xvi.h)",
         f".tran 10n {ends[-1] / 1000 + 0.1:g}u 0 50n",
         "",

@@ -42,7 +42,7 @@ def bench_deck(header: Path, netlist: Path, title: str = "trim bench") -> str:
         "xmonitor monitor 0 0 sky130_fd_pr__res_high_po w=1 l=20",
         "",
         "* The shared library falls back to Sparse 1.3 unless KLU is asked for, and runs slower.",
-        ".options method=gear klu reltol=1e-4",
+        ".options method=gear klu reltol=1e-4 trtol=20",
         ".save vprobe#branch vmonitor#branch ela",
         f".tran {STEP_NS:g}n {ends[-1] / 1000 + 0.05:g}u 0 {MAX_STEP_NS:g}n",
         ".end",
