@@ -50,6 +50,9 @@ Each note is a failure that was met while the driver was designed, with its caus
 - **More net charge after the offset repairs.** The balance bench's net charge of a +FS phase, a reversal and a -FS phase of the same length rose from 0.62% (tt), 0.61% (slow_cold) and 0.43% (fast_hot) of one phase at the first landing to 1.75%, 3.82% and 0.65% (CI run of commit 4e0bb83, extracted core), while the two full-scale currents still agree within 0.015%. A rerun at tt (33.9 pC, extracted core, with the buffer, DAC and logic signals saved) splits it in two. The -FS phase ran 50 ns shorter, because it starts one clock cycle after the guard's 8 us (EN at 30.55 us) while the frame that ends it came 10 us after the reversal's frame, which accounted for 9.9 pC. That frame now comes 50 ns later, and the rerun reads 24.0 pC (1.28% of a phase). Its current also starts about 100 ns later after EN (about 650 against 550 ns) with the same buffer edge, and that accounts for the rest. Before it the mirror was cut off from full scale 8 us earlier, while before the +FS phase it had idled at code 0 since the start. The sense loop's state at code 0 was not traced further. The slow start of the sense loop from code 0 is therefore the circuit's part of the figure. With the sense loop compensated on a replica of the sense current it reads 0.58% (tt), 0.23% (slow_cold) and 0.06% (fast_hot) of a phase (balance bench, extracted core, `signoff run` on e50fd6b), within the first landing's figures again.
 - **Some mismatch samples run ten times longer.** In `signoff run` on 726f946, offset samples 20, 22, 23 and 26 took 460 to 520 s against about 30 s for the others, and dnl sample 20 took 1176 s against about 130 s. Offset sample 20 needed 20,544 time points against 1,390 in sample 19, and its attenuator node sat 4.1 mV from its target at code 32 against 1.1 mV. The figures of these samples are within their rows. The cause, perhaps a small oscillation of a loop at low codes in these samples, was not traced, and it is the largest single part of the CI time on the pending list.
 - **The offset samples ran twice over.** The offset bench ran its own 30 mismatch samples of the buffer, V-I converter and bridge for the offset row, while the dnl bench ran 30 samples of the whole driver that already held codes 32 and 1023. The offset row now takes its code-0 intercept from the dnl bench, which holds code 32 for 7 us (as the offset bench did, because the sense loop can take 4 us to turn the mirror on from code 0) and prints the buffer, attenuator and tap errors at code 32. The intercept now includes the DAC. The offset bench runs at the three corners without mismatch for the zero_code row. At tt without mismatch the dnl bench reads -0.017 LSB of offset, -0.043 LSB of DNL and 0.047 uA at code 0 with EN held high, in 133 s (`signoff sim` of dnl at tt, extracted core).
+- **The dnl bench holds every mismatch figure of the whole chain.** It now holds codes 0, 32, 128, 256, 511, 512, 768 and 1023, drives EN low at code 0 as the logic does, and prints the INL against the line through codes 32 and 1023, the code-0 current, and the peak-to-peak swing of the buffer output and of the electrode current over the last microsecond of every code. With eight codes the nominal run took 200 s at tt against about 110 s with five. The time points showed why: a settled hold takes 20 points a microsecond at the 50 ns step limit, while each DAC reset and load took 500 to 700 points with a median step of 36 ps, so the codes cost time and the holds do not. With trtol=20 the run took 110 s, and the held currents moved by under 0.01 LSB, because reltol sets a settled value and the truncation error only the path to it. Over its 30 samples at tt (signoff sim on 6e57280, extracted core) the 511 to 512 step reads -0.25 to +0.19 LSB, the offset -3.10 to +1.86 LSB, the code-0 current 2.7e-5 uA, the buffer's swing 2.9 uV and the current's 0.2 nA in every sample, and the samples took 95 to 142 s each.
+- **The co-simulated decks ran at 9 ns steps where 19 ns serve.** The function, settle, balance, power, electrode and ramp decks kept every step below the 10 ns tick of the logic, while the startup decks already ran at 19 ns. At 19 ns the function bench took 226 s against 373 s at fast_hot, the electrode bench 191 s against 297 s and the settle bench 126 s against 239 s, and their figures moved by under 1 mV, 0.01 uA and 0.05 us (signoff sim, extracted core, against the CI run of ef8d03b). The settle time at fast_hot moved from 1.14 to 1.09 us, because the current at 1.1 us lies 0.2 uA inside the 1% band. The trim and compliance runs took a 10 ns step limit from their print step, and at 50 ns and trtol=20 they took about 20 s a run against 50 s with the same full scale to 1 nA.
+- **ngspice's default reltol lost a phase of the startup bench.** At reltol=1e-3 the electrode bench took a third less time with figures within 1 mV, but the startup bench at fast_hot read 0.0002 uA for its +FS phase against 221.5 uA, so every whole-driver deck kept reltol=1e-4.
 
 ## H-bridge
 
@@ -74,6 +77,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **Reset offset.** The charge of the opening reset switch gave -0.16 LSB. A half-size dummy on the output cancels it to about +0.02 LSB.
 - **Trapezoidal ringing.** With 1 us steps, trapezoidal integration rang the buffer output by about 1.5 mV. The droop deck uses gear.
 - **Gain loss at the output node.** The 20 fF of buffer input and about 5 fF of wiring and reset switch put code 1023 about 9 LSB below VREF x 1023/1023 at tt. This is a gain error, which the full-scale trim removes. After gain correction the codes lie within 0.045 LSB.
+- **Code 1023 droops more than code 512.** With the top plate at 3.3 V on the reset switch, code 1023 fell by 0.189 LSB over 1 ms at 85 C against 0.178 LSB for code 512 (droop bench, tt, schematic). The bench now holds both codes, each in its own DAC and buffer, and reports the worse.
 
 ## Buffer
 
