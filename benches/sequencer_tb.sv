@@ -10,7 +10,7 @@ module sequencer_tb;
     logic       cs_n = 1'b1;
     logic       mosi = 1'b0;
     logic [9:0] code;
-    logic       dac_rst, en, dir, armed;
+    logic       dac_rst, en, dir, armed, short;
     int         failures = 0;
     int         checks = 0;
 
@@ -39,8 +39,8 @@ module sequencer_tb;
         checks++;
         if (!condition) begin
             failures++;
-            $display("FAIL at %0t ns: %s (en=%b dir=%b code=%0d dac_rst=%b armed=%b)",
-                     $time, what, en, dir, code, dac_rst, armed);
+            $display("FAIL at %0t ns: %s (en=%b dir=%b code=%0d dac_rst=%b armed=%b short=%b)",
+                     $time, what, en, dir, code, dac_rst, armed, short);
         end
     endtask
 
@@ -54,18 +54,43 @@ module sequencer_tb;
     endtask
 
     int waited;
-    realtime opened, loaded, released;
+    int short_rises = 0;
+    realtime opened, loaded, released, turned;
 
-    // Note when the bridge opens and when the last frame ended
+    // Note when the bridge opens, when the last frame ended and when DIR last moved
     always @(negedge en) opened = $realtime;
     always @(posedge cs_n) loaded = $realtime;
+    always @(dir) turned = $realtime;
+
+    // SHORT rises only when armed and idle, a guard after the bridge opened or the reset ended
+    always @(posedge short) begin
+        short_rises++;
+        #1 check(armed && !en, "SHORT rises while armed and idle");
+        check($realtime - opened >= 8000.0 && $realtime - released >= 8000.0,
+              $sformatf("SHORT %0.0f ns after the bridge opened", $realtime - opened));
+    end
+
+    // SHORT falls one cycle after a phase starts, a cycle after DIR took its new level
+    always @(negedge short) begin
+        #1 if (rst_n && vddl_ok) begin
+            check(en || code == 0, "SHORT falls for a phase");
+            check($realtime - turned >= 50.0, $sformatf("SHORT falls %0.0f ns after DIR", $realtime - turned));
+        end
+    end
+
+    // SHORT and EN overlap for the first cycle of a phase alone
+    int overlap = 0;
+    always @(posedge clk) begin
+        overlap = (short && en) ? overlap + 1 : 0;
+        if (overlap == 3) check(1'b0, "SHORT and EN high together for two cycles");
+    end
 
     initial begin
         // Release the reset; ARMED waits for the guard interval
         #500 rst_n = 1'b1;
         released = $realtime;
         repeat (5) @(posedge clk);
-        check(!armed && !en && dac_rst && code == 0, "idle and not armed after reset");
+        check(!armed && !en && !short && dac_rst && code == 0, "idle and not armed after reset");
 
         // Send a frame before ARMED rises; it must wait for ARMED
         send(frame(1, 1, 10'd1023));
@@ -75,13 +100,15 @@ module sequencer_tb;
         repeat (10) @(posedge clk);
         check(en && dir && !dac_rst && code == 1023, "positive full scale loaded once armed");
 
-        // Reverse, which waits out the guard interval
+        // Reverse, which waits out the guard interval without a short
+        check(short_rises == 0, "no short before the first phase");
         send(frame(1, 0, 10'd1023));
         check(!en, "bridge open after a reversing load");
         cycles_until_enable(waited, 400);
         check(waited >= 150 && waited <= 170, $sformatf("reversal guard of %0d cycles", waited));
         repeat (10) @(posedge clk);
         check(en && !dir && code == 1023, "negative full scale loaded");
+        check(short_rises == 0, "no short between the phases of a reversal");
 
         // Ignore frames of 15 and 17 bits
         send(frame(1, 1, 10'd100), 15);
@@ -102,10 +129,30 @@ module sequencer_tb;
         // Hold the bridge open at code 0, and close it again for the next code
         send(frame(1, 1, 10'd0));
         repeat (20) @(posedge clk);
-        check(!en && dir && !dac_rst && code == 0, "code 0 leaves the bridge open");
+        check(!en && !short && dir && !dac_rst && code == 0, "code 0 leaves the bridge open, unshorted");
         send(frame(1, 1, 10'd300));
         repeat (10) @(posedge clk);
         check(en && dir && !dac_rst && code == 300, "next code closes the bridge");
+
+        // Stop, and short the electrode once the guard has run
+        send(frame(0, 0, 10'd0));
+        check(!en && !short, "no short at the end of a phase");
+        wait (short);
+        check($realtime - opened <= 8300.0, $sformatf("short %0.0f ns after the phase", $realtime - opened));
+        repeat (100) @(posedge clk);
+        check(short && !en && dac_rst && armed, "electrode shorted while idle");
+        send(frame(0, 1, 10'd0));
+        check(short && !en, "EN = 0 frame keeps the short");
+
+        // Reverse from the short at once, since the guard has run
+        send(frame(1, 0, 10'd400));
+        repeat (4) @(posedge clk);
+        check(en && !dir && !short, "reversed phase from the short");
+        send(frame(0, 0, 10'd0));
+        wait (short);
+        send(frame(1, 1, 10'd300));
+        repeat (4) @(posedge clk);
+        check(en && dir && !short, "phase from the short");
 
         // Time out a phase within 1 ms of its load, leaving 200 ns for the bridge path
         send(frame(1, 1, 10'd1023));
@@ -124,10 +171,12 @@ module sequencer_tb;
         #10000;
         check(!en && !armed && dac_rst && code == 0, "reset while VDDL is absent");
         vddl_ok = 1'b1;
+        released = $realtime;
         repeat (100) @(posedge clk);
         check(!en && !armed && dac_rst, "not armed during the guard after the dropout");
         repeat (300) @(posedge clk);
         check(!en && armed && dac_rst, "no phase after the dropout without a frame");
+        check(short, "electrode shorted after the dropout");
 
         // Pulse RST_N for 1 us in a phase: ARMED waits for the guard again
         send(frame(1, 1, 10'd1023));
@@ -136,7 +185,7 @@ module sequencer_tb;
         rst_n = 1'b0;
         #1000 rst_n = 1'b1;
         released = $realtime;
-        check(!en && !armed && dac_rst && code == 0, "reset pulse opens the bridge");
+        check(!en && !armed && !short && dac_rst && code == 0, "reset pulse opens the bridge");
         wait (armed);
         check($realtime - released >= 8000.0, $sformatf("ARMED %0.0f ns after the reset pulse", $realtime - released));
 

@@ -32,6 +32,7 @@ class Outputs:
     en: int
     dir: int
     armed: int
+    short: int
 
 
 @dataclass(frozen=True)
@@ -101,6 +102,7 @@ class Sequencer:
         self.dac_rst = 1
         self.code = 0
         self.armed = 0
+        self.short = 0
         self.mode = "idle"
         self.guard = GUARD_CYCLES
         self.last_dir = None
@@ -109,7 +111,7 @@ class Sequencer:
         self.phase_age = 0
 
     def outputs(self) -> Outputs:
-        return Outputs(self.code, self.dac_rst, self.en, self.dir, self.armed)
+        return Outputs(self.code, self.dac_rst, self.en, self.dir, self.armed, self.short)
 
     def clock(self, word: int | None) -> Outputs:
         guard_done = self.guard == 0
@@ -117,6 +119,11 @@ class Sequencer:
         guard = self.guard - 1 if self.guard else 0
         age = self.phase_age + 1 if self.active else self.phase_age
         was_armed = self.armed
+
+        # Short the electrode while idle once the guard has run. It falls a cycle
+        # into a phase and never rises on the cycle that loads one.
+        short = int(was_armed and guard_done and not self.active and self.mode == "idle"
+                    and (self.short or word is None))
 
         if word is not None:
             frame = decode(word)
@@ -156,7 +163,7 @@ class Sequencer:
         elif self.mode == "running":
             self.code = self.pending.code
 
-        self.armed, self.guard, self.phase_age = armed, guard, age
+        self.armed, self.guard, self.phase_age, self.short = armed, guard, age, short
         return self.outputs()
 
     def start(self) -> int:

@@ -15,7 +15,8 @@ module funistim_ctrl #(
     output logic       dac_rst,
     output logic       en,
     output logic       dir,
-    output logic       armed
+    output logic       armed,
+    output logic       short
 );
 
     // Hold the whole receiver in reset while VDDL is not valid, because the
@@ -112,6 +113,7 @@ module funistim_ctrl #(
             reset_count <= '0;
             phase_time  <= '0;
             armed       <= 1'b0;
+            short       <= 1'b0;
         end else begin
             // The electrode may still hold the charge of a phase that the reset
             // cut short, so the bridge is armed only once the guard has run.
@@ -119,6 +121,12 @@ module funistim_ctrl #(
 
             if (!guard_done) guard <= guard - 8'd1;
             if (active) phase_time <= phase_time + 15'd1;
+
+            // Short the electrode while idle once the guard has run. SHORT falls
+            // one cycle after a phase starts, so the bridge has taken the new DIR
+            // before it lets go of the low switch on the other side, and never
+            // rises on the cycle that loads a phase.
+            short <= armed && guard_done && !active && state == IDLE && (short || !load);
 
             if (load && !frame_en) begin
                 // Stop the phase and let the electrode discharge

@@ -163,3 +163,64 @@ def test_garbled_frame_fields_fail():
         encode(1, 1, 1024)
     with pytest.raises(ValueError):
         encode(2, 0, 0)
+
+
+def test_short_follows_armed_after_reset():
+    model = Controller()
+    trace = run(model, [Pins()] * 300)
+    armed = next(index for index, out in enumerate(trace) if out.armed)
+    shorted = next(index for index, out in enumerate(trace) if out.short)
+    assert shorted == armed + 1
+    assert all(out.short for out in trace[shorted:])
+
+
+def test_short_lets_go_a_cycle_after_the_phase_starts():
+    model = armed_model()
+    assert model.outputs().short == 1
+    trace = run(model, frame_pins(encode(1, 0, 600)) + [Pins()] * 20)
+    enabled = next(index for index, out in enumerate(trace) if out.en)
+    released = next(index for index, out in enumerate(trace) if not out.short)
+    assert released == enabled + 1
+    assert trace[enabled].dir == 0 and trace[enabled].short == 1
+
+
+def test_short_after_the_guard_that_ends_a_phase():
+    model = armed_model()
+    run(model, frame_pins(encode(1, 1, 1023)) + [Pins()] * 20)
+    trace = run(model, frame_pins(encode(0, 0, 0)) + [Pins()] * (GUARD_CYCLES + 20))
+    opened = next(index for index, out in enumerate(trace) if not out.en)
+    shorted = next(index for index, out in enumerate(trace) if out.short)
+    assert shorted - opened == GUARD_CYCLES + 1
+    assert trace[-1].short == 1 and trace[-1].dir == 1
+
+
+def test_no_short_between_the_phases_of_a_reversal():
+    model = armed_model()
+    run(model, frame_pins(encode(1, 1, 1023)) + [Pins()] * 20)
+    trace = run(model, frame_pins(encode(1, 0, 1023)) + [Pins()] * 400)
+    assert not any(out.short for out in trace)
+    assert trace[-1].en == 1 and trace[-1].dir == 0
+
+
+def test_no_short_in_a_code_zero_phase():
+    model = armed_model()
+    trace = run(model, frame_pins(encode(1, 1, 0)) + [Pins()] * (GUARD_CYCLES + 20))
+    assert trace[-1].short == 0 and trace[-1].en == 0
+    trace = run(model, frame_pins(encode(0, 1, 0)) + [Pins()] * (GUARD_CYCLES + 20))
+    assert trace[-1].short == 1
+
+
+def test_short_does_not_rise_on_a_load():
+    # Slide the frame end across the cycle where SHORT first rises after reset
+    for idle in range(GUARD_CYCLES - 80, GUARD_CYCLES - 60):
+        model = Controller()
+        trace = run(model, [Pins()] * idle + frame_pins(encode(1, 1, 700)) + [Pins()] * 20)
+        assert model.loads == 1 and trace[-1].en == 1
+        for before, after in zip(trace, trace[1:]):
+            assert not (after.short and not before.short and after.en)
+
+
+def test_reset_clears_short():
+    model = armed_model()
+    out = model.clock(Pins(vddl_ok=0))
+    assert out.short == 0 and out.armed == 0

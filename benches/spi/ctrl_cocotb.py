@@ -21,7 +21,7 @@ def level(handle):
 def dut_outputs(dut):
     code = dut.code.value
     return Outputs(code.to_unsigned() if code.is_resolvable else str(code),
-                   level(dut.dac_rst), level(dut.en), level(dut.dir), level(dut.armed))
+                   level(dut.dac_rst), level(dut.en), level(dut.dir), level(dut.armed), level(dut.short))
 
 
 class Tally:
@@ -68,6 +68,7 @@ class Rules:
         self.phase = 0
         self.open = GUARD_CYCLES
         self.closed_dir = None
+        self.shorts = 0
 
     def clock(self, reset_n, out, cycle):
         tally = self.tally
@@ -104,6 +105,17 @@ class Rules:
         self.phase = self.phase + 1 if out.en else 0
         if self.phase == TIMEOUT_CYCLES + 1:
             tally.check(False, f"cycle {cycle}: phase longer than {TIMEOUT_CYCLES} cycles")
+        # Short only when armed and idle after the guard; let go a cycle into a phase, DIR already set
+        if out.short and not previous.short:
+            self.shorts += 1
+            tally.check(out.armed and not out.en and self.open >= GUARD_CYCLES
+                        and self.since_release > GUARD_CYCLES,
+                        f"cycle {cycle}: SHORT rose {self.open} cycles after EN fell, {self.since_release} after reset, {out}")
+        if out.short and previous.short and out.en and previous.en:
+            tally.check(False, f"cycle {cycle}: SHORT and EN high together for two cycles")
+        if previous.short and not out.short:
+            tally.check(out.dir == previous.dir, f"cycle {cycle}: DIR moved as SHORT fell")
+
         self.open = 0 if out.en else self.open + 1
         if out.en:
             self.closed_dir = out.dir
@@ -257,6 +269,40 @@ async def idle_frames(bench):
     await bench.wait(200)
 
 
+async def idle_shorts(bench):
+    # Stop and short, then start either pair from the short
+    await bench.send(1, 1, 900)
+    await bench.wait(40)
+    await bench.send(0, 0, 0)
+    await bench.wait(GUARD_CYCLES + 20)
+    await bench.send(1, 0, 900)
+    await bench.wait(40)
+    await bench.send(0, 1, 0)
+    await bench.wait(GUARD_CYCLES + 20)
+    await bench.send(1, 0, 901)
+    await bench.wait(40)
+
+    # Stop and restart inside the guard, then a code-0 phase from the short
+    await bench.send(0, 0, 0)
+    await bench.wait(GUARD_CYCLES // 2)
+    await bench.send(1, 0, 3)
+    await bench.wait(40)
+    await bench.send(0, 0, 0)
+    await bench.wait(GUARD_CYCLES + 20)
+    await bench.send(1, 1, 0)
+    await bench.wait(40)
+    await bench.send(1, 1, 5)
+    await bench.wait(40)
+    await bench.send(0, 0, 0)
+    await bench.wait(GUARD_CYCLES + 20)
+
+    # Reset and drop VDDL while shorted
+    await bench.reset(3)
+    await bench.wait(GUARD_CYCLES + 20)
+    await bench.reset(3, "vddl_ok")
+    await bench.wait(GUARD_CYCLES + 20)
+
+
 async def timeouts(bench):
     await bench.send(1, 1, 1023)
     await bench.wait(TIMEOUT_CYCLES + 40)
@@ -314,6 +360,7 @@ SCENARIOS = [
     ("cs_gaps", cs_gaps),
     ("reversals", reversals),
     ("idle_frames", idle_frames),
+    ("idle_shorts", idle_shorts),
     ("timeouts", timeouts),
     ("mid_frame_resets", mid_frame_resets),
     ("random_traffic", random_traffic),
@@ -333,6 +380,7 @@ async def frames_against_model(dut):
     for name, steps in SCENARIOS:
         await scenario(bench, name, steps)
 
-    print(f"spi_tb: {bench.model.loads} frames loaded in {bench.cycle} cycles", flush=True)
+    print(f"spi_tb: {bench.model.loads} frames loaded in {bench.cycle} cycles, SHORT rose {bench.rules.shorts} times",
+          flush=True)
     print(f"checks = {bench.tally.checks}", flush=True)
     print(f"failures = {bench.tally.failures}", flush=True)

@@ -26,7 +26,7 @@ BUS_LEVELS = [("0", "0", "0"), ("1", "1", "1"), ("X", "X", "X"), ("Z", "Z", "Z")
 CONDITIONS = [(reset, bus, "running") for reset, bus in itertools.product(RESETS, BUS_LEVELS)]
 CONDITIONS += [(reset, (level,) * 3, "floating") for reset, level in itertools.product(RESETS, "XZ")]
 
-OUTPUTS = {"code": 10, "dac_rst": 1, "en": 1, "dir": 1, "armed": 1}
+OUTPUTS = {"code": 10, "dac_rst": 1, "en": 1, "dir": 1, "armed": 1, "short": 1}
 
 
 def vector(levels):

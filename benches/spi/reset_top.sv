@@ -13,7 +13,8 @@ module spi_reset_top #(
     output logic [COPIES-1:0]    dac_rst,
     output logic [COPIES-1:0]    en,
     output logic [COPIES-1:0]    dir,
-    output logic [COPIES-1:0]    armed
+    output logic [COPIES-1:0]    armed,
+    output logic [COPIES-1:0]    short
 );
 
     // Give every copy its own pins, so each starts from unknown flip-flops
@@ -29,7 +30,8 @@ module spi_reset_top #(
             .dac_rst (dac_rst[copy]),
             .en      (en[copy]),
             .dir     (dir[copy]),
-            .armed   (armed[copy])
+            .armed   (armed[copy]),
+            .short   (short[copy])
         );
     end
 
