@@ -22,7 +22,7 @@ vt5 trim5 0 {vddl}
 
 * V-I converter with both loops closed, and the bridge
 x1 vdd vddl 0 ib_vi in trim0 trim1 trim2 trim3 trim4 trim5 iout tap tap att att vi
-xhb vdd vddl 0 en dir armed bias_ok vddl_ok iout ELA ELB arm_ok vddl_ok_l hbridge
+xhb vdd vddl 0 en dir armed short bias_ok vddl_ok iout ELA ELB arm_ok vddl_ok_l hbridge
 
 * logic pins through 50 ohm and 2 pF, ARMED raised after the start as the logic does
 varmed armed_src 0 pwl(0 0 200n 0 202n {vddl})
@@ -34,6 +34,7 @@ cen en 0 2p
 vdir dir_src 0 pwl(0 {vddl} 2900n {vddl} 2902n 0)
 rdir dir_src dir 50
 cdir dir 0 2p
+vshort short 0 0
 
 * electrode, current probed at ELA
 vprobe ELA ela_load 0

@@ -1,6 +1,6 @@
 * controller co-simulation
 .subckt ctrl VDDL VSS RST_N VOK SCLK CS_N MOSI code0 code1 code2 code3 code4 code5 code6
-+ code7 code8 code9 dac_rst en dir armed
++ code7 code8 code9 dac_rst en dir armed short
 
 * sample the pins
 abridge_in [RST_N VOK SCLK CS_N MOSI] [rst_d vok_d sclk_d csn_d mosi_d] ctrl_in
@@ -14,7 +14,7 @@ aclk clk_rate clk_d ctrl_clock
 + rise_delay=10p fall_delay=10p
 
 actrl [clk_d rst_d vok_d sclk_d csn_d mosi_d]
-+ [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qrst qen qdir qarm] ctrl_model
++ [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qrst qen qdir qarm qshort] ctrl_model
 * Run the routed netlist of the stock flow (make gate) with functional cell models
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/gate/ctrl_cosim.vvp"]
 
@@ -35,10 +35,11 @@ adelayrst qrst drst ctrl_delay
 adelayen qen den ctrl_delay
 adelaydir qdir ddir ctrl_delay
 adelayarm qarm darm ctrl_delay
+adelayshort qshort dshort ctrl_delay
 .model ctrl_delay d_buffer rise_delay=0.35n fall_delay=0.35n
 
-abridge_out [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drst den ddir darm]
-+ [a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 arst aen adir aarm] ctrl_out
+abridge_out [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drst den ddir darm dshort]
++ [a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 arst aen adir aarm ashort] ctrl_out
 .model ctrl_out dac_bridge out_low=0 out_high=1.8 t_rise=0.1n t_fall=0.1n
 
 * output stage on VDDL, so outputs collapse with the logic supply
@@ -56,6 +57,7 @@ xorst VDDL VSS arst dac_rst ctrl_buf
 xoen VDDL VSS aen en ctrl_buf
 xodir VDDL VSS adir dir ctrl_buf
 xoarm VDDL VSS aarm armed ctrl_buf
+xoshort VDDL VSS ashort short ctrl_buf
 .ends ctrl
 
 * buffer like a sky130_fd_sc_hd buf_2

@@ -5,7 +5,7 @@
 
 module ctrl_cosim (
     input  logic [5:0]  pins,
-    output logic [13:0] outs
+    output logic [14:0] outs
 );
 
     // Unpack pins: clk, rst_n, vddl_ok, sclk, cs_n, mosi (first node is bit 5)
@@ -16,11 +16,12 @@ module ctrl_cosim (
         .sclk    (pins[2]),
         .cs_n    (pins[1]),
         .mosi    (pins[0]),
-        .code    (outs[13:4]),
-        .dac_rst (outs[3]),
-        .en      (outs[2]),
-        .dir     (outs[1]),
-        .armed   (outs[0])
+        .code    (outs[14:5]),
+        .dac_rst (outs[4]),
+        .en      (outs[3]),
+        .dir     (outs[2]),
+        .armed   (outs[1]),
+        .short   (outs[0])
     );
 
 endmodule

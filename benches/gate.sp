@@ -33,9 +33,10 @@ cen en 0 2p
 vdir dir_src 0 {vddl}
 rdir dir_src dir 50
 cdir dir 0 2p
+vshort short 0 0
 
 * bridge into the electrode
-xhb VDD VDDL 0 en dir armed bias_ok vddl_ok iin ELA ELB arm_ok vddl_ok_l hbridge
+xhb VDD VDDL 0 en dir armed short bias_ok vddl_ok iin ELA ELB arm_ok vddl_ok_l hbridge
 rload ELA ELB 15k
 cload ELA ELB 100p
 rfloat ELB 0 100meg

@@ -15,7 +15,7 @@ cdac vdac 0 3.2p
 xbuf VDD 0 ib_buf vdac vbuf vbuf buffer
 xvi VDD VDDL 0 ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror tap tap att att vi
 vmirror imirror bridge_in 0
-xhb VDD VDDL 0 en dir armed bias_ok vddl_ok bridge_in ELA ELB arm_ok vddl_ok_l hbridge
+xhb VDD VDDL 0 en dir armed short bias_ok vddl_ok bridge_in ELA ELB arm_ok vddl_ok_l hbridge
 
 * logic outputs: positive, middle trim, ARMED after the start
 * ARMED rises in 10 ns. A 2 ns edge stopped one mismatch sample with a timestep too
@@ -27,6 +27,7 @@ cen en 0 2p
 vdir dir_src 0 {vddl}
 rdir dir_src dir 50
 cdir dir 0 2p
+vshort short 0 0
 varmed armed_src 0 pwl(0 0 200n 0 210n {vddl})
 rarmed armed_src armed 50
 carmed armed 0 2p

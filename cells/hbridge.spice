@@ -94,12 +94,13 @@ xn a on b VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=4
 xp a onb b VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ carries the high side up to 3.4 V
 .ends hb_tg
 
-.subckt hbridge VDD VDDL VSS en dir armed bias_ok vddl_ok iin ELA ELB arm_ok vddl_ok_l
+.subckt hbridge VDD VDDL VSS en dir armed short bias_ok vddl_ok iin ELA ELB arm_ok vddl_ok_l
 
 * level shifters
 xls_en VDD VDDL VSS en en_h en_hb lvlshift
 xls_dir VDD VDDL VSS dir dir_h dir_hb lvlshift
 xls_arm VDD VDDL VSS armed armed_h armed_hb lvlshift
+xls_short VDD VDDL VSS short short_h short_hb lvlshift
 
 * Block the gate from any VDDL or VDD loss until ARMED has been seen low again.
 * The level shifters keep their last state while VDDL is absent, so a stale
@@ -127,10 +128,16 @@ xsel_b VDD VSS dir_db arm_ok sel_clrb hb_nand2
 xsel_q VDD VSS sel_setb sel_n sel hb_nand2
 xsel_qn VDD VSS sel_clrb sel sel_n hb_nand2
 
+* Short the electrode through both low switches when the logic asks for it and
+* the gate is open. A stale SHORT must not close the second switch after a VDD or
+* VDDL loss, because a terminal that still holds a phase's charge would be pushed
+* below VSS.
+xshort_nand VDD VSS short_h arm_ok short_okb hb_nand2
+
 * low side makes before it breaks, so a terminal never floats
 xsel_delay VDD VSS sel sel_db sel_d hb_delay
-xlp_nand VDD VSS sel_n sel_db lp_g hb_nand2
-xln_nand VDD VSS sel sel_d ln_g hb_nand2
+xlp_nand VDD VSS sel_n sel_db short_okb lp_g hb_nand3
+xln_nand VDD VSS sel sel_d short_okb ln_g hb_nand3
 xpos_inv VDD VSS ln_g pos_ready hb_inv
 xneg_inv VDD VSS lp_g neg_ready hb_inv
 

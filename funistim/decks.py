@@ -48,7 +48,7 @@ SUPPLY_LINES = [
 ]
 DUT_LINES = [
     "xdut VDD VDDL 0 VREF code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
-    "+ dac_rst en dir armed trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l funistim",
+    "+ dac_rst en dir armed short trim0 trim1 trim2 trim3 trim4 trim5 ELA ELB vddl_ok_l funistim",
 ]
 # ARMED rises after a reset, as the logic drives it, because the bridge gate
 # stays blocked until it has seen ARMED low.
@@ -56,6 +56,7 @@ ENABLE_LINES = [
     "ven en 0 {vddl}",
     "vdir dir 0 {vddl}",
     "varmed armed 0 pwl(0 0 200n 0 202n {vddl})",
+    "vshort short 0 0",
 ]
 
 
@@ -122,7 +123,7 @@ def stimulus_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0,
         "",
         "* controller and driver",
         "xctrl VDDL 0 RST_N vddl_ok_l SCLK CS_N MOSI code0 code1 code2 code3 code4 code5 code6",
-        "+ code7 code8 code9 dac_rst en dir armed ctrl",
+        "+ code7 code8 code9 dac_rst en dir armed short ctrl",
     ]
     return lines
 
@@ -368,7 +369,7 @@ CORE_BLOCKS = [
     "+ dac_rst arm_ok vdac dac",
     "xbuf VDD 0 ib_buf vdac vbuf vbuf buffer",
     "xvi VDD VDDL 0 ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi_tap vi_tap vi_att vi_att vi",
-    "xhb VDD VDDL 0 en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge",
+    "xhb VDD VDDL 0 en dir armed short bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge",
     "",
     *CORE_ROUTE_LINES,
 ]

@@ -57,7 +57,7 @@ VI_CHAIN_LINES = [
     "xbias VDD VDDL 0 ib_buf ib_vi bias_ok vddl_ok bias",
     "xbuf VDD 0 ib_buf vdac vbuf vbuf buffer",
     "xvi VDD VDDL 0 ib_vi vbuf trim0 trim1 trim2 trim3 trim4 trim5 imirror vi_tap vi_tap vi_att vi_att vi",
-    "xhb VDD VDDL 0 en dir armed bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge",
+    "xhb VDD VDDL 0 en dir armed short bias_ok vddl_ok imirror ELA ELB arm_ok vddl_ok_l hbridge",
     "",
     *CORE_ROUTE_LINES,
 ]
