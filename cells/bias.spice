@@ -31,7 +31,18 @@ xok_n2 bias_ok okb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.2
 xok_p2 bias_ok okb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ output inverter
 
 * vddl_ok detector
-xvl_n vlb VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sinks the 2.5 uA load once VDDL passes about 1.1 V
+* The sense NFET with its degeneration trips near 1.09 V at every corner, because
+* the PTAT drop of the bias current on the resistor cancels the fall of the NFET
+* threshold with temperature. VDDL reaches it through a 3/4 divider, so VDDL
+* trips near 1.45 V rising and 50 mV lower falling.
+xvl_top VDDL vg VSS sky130_fd_pr__res_high_po w=0.69 l=780 $ four equal units set the ratio, about 1.3 uA from VDDL
+xvl_bot1 vg vb1 VSS sky130_fd_pr__res_high_po w=0.69 l=780
+xvl_bot2 vb1 vb2 VSS sky130_fd_pr__res_high_po w=0.69 l=780
+xvl_bot3 vb2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=780
+xvl_n vlb vg vs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sinks the 2.5 uA load at the trip
+xvl_r1 vs vh VSS sky130_fd_pr__res_high_po w=1.41 l=120 $ length sets the temperature balance
+xvl_r2 vh VSS VSS sky130_fd_pr__res_high_po w=1.41 l=50 $ hysteresis, shorted while vddl_ok is high
+xvl_h vh vddl_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xvl_p vlb pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2.5 uA load
 xvl_n2 vddl_ok vlb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ output inverter
 xvl_p2 vddl_ok vlb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ output inverter
