@@ -379,12 +379,12 @@ CUT_SAVES = "v(ELA) v(ELB) i(vprobe)"
 
 
 def startup_top(title: str, frame: Frame, reset_ns: float, reset_pulses: tuple[tuple[float, float], ...],
-                supplies: list[str], stop_us: float) -> list[str]:
+                supplies: list[str], stop_us: float, later: tuple[Frame, ...] = ()) -> list[str]:
     """Cells, pins, controller, electrode, supplies and the analog blocks of a startup deck."""
     lines = [f"* {title}", GENERATED, ""]
     lines += [f".include ../cells/{cell}.spice" for cell in ("bias", "dac", "buffer", "vi", "hbridge")]
     lines += [".include ctrl.inc", "", "* reference", "vref vref_src 0 3.3", "rref vref_src VREF 100", ""]
-    lines += stimulus_lines([frame], reset_ns=reset_ns, reset_pulses=reset_pulses)
+    lines += stimulus_lines([frame, *later], reset_ns=reset_ns, reset_pulses=reset_pulses)
     lines += [""] + electrode_lines("15k")
     lines += ["", "* supply sequence", *supplies, "", "* analog blocks", *CORE_BLOCKS]
     lines += [
@@ -480,6 +480,51 @@ def cut_deck(cut: Cut) -> str:
         "* electrode current from the return to the re-arm",
         f".meas tran {cut.peak}_max max i(vprobe) from={start:g}u to={stop:g}u",
         f".meas tran {cut.peak}_min min i(vprobe) from={start:g}u to={stop:g}u",
+        "",
+        "* lowest terminal voltage",
+        ".meas tran vmin_ela min v(ELA)",
+        ".meas tran vmin_elb min v(ELB)",
+        "",
+    ]
+    lines += run_lines(CUT_SAVES)
+    return "\n".join(lines) + "\n"
+
+
+# VDDL sag to 1.3 V for 20 us in a +FS phase, under the falling trip of the VDDL
+# detector, and a second +FS phase once the logic has armed again. Times are in
+# us from the cut, as for the cut benches.
+SAG_VDDL_V = 1.3
+SAG_VDDL_US = (0.0, 1.0, 21.0, 22.0)
+SAG_OPEN_US = (16.0, 21.0)
+SAG_RETURN_US = (22.0, 31.0)
+SAG_FRAME = Frame(int(1000 * (CUT_US + 31.0)), word(1, 1, 1023))
+SAG_SETTLE_US = 5.0
+
+
+def sag_deck() -> str:
+    d0, d1, d2, d3 = (CUT_US + offset for offset in SAG_VDDL_US)
+    vddl = (f"vddl VDDL 0 pwl(0 {{vddl}} {d0:g}u {{vddl}} {d1:g}u {SAG_VDDL_V:g} {d2:g}u {SAG_VDDL_V:g}"
+            f" {d3:g}u {{vddl}})")
+    after = frame_end_ns(SAG_FRAME) / 1000 + SAG_SETTLE_US
+    lines = startup_top("startup sag bench", CUT_FRAME, 500.0, (), ["vdd VDD 0 {vdd}", vddl], after + 0.1,
+                        (SAG_FRAME,))
+
+    open_from, open_to = (CUT_US + offset for offset in SAG_OPEN_US)
+    return_from, return_to = (CUT_US + offset for offset in SAG_RETURN_US)
+    lines += [
+        "",
+        "* phase current before the sag",
+        f".meas tran i_pulse avg i(vprobe) from={CUT_US - 1:g}u to={CUT_US:g}u",
+        "",
+        "* electrode current at the end of the sag, with the electrode discharged",
+        f".meas tran i_sag avg i(vprobe) from={open_from:g}u to={open_to:g}u",
+        "",
+        "* electrode current from the return to the re-arm",
+        f".meas tran peak_sag_max max i(vprobe) from={return_from:g}u to={return_to:g}u",
+        f".meas tran peak_sag_min min i(vprobe) from={return_from:g}u to={return_to:g}u",
+        "",
+        "* current of the phase after the re-arm",
+        f".meas tran i_after avg i(vprobe) from={after - WINDOW_US:g}u to={after:g}u",
         "",
         "* lowest terminal voltage",
         ".meas tran vmin_ela min v(ELA)",
@@ -617,6 +662,82 @@ def electrode_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
+# Pulse train into the polarisable electrode: a +FS/2 phase, its reversal 1%
+# shorter, and an EN = 0 frame, five times. Half scale keeps I*T/Cdl at 0.15 V,
+# inside the datasheet's condition. 5 us phases make 1% exactly one clock cycle.
+TRAIN_PAIRS = 5
+TRAIN_CODE = 512
+TRAIN_FIRST_NS = 5000
+TRAIN_SECOND_NS = 4950
+TRAIN_SHORT_NS = 4000
+TRAIN_FIRST_START_NS = 1000 + ARMED_NS
+
+
+def train_frames() -> tuple[list[Frame], list[float]]:
+    """Frames of the train and the end of the frame that starts each pair, in ns."""
+    length = frame_end_ns(Frame(0, 0))
+    frames, starts = [], []
+    end = frame_end_ns(Frame(TRAIN_FIRST_START_NS, 0))
+    for _ in range(TRAIN_PAIRS):
+        starts.append(end)
+        reverse = end + TRAIN_FIRST_NS
+        stop = reverse + ELECTRODE_GUARD_NS + TRAIN_SECOND_NS
+        frames += [
+            Frame(end - length, word(1, 1, TRAIN_CODE)),
+            Frame(reverse - length, word(1, 0, TRAIN_CODE)),
+            Frame(stop - length, word(0, 0, 0)),
+        ]
+        end = stop + ELECTRODE_GUARD_NS + TRAIN_SHORT_NS
+    return frames, starts
+
+
+def train_deck() -> str:
+    frames, starts = train_frames()
+    stop_us = frame_end_ns(frames[-1]) / 1000 + 1.0
+    lines = ["* electrode train bench", GENERATED, ""]
+    lines += [".include ../cells/funistim.spice", ".include ctrl.inc", ""] + SUPPLY_LINES + [""]
+    lines += stimulus_lines(frames) + DUT_LINES
+    lines += [
+        "",
+        "* electrode: series resistance, double layer, stray capacitance",
+        "vprobe ELA ela_load 0",
+        f"rseries ela_load layer {ELECTRODE_RS_OHM:g}",
+        f"clayer layer ELB {ELECTRODE_CDL_F:g}",
+        "cstray ela_load ELB 100p",
+        "rfloat ELB 0 100meg",
+        "",
+        "* Allow steps of up to two co-simulation ticks less 1 ns, as in the startup decks.",
+        "* Relax reltol to 1e-3 to halve the run time. The layer voltages before each",
+        "* pair moved by under 0.03 mV against a run at 1e-4.",
+        ".options method=gear reltol=1e-3",
+        f".tran 10n {stop_us:g}u 0 {STARTUP_STEP_LIMIT}",
+        "",
+    ]
+    measures = ["", "* double layer as each pair is loaded, in mV"]
+    for index, start in enumerate(starts, 1):
+        measures += [
+            f"meas tran layer_{index} find v(layer) at={start / 1000:g}u",
+            f"meas tran far_{index} find v(ELB) at={start / 1000:g}u",
+            f"let layer_pair{index}_mv = 1000 * (layer_{index} - far_{index})",
+            f"print layer_pair{index}_mv",
+        ]
+    measures += [
+        "",
+        "* lowest terminal voltage",
+        "meas tran vmin_ela min v(ELA)",
+        "meas tran vmin_elb min v(ELB)",
+        "let lowest = vector(2)",
+        "let lowest[0] = vmin_ela",
+        "let lowest[1] = vmin_elb",
+        "let vmin_v = vecmin(lowest)",
+        "print vmin_v",
+    ]
+    waves = ("set wr_singlescale", "linearize i(vprobe) v(ELA) v(ELB) v(layer)",
+             "wrdata train.dat i(vprobe) v(ELA) v(ELB) v(layer)")
+    lines += run_lines("i(vprobe) v(ELA) v(ELB) v(layer)", tuple(measures) + waves)
+    return "\n".join(lines) + "\n"
+
+
 DECKS = {
     "function.sp": function_deck,
     "settle.sp": settle_deck,
@@ -625,8 +746,10 @@ DECKS = {
     "dnl.sp": dnl_deck,
     "startup.sp": startup_deck,
     **{f"{cut.bench}.sp": (lambda cut=cut: cut_deck(cut)) for cut in CUTS},
+    "startup_sag.sp": sag_deck,
     "ramp.sp": ramp_deck,
     "electrode.sp": electrode_deck,
+    "train.sp": train_deck,
 }
 
 

@@ -147,6 +147,18 @@ def cut_figures(cut: decks.Cut):
     return figures
 
 
+def sag_figures(values: dict[str, float], folder: Path) -> list[str]:
+    peak = max(abs(require(values, "peak_sag_max")), abs(require(values, "peak_sag_min")))
+    lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
+    return [
+        f"i_pulse_ua = {require(values, 'i_pulse') * 1e6:.4f}",
+        f"sag_ua = {abs(require(values, 'i_sag')) * 1e6:.4f}",
+        f"peak_sag_ua = {peak * 1e6:.4f}",
+        f"i_after_ua = {require(values, 'i_after') * 1e6:.4f}",
+        f"vmin_v = {lowest:.4f}",
+    ]
+
+
 FIGURES = {
     "function": function_figures,
     "settle": settle_figures,
@@ -155,6 +167,7 @@ FIGURES = {
     "dnl": dnl_figures,
     "startup": startup_figures,
     **{cut.bench: cut_figures(cut) for cut in decks.CUTS},
+    "startup_sag": sag_figures,
 }
 
 

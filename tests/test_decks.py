@@ -45,3 +45,38 @@ def test_window_reaches_the_re_arm(cut):
     released = max(offset for offset in (cut.vddl or cut.reset))
     assert cut.window[1] > released + decks.ARMED_NS / 1000.0
     assert f".tran 10n {decks.CUT_US + cut.window[1]:g}u 0 {decks.STARTUP_STEP_LIMIT}" in decks.cut_deck(cut)
+
+
+def test_vddl_sags_to_1v3_for_20_us():
+    print("startup_sag: VDDL at 1.3 V from 20 to 40 us, cut at 19 us")
+    points = pwl_points(decks.sag_deck(), "vddl")
+    assert [time for time, _ in points[1:]] == pytest.approx([19.0, 20.0, 40.0, 41.0])
+    assert [level for _, level in points] == ["{vddl}", "{vddl}", "1.3", "1.3", "{vddl}"]
+
+
+def test_sag_phase_after_follows_the_re_arm():
+    print("startup_sag: the second frame ends after ARMED can rise again, and the run settles it")
+    returned = decks.CUT_US + decks.SAG_VDDL_US[-1]
+    loaded = decks.frame_end_ns(decks.SAG_FRAME) / 1000
+    assert loaded > returned + decks.ARMED_NS / 1000
+    assert decks.SAG_RETURN_US[1] <= decks.SAG_FRAME.start_ns / 1000 - decks.CUT_US
+    deck = decks.sag_deck()
+    assert f"i_after avg i(vprobe) from={loaded + decks.SAG_SETTLE_US - decks.WINDOW_US:g}u" in deck
+    assert deck.count("vcs_n cs_n_src 0 pwl(0n {vddl} 9000n {vddl} 9002n 0 12400n 0 12402n {vddl} 50000n") == 1
+
+
+def test_train_phases():
+    print("train: five pairs, second phase 1% shorter, a short between the pairs")
+    frames, starts = decks.train_frames()
+    assert len(starts) == decks.TRAIN_PAIRS >= 5 and len(frames) == 3 * decks.TRAIN_PAIRS
+    ends = [decks.frame_end_ns(frame) for frame in frames]
+    for pair in range(decks.TRAIN_PAIRS):
+        first, reverse, stop = ends[3 * pair:3 * pair + 3]
+        assert first == starts[pair]
+        assert reverse - first == decks.TRAIN_FIRST_NS
+        second = stop - reverse - decks.ELECTRODE_GUARD_NS
+        assert second == pytest.approx(0.99 * decks.TRAIN_FIRST_NS)
+        assert second % 50 == 0
+        if pair:
+            assert first - ends[3 * pair - 1] > decks.ELECTRODE_GUARD_NS
+    assert [frame.word >> 14 for frame in frames[:3]] == [3, 2, 0]

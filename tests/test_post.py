@@ -284,3 +284,44 @@ def test_cut_worst_in_the_other_order(tmp_path, monkeypatch, capsys):
 def test_cut_bad_log_fails(tmp_path, monkeypatch, case):
     print(f"startup_dropout from {case} must fail")
     assert cut_run(tmp_path, monkeypatch, case) == 1
+
+
+def sag_log(sag=-3.0e-8, peak_max=4.0e-5, peak_min=-9.0e-5, ela=-0.021, elb=-0.012, after=1.97e-4):
+    values = {"i_pulse": 1.96e-4, "i_sag": sag, "peak_sag_max": peak_max, "peak_sag_min": peak_min,
+              "i_after": after, "vmin_ela": ela, "vmin_elb": elb}
+    return "\n".join(f"{name}            =  {value:e} at=  2e-05" for name, value in values.items()) + "\n"
+
+
+def test_sag_figures(tmp_path, monkeypatch, capsys):
+    print("startup_sag: open bridge, peak from the negative side, ELA lower")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, sag_log())))
+    assert post.main(["post", "startup_sag"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["sag_ua"] == pytest.approx(0.03)
+    assert result["peak_sag_ua"] == pytest.approx(90.0)
+    assert result["i_pulse_ua"] == pytest.approx(196.0)
+    assert result["i_after_ua"] == pytest.approx(197.0)
+    assert result["vmin_v"] == pytest.approx(-0.021)
+
+
+def test_sag_worst_in_the_other_order(tmp_path, monkeypatch, capsys):
+    print("startup_sag: closed bridge, peak from the positive side, ELB lower")
+    text = sag_log(sag=1.9e-4, peak_max=9.0e-5, peak_min=-4.0e-5, ela=-0.012, elb=-0.35)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, text)))
+    assert post.main(["post", "startup_sag"]) == 0
+    result = figures(capsys.readouterr().out.splitlines())
+    assert result["sag_ua"] == pytest.approx(190.0)
+    assert result["peak_sag_ua"] == pytest.approx(90.0)
+    assert result["vmin_v"] == pytest.approx(-0.35)
+
+
+@pytest.mark.parametrize("garble", ["missing", "garbled"])
+def test_sag_bad_log_fails(tmp_path, monkeypatch, garble):
+    print(f"startup_sag with the phase after the sag {garble} must fail")
+    text = sag_log()
+    if garble == "missing":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("i_after"))
+    else:
+        text = text.replace("i_after            =  1.970000e-04", "i_after            =  1.97e-04x")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, text)))
+    assert post.main(["post", "startup_sag"]) == 1
