@@ -708,7 +708,7 @@ def train_deck() -> str:
         "",
         "* Allow steps of up to two co-simulation ticks less 1 ns, as in the startup decks.",
         "* Relax reltol to 1e-3 to halve the run time. The layer voltages before each",
-        "* pair moved by under 0.03 mV against a run at 1e-4.",
+        "* pair moved by under 0.03 mV against a run at 1e-4 at tt.",
         ".options method=gear reltol=1e-3",
         f".tran 10n {stop_us:g}u 0 {STARTUP_STEP_LIMIT}",
         "",
