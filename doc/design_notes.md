@@ -64,10 +64,14 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **The gate stayed blocked after a slow VDD ramp.** The re-arm latch clears only while ARMED is low and the detector already reads high. The logic left reset on vddl_ok, which reads high from about 1.6 V (design review, D2), and raised ARMED 8 us later, so a VDD ramp that took longer than that from 1.6 V to the detector's trip left the bridge closed until the next reset. The ramp bench shows it: with VDDL and RST_N up and VDD rising from 1.4 to 3.4 V over 40 us, the +FS phase loaded after the ramp delivered 7.5 pA (tt, schematic). The VDDL-domain copy of vddl_ok that resets the logic now also waits for the detector (a second NFET in series, gated by `vdd_ok`), so ARMED can only rise after the trip. The same phase then delivers 197.3 uA on the schematic and 197.0 uA on the extracted core (tt), and the rows ramp_phase and ramp_vmin hold the case.
 - **The gate bench needs ARMED to fall.** The re-arm latch blocks the gate after every VDD loss until ARMED is seen low, so with ARMED held high the gate would never open. The bench drops ARMED for 100 ns every 2 us, which puts each opening up to 2 us after the detector trips, and holds EN low, because arm_ok does not depend on EN and a phase at every ARMED pulse made the run about 60% longer. With ngspice's default reltol of 1e-3 the run takes about 30 s a corner.
 - **A charged double layer reaches the far terminal at once.** The review's picture of a polarisable electrode (a series resistance with a double-layer capacitance) held a terminal above VSS while the series-resistance drop of the reversed phase exceeded the double-layer voltage. The electrode bench shows that the drop does not help. Between phases the bridge leaves the electrode floating, and a reversed phase closes its low switch before its current has risen, so the far terminal starts at minus the double-layer voltage. At tt into 1 kohm in series with 3.3 nF (extracted core, `signoff sim`), a 3.5 us pair left 0.154 V and the far terminal fell to -0.160 V, and a 7 us pair left 0.355 V and it fell to -0.355 V. The datasheet therefore holds the double-layer voltage at a reversal to 0.3 V, and the row electrode_vmin keeps the case inside that condition.
+- **The electrode kept each pulse's residual charge between pulses.** Between phases only the low switch of the last direction was closed, so a 1% shorter second phase left its charge on the double layer, and over five pairs of +FS/2 for 5 us and -FS/2 for 4.95 us the layer reached -7.2 (tt), -9.0 (slow_cold) and -9.6 mV (fast_hot) before the last pair (train bench with SHORT held low, extracted core). The logic now raises SHORT once a phase has ended and its guard has run, while it is idle, and the bridge closes both low switches while SHORT and arm_ok are high. SHORT falls one clock after EN rises, so DIR reaches the low-side latch first (it flips 17 ns after DIR at slow_cold, and SHORT is released at 50 ns), and the high side still waits until its own low switch alone is closed. With 4 us of short after each pair the layer reads -1.20, -1.28 and -1.55 mV before the last pair (train bench, extracted core).
+- **SHORT rose for one cycle on a load.** The cocotb bench's random traffic showed SHORT high in the same cycle as EN when a frame loaded a phase from idle. SHORT now rises only in a cycle that loads no frame, and the reference model and a test cover it.
+- **A parameter named `ln` failed the deck.** ngspice read it as the function ln() and stopped with an undefined parameter in the switch model. The parameter was renamed.
 
 ## Bias
 
 - **The bias current spreads from 0.63 to 1.72 times its typical value.** The beta multiplier on res_high_po gives 10.0 uA at tt, 6.3 uA at slow_cold and 17.2 uA at fast_hot, as 1/(mu R^2) predicts. Every consumer was checked at that spread rather than the narrower one first assumed.
+- **The VDDL detector tripped at 0.94 V.** vddl_ok rose with the level shifters near 0.92 to 0.94 V, while the logic is timed only from 1.62 V. A 3/4 divider of four res_high_po units from VDDL now drives a sense NFET (w 2, l 1) with 120 um of res_high_po in its source carrying a 2.5 uA copy of the bias. The resistor's drop rises with temperature as the threshold falls, so the stage trips near 1.09 V at every corner, and the divider puts VDDL at 1.44 (tt), 1.46 (slow_cold) and 1.49 V (fast_hot) when vddl_ok rises. Another 50 um of source resistor, shorted while vddl_ok is high, gives 49, 38 and 55 mV of hysteresis (vddl_trip bench). Degeneration alone tripped between 1.38 V at slow_cold and 1.73 V at fast_hot, and a stacked diode between 1.33 and 1.77 V, because the spread came from temperature at about -2 mV/K rather than from the process. The detector was not run under mismatch.
 
 ## DAC
 
