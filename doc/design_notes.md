@@ -71,7 +71,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 ## Bias
 
 - **The bias current spreads from 0.63 to 1.72 times its typical value.** The beta multiplier on res_high_po gives 10.0 uA at tt, 6.3 uA at slow_cold and 17.2 uA at fast_hot, as 1/(mu R^2) predicts. Every consumer was checked at that spread rather than the narrower one first assumed.
-- **The VDDL detector tripped at 0.94 V.** vddl_ok rose with the level shifters near 0.92 to 0.94 V, while the logic is timed only from 1.62 V. A 3/4 divider of four res_high_po units from VDDL now drives a sense NFET (w 2, l 1) with 120 um of res_high_po in its source carrying a 2.5 uA copy of the bias. The resistor's drop rises with temperature as the threshold falls, so the stage trips near 1.09 V at every corner, and the divider puts VDDL at 1.44 (tt), 1.46 (slow_cold) and 1.49 V (fast_hot) when vddl_ok rises. Another 50 um of source resistor, shorted while vddl_ok is high, gives 49, 38 and 55 mV of hysteresis (vddl_trip bench). Degeneration alone tripped between 1.38 V at slow_cold and 1.73 V at fast_hot, and a stacked diode between 1.33 and 1.77 V, because the spread came from temperature at about -2 mV/K rather than from the process. The detector was not run under mismatch.
+- **The VDDL detector tripped at 0.94 V.** vddl_ok rose with the level shifters near 0.92 to 0.94 V, while the logic is timed only from 1.62 V. A 3/4 divider of four res_high_po units from VDDL now drives a sense NFET (w 2, l 1) with 120 um of res_high_po in its source carrying a 2.5 uA copy of the bias. The resistor's drop rises with temperature as the threshold falls, so the stage trips near 1.09 V at every corner, and the divider puts VDDL at 1.44 (tt), 1.46 (slow_cold) and 1.49 V (fast_hot) when vddl_ok rises. Another 50 um of source resistor, shorted while vddl_ok is high, gives 49, 38 and 55 mV of hysteresis (vddl_trip bench). Degeneration alone tripped between 1.38 V at slow_cold and 1.73 V at fast_hot, and a stacked diode between 1.33 and 1.77 V, because the spread came from temperature at about -2 mV/K rather than from the process. In 30 mismatch samples at tt vddl_ok rises at 1.415 to 1.488 V and falls at 1.368 to 1.434 V (signoff sim vddl_trip, schematic bias), and rows hold both there.
 
 ## DAC
 
