@@ -37,41 +37,66 @@ xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xota2 VDD VSS ib nd pc nc pc fb2 h pg fold ota_p
 xcc2a fold comp sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14 $ 2 pF in two, Miller capacitor on the replica, so the string carries none of its current
 xcc2b fold comp sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
-xcg2a VDD pg sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14 $ 2 pF in two, dominant pole at code 16, where the replica has too little gain for Miller splitting
-xcg2b VDD pg sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
 xcl2 comp tap sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pF, the replica supplies the charging current of OTA2's input pair, so the tap keeps up with the output on a phase start
+* pg has no capacitor of its own. The gates of the 4 um mirror units set its pole at
+* code 16, and a larger pg capacitance would slow the step to full scale.
 
 * compensation replica
 * Four M2 units into 36.6 kohm give about the voltage of the string at a quarter of its
 * impedance. The Miller loop around them splits the poles without a path from fold into the
 * string, and the output mirror never copies the capacitor's charging current.
-xm10_0 comp pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, no cascode, its current reaches no output
-xm10_1 comp pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm10_2 comp pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm10_3 comp pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm10_0 comp pg s10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, no cascode, its current reaches no output
+xm10_1 comp pg s10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm10_2 comp pg s10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm10_3 comp pg s10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xrs10_0 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ unit of xrs2
+xrs10_1 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_2 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_3 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
 xrc0 comp rc0 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12.2 kohm unit, three in series
 xrc1 rc0 rc1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense and output mirror
-xm2 d2 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.2 V overdrive at 12.5 uA, long for output resistance
-xm4 t63 vc d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ as xm2, own well
-xm3_0 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2
-xm3_1 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_2 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_3 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_4 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_5 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_6 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_7 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_8 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_9 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_10 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_11 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_12 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_13 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_14 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_15 d3 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* Each unit has a 49 kohm source resistor, and the xm3 units share one source node.
+* The threshold mismatch of xm2 against xm3 then moves the output by a nearly constant
+* current, not by a ratio that grows as the overdrive falls with the code, so the offset
+* and the full-scale trim take most of it.
+xm2 d2 pg s2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.3 V overdrive at 12.5 uA, long for matching and output resistance
+xrs2 VDD s2 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ 0.6 V at full scale, the headroom that compliance leaves
+xm4 t63 vc d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 2 um long, the unit below sets the current, own well
+xm3_0 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2
+xm3_1 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_2 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_3 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_4 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_5 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_6 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_7 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_8 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_9 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_10 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_11 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_12 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_13 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_14 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_15 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xrs3_0 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ unit of xrs2
+xrs3_1 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_2 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_4 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_5 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_6 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_7 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_8 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_9 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_10 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_11 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_12 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_13 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_14 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs3_15 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
 xm5_0 iout vc d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm4
 xm5_1 iout vc d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xm5_2 iout vc d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
@@ -90,10 +115,12 @@ xm5_14 iout vc d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48
 xm5_15 iout vc d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * cascode bias from a replica of the sense current
-xm6 r6 pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2
+xm6 r6 pg s6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2
+xrs6 VDD s6 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ unit of xrs2
 xm7 r6 r6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror of the sense copy
 xm8 vc r6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xm7
-xm9 vc vc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7 l=2 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ widened for the floor current, vc at full scale within 10 mV of a bare replica
+xm9 vc vc s9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=7 l=2 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ widened for the floor current
+xrs9 VDD s9 VSS sky130_fd_pr__res_high_po w=1.41 l=106.1 $ half of xrs2 at the sense current and the floor, so vc follows the mirror sources down
 xvf vc nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 10 uA floor, keeps the cascodes conducting at code 0
 
 * trim decode
