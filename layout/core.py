@@ -28,6 +28,7 @@ GROUPS = {
     "vi": [
         ("string", ["xbase*", "xru*", "xtree.*"], ANY),
         ("shifters", ["xls*"], ANY),
+        ("degeneration", ["xrs*"], ANY),
         ("mirror", ["xm2", "xm3_*", "xm6", "xm4", "xm5_*"], ANY),
         ("replica", ["xm7", "xm8", "xm9", "xvf", "xm10_*", "xrc*"], ANY),
         ("bias", ["xb*"], ANY),
@@ -87,6 +88,18 @@ def common_centroid(members):
     return [mirror, stack]
 
 
+def source_resistors(members):
+    """Source resistors in one row below the mirror, in the order of the units above them:
+    xrs2 and xrs6 in the middle, the xm3 resistors either side, the replica's at the ends."""
+    by_name = {d.name: d for d in members}
+    units = sorted((d for d in members if fnmatch(d.name, "xrs3_*")), key=lambda d: natural(d.name))
+    replica = sorted((d for d in members if fnmatch(d.name, "xrs10_*")), key=lambda d: natural(d.name))
+    half = len(units) // 2
+    split = len(replica) // 2
+    return (replica[:split] + units[:half] + [by_name["xrs2"], by_name["xrs6"]] + units[half:]
+            + replica[split:] + [by_name["xrs9"]])
+
+
 def signal_nets(devices, limit=8):
     count = {}
     for device in devices:
@@ -122,6 +135,8 @@ def rows_of(cell, groups, signals, improve=lambda order: order):
             continue
         if cell == "vi" and label == "mirror":
             rows.extend(common_centroid(members))
+        elif cell == "vi" and label == "degeneration":
+            rows.append(source_resistors(members))
         else:
             rows.append(improve(chain_order(members, signals)))
     return rows
