@@ -45,10 +45,10 @@ xcl2 comp tap sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pF, the replica s
 * Four M2 units into 36.6 kohm give about the voltage of the string at a quarter of its
 * impedance. The Miller loop around them splits the poles without a path from fold into the
 * string, and the output mirror never copies the capacitor's charging current.
-xm10_0 comp pg s10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, no cascode, its current reaches no output
-xm10_1 comp pg s10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm10_2 comp pg s10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm10_3 comp pg s10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm10_0 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, no cascode, its current reaches no output
+xm10_1 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm10_2 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm10_3 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xrs10_0 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ unit of xrs2
 xrs10_1 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
 xrs10_2 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
@@ -62,25 +62,25 @@ xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 * The threshold mismatch of xm2 against xm3 then moves the output by a nearly constant
 * current, not by a ratio that grows as the overdrive falls with the code, so the offset
 * and the full-scale trim take most of it.
-xm2 d2 pg s2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.3 V overdrive at 12.5 uA, long for matching and output resistance
+xm2 d2 pg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.3 V overdrive at 12.5 uA, long for matching, own well to keep the body effect out of the gate swing at a phase start
 xrs2 VDD s2 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ 0.6 V at full scale, the headroom that compliance leaves
 xm4 t63 vc d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 2 um long, the unit below sets the current, own well
-xm3_0 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2
-xm3_1 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_2 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_3 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_4 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_5 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_6 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_7 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_8 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_9 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_10 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_11 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_12 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_13 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_14 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm3_15 d3 pg s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_0 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, one well for the sixteen
+xm3_1 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_2 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_3 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_4 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_5 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_6 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_7 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_8 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_9 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_10 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_11 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_12 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_13 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_14 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm3_15 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xrs3_0 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ unit of xrs2
 xrs3_1 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
 xrs3_2 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
@@ -115,7 +115,7 @@ xm5_14 iout vc d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48
 xm5_15 iout vc d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * cascode bias from a replica of the sense current
-xm6 r6 pg s6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2
+xm6 r6 pg s6 s6 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2
 xrs6 VDD s6 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ unit of xrs2
 xm7 r6 r6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror of the sense copy
 xm8 vc r6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xm7

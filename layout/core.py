@@ -73,7 +73,8 @@ def common_centroid(members):
     units = sorted((d for d in members if fnmatch(d.name, "xm3_*")), key=lambda d: natural(d.name))
     cascodes = sorted((d for d in members if fnmatch(d.name, "xm5_*")), key=lambda d: natural(d.name))
     reference = by_name["xm2"]
-    supply = reference.nets[3]
+    # Tie the dummies to VDD, because the units' wells sit at their own sources
+    supply = "VDD"
 
     def dummy(name, like):
         return Device(name, like.model, [supply] * 4, dict(like.params))
