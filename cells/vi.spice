@@ -65,7 +65,7 @@ xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xm2 d2 pg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 0.3 V overdrive at 12.5 uA, long for matching, own well to keep the body effect out of the gate swing at a phase start
 xrs2 VDD s2 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ 0.6 V at full scale, the headroom that compliance leaves
 xm4 t63 vc d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 2 um long, the unit below sets the current, own well
-xm3_0 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, one well for the sixteen
+xm3_0 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, well at the shared source
 xm3_1 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xm3_2 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xm3_3 d3 pg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
