@@ -28,6 +28,7 @@ GROUPS = {
     "vi": [
         ("string", ["xbase*", "xru*", "xtree.*"], ANY),
         ("shifters", ["xls*"], ANY),
+        ("degeneration", ["xrs*"], ANY),
         ("mirror", ["xm2", "xm3_*", "xm6", "xm4", "xm5_*"], ANY),
         ("replica", ["xm7", "xm8", "xm9", "xvf", "xm10_*", "xrc*"], ANY),
         ("bias", ["xb*"], ANY),
@@ -72,7 +73,8 @@ def common_centroid(members):
     units = sorted((d for d in members if fnmatch(d.name, "xm3_*")), key=lambda d: natural(d.name))
     cascodes = sorted((d for d in members if fnmatch(d.name, "xm5_*")), key=lambda d: natural(d.name))
     reference = by_name["xm2"]
-    supply = reference.nets[3]
+    # Tie the dummies to VDD, because the units' wells sit at their own sources
+    supply = "VDD"
 
     def dummy(name, like):
         return Device(name, like.model, [supply] * 4, dict(like.params))
@@ -85,6 +87,18 @@ def common_centroid(members):
     stack = ([dummy("dummy_c0", cascode)] + cascodes[:half] + [cascode, dummy("dummy_c1", cascode)]
              + cascodes[half:] + [dummy("dummy_c2", cascode)])
     return [mirror, stack]
+
+
+def source_resistors(members):
+    """Source resistors in one row below the mirror, in the order of the units above them:
+    xrs2 and xrs6 in the middle, the xm3 resistors either side, the replica's at the ends."""
+    by_name = {d.name: d for d in members}
+    units = sorted((d for d in members if fnmatch(d.name, "xrs3_*")), key=lambda d: natural(d.name))
+    replica = sorted((d for d in members if fnmatch(d.name, "xrs10_*")), key=lambda d: natural(d.name))
+    half = len(units) // 2
+    split = len(replica) // 2
+    return (replica[:split] + units[:half] + [by_name["xrs2"], by_name["xrs6"]] + units[half:]
+            + replica[split:] + [by_name["xrs9"]])
 
 
 def signal_nets(devices, limit=8):
@@ -122,6 +136,8 @@ def rows_of(cell, groups, signals, improve=lambda order: order):
             continue
         if cell == "vi" and label == "mirror":
             rows.extend(common_centroid(members))
+        elif cell == "vi" and label == "degeneration":
+            rows.append(source_resistors(members))
         else:
             rows.append(improve(chain_order(members, signals)))
     return rows
