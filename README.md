@@ -40,7 +40,7 @@ The table below comes from `signoff run signoff/funistim.toml` in `.ci/run` on a
 | vi_att_pm | at least 55 deg | 74.03 | 68.51 | 70.04 | extracted core | met |
 | startup | at most 20 us | 0 | 0 | 0.75 | extracted core | met |
 | power | at most 3 mW | 2.25 |  |  | extracted core | met |
-| droop | reported (stretch) | -0.178 | -0.0853 | -0.383 | schematic | measured |
+| droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S, codes 512 and 1023 in two DACs, the worse reported |
 | model_fs | at most 0.5 % | 0.0765 | 0.104 | 0.111 | model against extracted core | met |
 | spi_bench | at most 0 | 0 |  |  | RTL | met |
 | spi_reset | at most 0 | 0 |  |  | RTL | met |
@@ -118,7 +118,7 @@ The planted faults are caught in the same run: buffer_miller_slip (buffer_pm), a
 
 `make layout` draws the core from the cell netlists into `build/gds/vi.gds` and `build/gds/hbridge.gds`. The script `layout/core.py` flattens each cell, has Magic generate every device size once (under `build/magic`, where `terminals.txt` lists the pins of each generated device) and places the devices in rows by groups of instance names. Sizes and nets always come from the netlist, so a changed size or an added gate needs no edit of the script. Each pin leaves on a vertical metal2 stub into the channel above or below its row, each net has one metal3 track in a channel, and nets in more than one channel are joined by a vertical metal4 spine. Every port is labelled on metal3 in the top cell. `make layout-picture` renders the picture above.
 
-In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units) either side of M4 in the row below, with a dummy at each end and one under M6. The dummies have every terminal at VDD. M4 and each M5 unit have their own n-well, tied to d2 and d3 as in the netlist. The sense string, its taps and the tap tree share one group that is ordered along its signal nets and then reordered device by device while that shortens its high-impedance nets. These nets (the taps, the tree nodes, `tap`, `fb2`, `h`, `pg` and `fold`, set in `QUIET` in `layout/core.py`) take the lanes next to their row and their spine slots first, leave each transistor from whichever end of its source or drain stripe faces their track, raise a short transistor to the top of its row when they leave upwards, and have no other track in the lanes beside them. The reordering adds about 5 s to `make layout`. hbridge has rows of switches, level shifters and drive logic.
+In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units) either side of M4 in the row below, with a dummy at each end and one under M6. The dummies have every terminal at VDD. Each mirror unit sits in a well tied to its own source, and the units' source resistors lie in one row below the mirror in the order of the units above them. M4 and each M5 unit have their own n-well, tied to d2 and d3 as in the netlist. The sense string, its taps and the tap tree share one group that is ordered along its signal nets and then reordered device by device while that shortens its high-impedance nets. These nets (the taps, the tree nodes, `tap`, `fb2`, `h`, `pg` and `fold`, set in `QUIET` in `layout/core.py`) take the lanes next to their row and their spine slots first, leave each transistor from whichever end of its source or drain stripe faces their track, raise a short transistor to the top of its row when they leave upwards, and have no other track in the lanes beside them. The reordering adds about 5 s to `make layout`. hbridge has rows of switches, level shifters and drive logic.
 
 `signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. The figures below are from `signoff run signoff/core.toml` in the same CI run on commit ef8d03b (SIGNOFF PASS).
 
@@ -153,6 +153,12 @@ Run each block's shortest bench at the crossings of the specification's ranges (
 make crossings
 ```
 
+Run codes 1, 2 and 3 in the offset bench's 30 mismatch samples at tt (outside CI, results in the datasheet):
+
+```
+make low-codes
+```
+
 Trim the driver at one corner (tt, slow_cold or fast_hot). This runs the production trim procedure on the extracted driver and prints the full-scale error before and after trim:
 
 ```
@@ -178,7 +184,7 @@ make tables LABEL="the run's name"
 make plots
 ```
 
-`.ci/run` installs the Python test tools, builds the controller for co-simulation, runs the logic's flow for its routed netlist, draws the core, checks that the generated decks match their generator, runs the tests and then `signoff run` on every configuration in `signoff/` at the same time (each log is printed when its run ends), and prints `signoff/pending`. The Verilog-A model is compiled by OpenVAF inside its bench.
+`.ci/run` installs the Python test tools, builds the controller for co-simulation, runs the logic's flow for its routed netlist, draws the core, checks that the generated decks match their generator, runs the tests and then `signoff run` on every configuration in `signoff/` at the same time (each log is printed when its run ends), prints the run time of every bench with any mismatch sample that took more than twice its bench's median, and prints `signoff/pending`. The Verilog-A model is compiled by OpenVAF inside its bench.
 
 ## Benches
 
@@ -192,10 +198,12 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | power | supply power at full scale, less the delivered current |
 | startup | VDD first with VDDL held off for 10 us after VDD is up, then a +FS phase cut short by a VDD cycle with VDDL present, with the bias start-up time of both VDD rises, the lowest terminal voltage and the electrode currents |
 | startup_dropout, startup_reset, startup_short_dropout | a +FS phase cut short by a 10 us VDDL dropout, a 1 us RST_N pulse or a 1 us VDDL dropout, through the re-arm, with the lowest terminal voltage and the electrode current after the return |
-| dnl | codes 0, 32, 511, 512 and 1023 at the logic outputs, each after a 300 ns DAC reset as the logic makes it, into 1 kohm parallel 100 pF, under mismatch, with the DNL of the 511 to 512 step, the code-0 intercept of the line through codes 32 and 1023 and the buffer, attenuator and tap errors at code 32. EN stays high, so code 0 reads the V-I converter's own current, which the logic would dump |
-| offset | buffer, V-I converter and bridge from a DAC-level source through 1 kohm, code 0 before and after full scale with EN low as the logic drives it, with the mirror current that the bridge dumps there, and codes 32 and 1023 for the nominal code-0 intercept |
+| startup_sag | VDDL sagging to 1.3 V for 20 us in a +FS phase, through the re-arm and a second +FS phase, with the mean current during the sag, the lowest terminal voltage and the current after it |
+| vddl_trip | bias and H-bridge with VDDL ramped up and down at 5 mV/us, with the levels at which vddl_ok rises and falls, nominal and in 30 mismatch samples |
+| dnl | codes 0, 32, 128, 256, 511, 512, 768 and 1023 at the logic outputs, each after a 300 ns DAC reset as the logic makes it and with EN low at code 0, into 1 kohm parallel 100 pF, under mismatch, with the DNL of the 511 to 512 step, the code-0 intercept and the INL of codes 128 to 768 against the line through codes 32 and 1023, the code-0 current, and the peak-to-peak swing of the buffer output and of the electrode current over the last microsecond of every code |
+| offset | buffer, V-I converter and bridge from a DAC-level source through 1 kohm, code 0 before and after full scale with EN low as the logic drives it, with the mirror current that the bridge dumps there, codes 32 and 1023 for the nominal code-0 intercept, then codes 1, 2 and 3 |
 | vi_step | V-I converter stepped from full scale, from code 64 and from 0 V to half scale, with the swing and settling of the attenuator node, nominal and in 30 mismatch samples |
-| buffer_ac, vi_ac | loop gain of the buffer and of both V-I loops, with the V-I output resistance |
+| buffer_ac, vi_ac | loop gain of the buffer at six input levels up to the DAC output at code 1023 (also in 30 mismatch samples) and of both V-I loops, with the V-I output resistance |
 | bridge | V-I converter and H-bridge at full scale, trim 32, 2.5 us in each direction, for the core's balance row |
 | droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S |
 | trim, compliance | the trim procedure (`funistim/trim.py`), then full scale against 200 uA, or 15 kohm against 1 kohm at 4.5 V |
@@ -204,6 +212,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | spi_flow | the stock OpenROAD flow of the logic on sky130_fd_sc_hd (`flow/run.sh`), with the worst setup and hold slack over the slow and fast libraries at a 5% derate, the routing, antenna and electrical violations, and the logic's power at typical |
 | ramp | VDD rising slowly from 1.4 to 3.4 V with VDDL and RST_N up, then a +FS phase, with its current and the lowest terminal voltage |
 | electrode | a 3.5 us and a 7 us pulse pair into 1 kohm in series with 3.3 nF (a polarisable electrode), with the double-layer voltage and the lowest terminal voltage of each |
+| train | five pulse pairs of +FS/2 for 5 us and -FS/2 for 4.95 us into the same electrode, with the idle short after each guard, and the double-layer voltage as each pair is loaded |
 | gate | bias and H-bridge with ARMED, bias_ok and vddl_ok high, through a first VDD ramp, returns after a fast and a slow fall, and dips to 0 V and 1 V, with the lowest VDD at which the gate opens |
 | model | DAC bit weights, V-I gain, offset, compliance and settling pole from block runs at 27 C and 5.0 V, the trim search on the Verilog-A model (`model/funistim.va`), its transfer over all 1024 codes, and the transistors at the model's trim code |
 | dac_weights | the DAC into the buffer, codes 0, each single bit, 511 and 1023, each after a reset as the logic makes it, with the 511 to 512 step and the bit weights |

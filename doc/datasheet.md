@@ -8,13 +8,13 @@ Funistim is a biphasic current driver for a spinal-cord regeneration implant, de
   +-----v------+  CODE, DAC_RST  +---v-------------------------------+
   | ctrl (1.8V)|---[LS]--> DAC --> buffer --> vi: OTA1, M1, R1 = R2   |
   +-----+------+        ^VREF    |           OTA2, M2/M4, sense taps |
-        | EN, DIR, ARMED         |           M3/M5 (x16) ---+        |
+        | EN, DIR, ARMED, SHORT  |           M3/M5 (x16) ---+        |
         +----------------------->| hbridge: LS, BBM, 4 TG, dump |--> ELA, ELB
                                  +-----------------------------------+
   bias: beta multiplier with start-up, feeds buffer and OTAs, gives bias_ok and vddl_ok
 ```
 
-A 10-bit split charge-scaling DAC on cap_mim_m3_1 turns the code into a voltage between 0 V and VREF. It is reset and reloaded at every frame, so it holds no charge from one phase to the next. A rail-to-rail buffer with complementary input pairs isolates the array. The V-I converter forces half of the buffer output across a res_high_po sense string (feed-forward voltage attenuation), and the trim code selects the tap of that string that closes the loop. A wide-swing cascode mirror copies 16 times the sense current to a transmission-gate H-bridge, which steers it out of ELA (positive) or ELB (negative). Between phases the bridge is open and the mirror current flows into a dump switch.
+A 10-bit split charge-scaling DAC on cap_mim_m3_1 turns the code into a voltage between 0 V and VREF. It is reset and reloaded at every frame, so it holds no charge from one phase to the next. A rail-to-rail buffer with complementary input pairs isolates the array. The V-I converter forces half of the buffer output across a res_high_po sense string (feed-forward voltage attenuation), and the trim code selects the tap of that string that closes the loop. A wide-swing cascode mirror copies 16 times the sense current to a transmission-gate H-bridge, which steers it out of ELA (positive) or ELB (negative). Between phases the high switches are open and the mirror current flows into a dump switch. Once a phase has ended and its guard interval has run, both low switches close and short the electrode to VSS until the next phase starts.
 
 ## Pins
 
@@ -51,10 +51,11 @@ A frame is loaded when CS_N rises after exactly 16 SCLK rising edges. A frame wi
 | Guard interval after any bridge opening and after every reset | 160 CLK cycles (8 us) |
 | ARMED after reset | rises when the guard interval has run, a frame sent earlier waits for it |
 | Phase timeout | a phase ends 19,990 CLK cycles after it started, so no phase lasts longer than 999.5 us even if its next frame is lost |
+| Idle short | both low switches close once the guard interval after a phase has run, while no phase is active, and open one CLK cycle after EN rises for the next phase |
 
-A phase that reverses DIR, and any phase that closes the pair opposite to the last one, opens the bridge first and waits for the guard interval before the new pair closes. The electrode of 15 kohm parallel 100 pF discharges in that time. A frame with EN = 0 opens the bridge at once. A reset, a VDDL loss and a VDD loss also open it, and the bridge stays blocked until VDD has passed its level detector (above 2 V at every corner) and ARMED has been seen low and high again.
+A phase that reverses DIR, and any phase that closes the pair opposite to the last one, opens the bridge first and waits for the guard interval before the new pair closes. The electrode of 15 kohm parallel 100 pF discharges in that time. A frame with EN = 0 opens the bridge at once. A reset, VDDL below its detector's trip and a VDD loss also open it, and the bridge stays blocked until VDD has passed its level detector (above 2 V at every corner) and ARMED has been seen low and high again.
 
-A frame with EN = 1 and CODE = 0 starts or continues a phase in its direction, with the same guard and timeout as any other code, but the logic holds its EN output low until a frame brings a nonzero code. The high switches stay open and the dump takes the mirror current, so the electrode carries no current at code 0 whatever the V-I converter's offset. The offset bench prints the dumped current as offset.mirror_zero_ua. Codes 1 and above are not gated and carry the converter's offset (offset row).
+A frame with EN = 1 and CODE = 0 starts or continues a phase in its direction, with the same guard and timeout as any other code, but the logic holds its EN output low until a frame brings a nonzero code. The high switches stay open and the dump takes the mirror current, so the electrode carries no current at code 0 whatever the V-I converter's offset. The offset bench prints the dumped current as offset.mirror_zero_ua. Codes 1 and above are not gated and carry the converter's offset (offset row), so the lowest codes depend on each part's offset. Without mismatch, code 1 gives 0.004 uA, code 2 0.24 uA and code 3 0.59 uA at tt (offset bench, extracted core, signoff sim on a0047f0), against 0.195, 0.39 and 0.59 uA of an ideal transfer, so code 1 lies in the converter's dead zone. Under mismatch the offset spreads by several LSB (offset row), and a part whose offset is negative gives no current until its code passes the offset.
 
 ## Operating conditions
 
@@ -67,6 +68,8 @@ A frame with EN = 1 and CODE = 0 starts or continues a phase in its direction, w
 | CLK | 20 MHz |
 | Electrode | up to 15 kohm parallel 100 pF, or a polarisable electrode within the condition below |
 | Phase length | at most 1 ms |
+
+The VDDL detector opens the bridge and holds the logic in reset below about 1.39 V and releases them above about 1.44 V (tt, rows vddl_rise and vddl_fall give every corner), so the logic never drives the bridge below the 1.62 V at which it is timed.
 
 ## Electrical characteristics
 
@@ -217,7 +220,7 @@ The model has no output resistance, no DAC reset sequence and no phase-start ove
 
 ## Polarisable electrodes
 
-A scaffold electrode is usually not a resistor. Its double layer acts as a capacitance Cdl behind the series resistance Rs, and it keeps the charge of a phase. Between phases the bridge leaves the electrode floating, so after a phase of current I and length T the double layer holds
+A scaffold electrode is usually not a resistor. Its double layer acts as a capacitance Cdl behind the series resistance Rs, and it keeps the charge of a phase. Within a pulse pair the electrode holds that charge through the guard interval, so after a phase of current I and length T the double layer holds
 
     Vdl = I x T / Cdl
 
@@ -225,7 +228,7 @@ When the next phase reverses, its low switch closes on the terminal that was dri
 
     I x T / Cdl <= 0.3 V, that is T <= 0.3 V x Cdl / I
 
-At full scale (200 uA) this allows 1.5 us of phase for each nF of double layer, so a 1 ms phase needs Cdl of at least 0.67 uF. Any charge left from earlier pulses adds to Vdl. A balanced pulse pair leaves up to 0.5% of one phase's charge (balance bench, net charge, 0.44% at tt, 0.14% at slow_cold and -0.04% at fast_hot in the run named above the results table), which only the electrode's own leakage removes. On the driving side the terminal reaches I x (Rs + T / Cdl), which must stay within the compliance of 3.0 V that the 15 kohm specification load sets at full scale.
+At full scale (200 uA) this allows 1.5 us of phase for each nF of double layer, so a 1 ms phase needs Cdl of at least 0.67 uF. A pair that is not exactly balanced leaves a residual charge. Once its guard interval has run, the idle short discharges it through Rs with the time constant Rs x Cdl, so pairs spaced by a few time constants do not add up. The train bench sends five pairs of +FS/2 for 5 us and -FS/2 for 4.95 us (1% shorter) into 1 kohm in series with 3.3 nF, with 4 us of short after each guard, and the row train_layer holds the double-layer voltage before the last pair. Without the short the same train reached -7.2 (tt), -9.0 (slow_cold) and -9.6 mV (fast_hot). On the driving side the terminal reaches I x (Rs + T / Cdl), which must stay within the compliance of 3.0 V that the 15 kohm specification load sets at full scale.
 
 The electrode bench shows both sides of this condition with 1 kohm in series with 3.3 nF (parallel 100 pF). A +FS, reversal, -FS pair of 3.5 us phases stays inside it, and a -FS, reversal, +FS pair of 7 us phases is outside it.
 
