@@ -55,7 +55,15 @@ A frame is loaded when CS_N rises after exactly 16 SCLK rising edges. A frame wi
 
 A phase that reverses DIR, and any phase that closes the pair opposite to the last one, opens the bridge first and waits for the guard interval before the new pair closes. The electrode of 15 kohm parallel 100 pF discharges in that time. A frame with EN = 0 opens the bridge at once. A reset, VDDL below its detector's trip and a VDD loss also open it, and the bridge stays blocked until VDD has passed its level detector (above 2 V at every corner) and ARMED has been seen low and high again.
 
-A frame with EN = 1 and CODE = 0 starts or continues a phase in its direction, with the same guard and timeout as any other code, but the logic holds its EN output low until a frame brings a nonzero code. The high switches stay open and the dump takes the mirror current, so the electrode carries no current at code 0 whatever the V-I converter's offset. The offset bench prints the dumped current as offset.mirror_zero_ua. Codes 1 and above are not gated and carry the converter's offset (offset row), so the lowest codes depend on each part's offset. Without mismatch, code 1 gives 0.003 uA, code 2 0.45 uA and code 3 0.59 uA at tt (offset bench, extracted core, signoff sim on a0047f0), against 0.195, 0.39 and 0.59 uA of an ideal transfer, so code 1 lies in the converter's dead zone. Under mismatch the offset spreads by several LSB (offset row), and a part whose offset is negative gives no current until its code passes the offset.
+A frame with EN = 1 and CODE = 0 starts or continues a phase in its direction, with the same guard and timeout as any other code, but the logic holds its EN output low until a frame brings a nonzero code. The high switches stay open and the dump takes the mirror current, so the electrode carries no current at code 0 whatever the V-I converter's offset. The offset bench prints the dumped current as offset.mirror_zero_ua. Codes 1 and above are not gated and carry the converter's offset (offset row), so the lowest codes depend on each part's offset. Without mismatch they give the following (offset bench, extracted core, signoff sim on a0047f0), against 0.195, 0.39 and 0.59 uA of an ideal transfer at 200 uA full scale.
+
+| Code | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 | 0.003 uA | 0.002 uA | 0.59 uA |
+| 2 | 0.45 uA | 0.05 uA | 0.76 uA |
+| 3 | 0.59 uA | 0.59 uA | 0.94 uA |
+
+Code 1 lies in the converter's dead zone at tt and slow_cold, while at fast_hot the bottom-rail errors that code 0 would carry (0.49 uA of dumped mirror current) reach codes 1 to 3. Under mismatch the offset spreads by several LSB (offset row), and a part whose offset is negative gives no current until its code passes the offset.
 
 ## Operating conditions
 
