@@ -151,7 +151,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **A limit cycle of the attenuator loop after a large step.** After the offset work the function bench read 101 to 104 uA at half scale against 98.7 uA (tt, schematic and extracted alike), and the dnl bench read 16 to 32 LSB. After a step from full scale or from code 64 to half scale, the attenuator node swung between 1.1 and 2.4 V at about 17 MHz. Both input pairs of OTA1 switched fully every half-period, its 24 kohm loads turned off, and `g1` was left undriven while xm1 carried the full-scale current. The equilibrium itself is stable, so vi_ac could not show it. OTA1's NMOS tail was halved to 5 uA and the capacitor on `g1` doubled to 1 pF, and the vi_step bench now steps the converter and holds the swing of `att` to 1 mV (rows att_cycle and att_settle). The planted fault att_cap_slip leaves the capacitor at 0.5 pF, which gave a swing of 1.54 V at tt (vi_step, extracted).
 - **The limit cycle came back under mismatch, and it was the DNL sample 12.** Sample 12 of the dnl bench read +1.94 LSB at the 511 to 512 step (tt, extracted core). Rerun by hand with the attenuator nodes saved, it showed `att` swinging between 1.29 and 2.06 V at about 13 MHz through both half-scale holds, from the step out of the 300 ns DAC reset (0 V) to code 511 on, while code 1023 settled. The average of that swing differs between the two codes, which gave the step error. The DAC and the buffer were clean (buffer output within 3 mV of the top plate). During the cycle `fold1` swings by 0.7 V: when `att` rises faster than about 4 V/us, the current of xcc1 exceeds the 5 uA left in the folding cascode (sink less pair), the cascode turns off and the compensation through the folding node is lost until the sink recovers it. In reruns of the same sample with the extracted netlist edited, `g1` at 1.5 or 2 pF removed the cycle (swing 1.5 uV), xcc1 at 0.8 pF did not (826 mV), and doubling OTA1's sinks stopped the cycle but left `att` 150 mV above its input. `g1` now carries 2 pF in two units (xcg1a, xcg1b). The vi_step bench adds a step from 0 V to half scale, as after a DAC reset, and the row att_cycle_mismatch holds the swing in 30 mismatch samples at tt. With 1 pF that row reads 751 mV in sample 15 (code 64 to half scale and the new step alike), and with 2 pF every sample stays below 10 uV (vi_step, tt, extracted). With 2 pF, vi_att_pm is 75.9 (tt), 66.6 (slow_cold) and 73.2 degrees (fast_hot), and 66.6 to 71.5 degrees at 4.5 V (vi_ac, extracted). The planted fault att_cap_slip now puts back the single 0.5 pF unit, which gives a swing of 2.0 V at fast_hot (vi_step, extracted).
 - **A longer xm1 for code 0 was not kept.** At fast_hot the attenuator sits 1.46 mV above a 3 mV input (operating point, V-I schematic), because the bleed is a resistor near 0 V and OTA1 reaches its ceiling before xm1 is off. xm1 at L = 2 um cut this to 1.01 mV, but lowered vi_att_pm to 63.5 to 66.7 degrees and 62.7 to 65.1 degrees at 4.5 V (vi_ac, extracted), a loss of margin that the limit cycle above does not allow.
-- **Mid-scale linearity under mismatch.** In the dnl bench's 30 samples at tt, codes 128 to 768 lay -4.20 to +3.90 LSB off the line through codes 32 and 1023, with 10 samples outside 2 LSB (signoff sim on 6e57280, extracted core), and code 512 had lain -7.4 to +3.1 LSB in the earlier review. The threshold mismatch of the single sense unit xm2 against the sixteen units of xm3 changed the mirror ratio by a fraction that grew as the overdrive fell with the code, so neither the offset nor the trim took it out. Every mirror unit (xm2, xm3, xm6, xm10) now has a 49 kohm res_high_po source resistor, 0.6 V at full scale, and is 4 um long instead of 2 um. The mismatch then moves the output by a nearly constant current, which the line through codes 32 and 1023 takes as offset. On a block bench (vi, bias and bridge, seven codes into 1 kohm, 30 samples at tt, extracted) the standard deviation of the INL at code 256 went from 1.14 LSB with 24 kohm and 2 um units to 0.64 LSB with 49 kohm and 0.43 LSB with 4 um units, while 1 um units of twice the width gave 1.35 LSB. In a copy of the dnl bench with seven codes the worst INL of the 30 samples fell to 1.55 LSB, with the offset at -3.80 to +2.59 LSB and the 511 to 512 step at -0.26 to +0.20 LSB.
+- **Mid-scale linearity under mismatch.** In the dnl bench's 30 samples at tt, codes 128 to 768 lay -4.20 to +3.90 LSB off the line through codes 32 and 1023, with 10 samples outside 2 LSB (signoff sim on 6e57280, extracted core), and code 512 had lain -7.4 to +3.1 LSB in the earlier review. The threshold mismatch of the single sense unit xm2 against the sixteen units of xm3 changed the mirror ratio by a fraction that grew as the overdrive fell with the code, so neither the offset nor the trim took it out. Every mirror unit (xm2, xm3, xm6, xm10) now has a 49 kohm res_high_po source resistor, 0.6 V at full scale, and is 4 um long instead of 2 um. The mismatch then moves the output by a nearly constant current, which the line through codes 32 and 1023 takes as offset. On a block bench (vi, bias and bridge, seven codes into 1 kohm, 30 samples at tt, extracted) the standard deviation of the INL at code 256 went from 1.14 LSB with 24 kohm and 2 um units to 0.64 LSB with 49 kohm and 0.43 LSB with 4 um units, while 1 um units of twice the width gave 1.35 LSB. In the dnl bench's 30 samples at tt the INL of codes 128 to 768 now lies within -1.34 and +1.52 LSB, the offset within -2.51 and +2.65 LSB and the 511 to 512 step within -0.21 and +0.16 LSB (signoff sim on a0047f0, extracted core), with every sample between 109 and 169 s.
 - **The degenerated mirror settled too slowly at slow_cold.** `pg` now travels about 1.65 V from idle to full scale, and the settle bench read 2.06 us at slow_cold after extraction, with the tap 0.5 V behind `h` and 30% overshoot in the loop. The 2 pF on `pg` (xcg2a, xcg2b) was removed, since the gates of the 4 um units now set the pole at code 16, and each unit sits in a well at its own source. This gave 1.51 (tt), 1.77 (slow_cold) and 1.23 us (fast_hot). At slow_cold, 1 pF left on `pg` gave 1.81 us, 3 um units with their wells at VDD 1.84 us, and 2 um units 1.66 us. The wells at the sources raised the block bench's INL deviation at code 256 from 0.43 to 0.55 LSB, because the body effect had added to the degeneration, and vi_pm fell from 78.7 to 64.1 deg (code 16, tt).
 - **The output cascode runs short of headroom at fast_hot and 4.5 V before trim.** xm9's resistor also carries the 10 uA floor current, so vc sits about 0.25 V lower than needed at fast_hot. At 4.5 V with the untrimmed 224 uA into 15 kohm the output cascode keeps only about 0.11 V, and the output resistance that vi_ac prints there falls from 4.9 to 0.078 Mohm. After trim the full scale is 200 uA and compliance reads 0.030 (tt), 0.106 (slow_cold) and 0.040% (fast_hot). A well at xm9's source gave 0.052 Mohm and was not kept.
 
