@@ -356,9 +356,14 @@ Review of the second landing
        full-scale error, from the threshold mismatch of the single sense
        transistor M2 against the 16 units of M3.
      - serious
-     - Not repaired yet. The sense mirror needs the area and overdrive that
-       bring the INL at codes 128 to 768 within 2 LSB in every sample.
-     - none yet
+     - Every mirror unit has a 49 kohm res_high_po source resistor (0.6 V at
+       full scale) and is 4 um long, so the threshold mismatch becomes a
+       nearly constant current that the line takes as offset. The layout
+       places the resistors in one row below the mirror in the order of
+       the units.
+     - row inl_mismatch (codes 128, 256, 511, 512 and 768 against the line
+       through codes 32 and 1023, dnl bench, 30 samples at tt), with
+       compliance, settle, power, vi_pm and vi_att_pm at every corner
    * - G3
      - Code 0 left 0.20 to 0.58 uA in 8 of the dnl bench's 30 samples at
        tt, while the zero_code row runs without mismatch.
