@@ -90,8 +90,9 @@ clean:
 	rm -rf build
 
 # Codes 1 to 3 in the offset bench's 30 mismatch samples (outside CI)
+JOBS ?= 3
 low-codes: gate layout
-	signoff sim records/low_codes.toml offset --corner tt --samples 30 --out build/low_codes -j 3 | tee build/low_codes.log
+	signoff sim records/low_codes.toml offset --corner tt --samples 30 --out build/low_codes -j $(JOBS) | tee build/low_codes.log
 
 # Run each block's shortest bench at the crossings of the ranges (outside CI)
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc

@@ -63,7 +63,7 @@ A frame with EN = 1 and CODE = 0 starts or continues a phase in its direction, w
 | 2 | 0.45 uA | 0.05 uA | 0.76 uA |
 | 3 | 0.59 uA | 0.59 uA | 0.94 uA |
 
-Code 1 lies in the converter's dead zone at tt and slow_cold, while at fast_hot the bottom-rail errors that code 0 would carry (0.49 uA of dumped mirror current) reach codes 1 to 3. Under mismatch the offset spreads by several LSB (offset row), and a part whose offset is negative gives no current until its code passes the offset.
+Code 1 lies in the converter's dead zone at tt and slow_cold, while at fast_hot the bottom-rail errors that code 0 would carry (0.49 uA of dumped mirror current) reach codes 1 to 3. In the offset bench's 30 mismatch samples at tt (`make low-codes` on ab08285, extracted core), code 1 gives 0.003 to 0.84 uA, code 2 0.002 to 1.03 uA and code 3 0.008 to 1.22 uA, so each of the three codes may give nothing or up to about 6 LSB in a given part. Under mismatch the offset spreads by several LSB (offset row), and a part whose offset is negative gives no current until its code passes the offset.
 
 ## Operating conditions
 
