@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from funistim.ctrl_model import Controller, Outputs, Pins
 from funistim.offset import LOW_CODE as OFFSET_LOW_CODE
 from funistim.spi import Frame, Waveform, frame_end_ns, spi_waveforms, word
 
@@ -709,13 +710,86 @@ def train_frames() -> tuple[list[Frame], list[float]]:
     return frames, starts
 
 
+# Clock the reference model half a period away from the SPI edges, which start
+# on multiples of 50 ns. The co-simulated clock rose on those multiples, so a
+# pin crossed 1 ns after an edge, and the 10 ns ticks of Icarus took it at that
+# edge, one cycle sooner than a flop would.
+CLOCK_NS = 50.0
+CLOCK_FIRST_NS = 25.0
+# Pin edges nearer a clock edge than this have no certain cycle
+CLOCK_MARGIN_NS = 5.0
+LOGIC_OUTPUTS = [f"code{bit}" for bit in range(10)] + ["dac_rst", "en", "dir", "armed", "short"]
+TRAIN_STEP_LIMIT = "50n"
+
+
+def pin_level(wave: Waveform, time_ns: float) -> int:
+    """Level of a pin at a clock edge, taken where its ramps cross half the swing."""
+    level = wave.points[0][1]
+    for (start, before), (stop, after) in zip(wave.points, wave.points[1:]):
+        if after == before:
+            continue
+        crossing = (start + stop) / 2
+        if abs(crossing - time_ns) < CLOCK_MARGIN_NS:
+            raise ValueError(f"pin edge at {crossing:g} ns races the clock edge at {time_ns:g} ns")
+        if crossing < time_ns:
+            level = after
+    return level
+
+
+def output_levels(outputs: Outputs) -> dict[str, int]:
+    levels = {f"code{bit}": (outputs.code >> bit) & 1 for bit in range(10)}
+    levels.update(dac_rst=outputs.dac_rst, en=outputs.en, dir=outputs.dir, armed=outputs.armed,
+                  short=outputs.short)
+    return levels
+
+
+def logic_waveforms(frames: list[Frame], stop_ns: float, reset_ns: float = 500.0) -> dict[str, Waveform]:
+    """Logic outputs of the reference model for the given frames, one cycle at a time.
+
+    Every output edge starts at the clock edge that sets it.
+    """
+    pins = spi_waveforms(frames)
+    pins["RST_N"] = Waveform(0)
+    pins["RST_N"].set(reset_ns, 1)
+    controller = Controller()
+    waves = {name: Waveform(level) for name, level in output_levels(controller.outputs()).items()}
+
+    # Step the model at every rising clock edge up to the stop
+    time = CLOCK_FIRST_NS
+    while time < stop_ns:
+        levels = {name: pin_level(wave, time) for name, wave in pins.items()}
+        outputs = controller.clock(Pins(rst_n=levels["RST_N"], sclk=levels["SCLK"], cs_n=levels["CS_N"],
+                                        mosi=levels["MOSI"]))
+        for name, level in output_levels(outputs).items():
+            waves[name].set(time, level)
+        time += CLOCK_NS
+    return waves
+
+
+def logic_source_lines(waves: dict[str, Waveform]) -> list[str]:
+    """Logic outputs as sources behind 50 ohm and 2 pF, a DC source where one never moves."""
+    lines = []
+    for name in LOGIC_OUTPUTS:
+        wave = waves[name]
+        if len(wave.points) == 1:
+            lines.append(f"v{name} {name}_src 0 {'{vddl}' if wave.points[0][1] else '0'}")
+        else:
+            lines += wrap(f"v{name} {name}_src 0 pwl({wave.pwl('{vddl}')})")
+        lines += [f"r{name} {name}_src {name} 50", f"c{name} {name} 0 2p"]
+    return lines
+
+
 def train_deck() -> str:
     frames, starts = train_frames()
     stop_us = frame_end_ns(frames[-1]) / 1000 + 1.0
-    lines = ["* electrode train bench", GENERATED, ""]
-    lines += [".include ../cells/funistim.spice", ".include ctrl.inc", ""] + SUPPLY_LINES + [""]
-    lines += stimulus_lines(frames) + DUT_LINES
+    lines = ["* electrode train bench", GENERATED, "", ".include ../cells/funistim.spice", ""] + SUPPLY_LINES
     lines += [
+        "",
+        "* logic outputs of the reference model for the train's frames, middle trim",
+        *logic_source_lines(logic_waveforms(frames, stop_us * 1000)),
+        *trim_lines(32),
+        "",
+        *DUT_LINES,
         "",
         "* electrode: series resistance, double layer, stray capacitance",
         "vprobe ELA ela_load 0",
@@ -724,11 +798,8 @@ def train_deck() -> str:
         "cstray ela_load ELB 100p",
         "rfloat ELB 0 100meg",
         "",
-        "* Allow steps of up to two co-simulation ticks less 1 ns, as in the startup decks.",
-        "* Relax reltol to 1e-3 to halve the run time. The layer voltages before each",
-        "* pair moved by under 0.03 mV against a run at 1e-4 at tt.",
-        ".options method=gear reltol=1e-3",
-        f".tran 10n {stop_us:g}u 0 {COSIM_STEP_LIMIT}",
+        ".options method=gear",
+        f".tran 10n {stop_us:g}u 0 {TRAIN_STEP_LIMIT}",
         "",
     ]
     measures = ["", "* double layer as each pair is loaded, in mV"]
@@ -750,9 +821,18 @@ def train_deck() -> str:
         "let vmin_v = vecmin(lowest)",
         "print vmin_v",
     ]
-    waves = ("set wr_singlescale", "linearize i(vprobe) v(ELA) v(ELB) v(layer)",
-             "wrdata train.dat i(vprobe) v(ELA) v(ELB) v(layer)")
-    lines += run_lines("i(vprobe) v(ELA) v(ELB) v(layer)", tuple(measures) + waves)
+    lines += [
+        ".control",
+        "save i(vprobe) v(ELA) v(ELB) v(layer)",
+        "run",
+        *measures,
+        "set wr_singlescale",
+        "linearize i(vprobe) v(ELA) v(ELB) v(layer)",
+        "wrdata train.dat i(vprobe) v(ELA) v(ELB) v(layer)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 

@@ -80,3 +80,64 @@ def test_train_phases():
         if pair:
             assert first - ends[3 * pair - 1] > decks.ELECTRODE_GUARD_NS
     assert [frame.word >> 14 for frame in frames[:3]] == [3, 2, 0]
+
+
+def edges(wave):
+    """Start times of a waveform's edges, in ns."""
+    return [start for (start, before), (_, after) in zip(wave.points, wave.points[1:]) if after != before]
+
+
+def test_train_logic_first_pair():
+    print("train: logic outputs of the reference model around the first pair")
+    frames, starts = decks.train_frames()
+    waves = decks.logic_waveforms(frames, 40000)
+    assert edges(waves["armed"]) == [8525]
+    assert edges(waves["en"])[:2] == [12525, 17525]
+    assert edges(waves["dir"])[:2] == [12525, 25575]
+    assert edges(waves["dac_rst"])[:2] == [12825, 17525]
+    assert edges(waves["code9"])[:2] == [12875, 17525]
+    assert edges(waves["short"])[:3] == [8575, 12575, 38575]
+    assert all(edges(waves[f"code{bit}"]) == [] for bit in range(9))
+    assert starts[0] == 12400
+
+
+def test_train_phases_follow_the_frames():
+    print("train: each pair's phases last 5 us and 4.95 us at EN, with the short after the guard")
+    frames, starts = decks.train_frames()
+    waves = decks.logic_waveforms(frames, decks.frame_end_ns(frames[-1]) + 1000)
+    enable = edges(waves["en"])
+    assert len(enable) == 4 * decks.TRAIN_PAIRS
+    for pair in range(decks.TRAIN_PAIRS):
+        first_on, first_off, second_on, second_off = enable[4 * pair:4 * pair + 4]
+        assert first_off - first_on == decks.TRAIN_FIRST_NS
+        assert second_off - second_on == decks.TRAIN_SECOND_NS
+        assert second_on - first_off == decks.ELECTRODE_GUARD_NS
+        assert first_on - starts[pair] == 125
+    shorts = edges(waves["short"])
+    assert len(shorts) == 2 * decks.TRAIN_PAIRS
+    assert [rise - fall for fall, rise in zip(enable[3::4], shorts[2::2])] == [8050] * (decks.TRAIN_PAIRS - 1)
+    assert [load - rise for rise, load in zip(shorts[2::2], enable[4::4])] == [decks.TRAIN_SHORT_NS] * (decks.TRAIN_PAIRS - 1)
+
+
+def test_pin_edge_on_a_clock_edge_fails():
+    print("train: a pin edge that crosses at a clock edge has no certain cycle and must fail")
+    frames = [decks.Frame(8975 - 1, decks.word(1, 1, 512))]
+    with pytest.raises(ValueError, match="races the clock edge"):
+        decks.logic_waveforms(frames, 20000)
+
+
+def test_logic_waveforms_without_frames_only_arm():
+    print("train: with no frame the logic only arms and shorts the electrode")
+    waves = decks.logic_waveforms([], 10000)
+    assert edges(waves["armed"]) == [8525] and edges(waves["short"]) == [8575]
+    assert all(edges(waves[name]) == [] for name in decks.LOGIC_OUTPUTS if name not in ("armed", "short"))
+
+
+def test_train_deck_drives_the_logic_outputs():
+    print("train: no controller, every logic output behind 50 ohm and 2 pF, 50 ns steps")
+    deck = decks.train_deck()
+    assert "ctrl.inc" not in deck and "xctrl" not in deck and "reltol" not in deck
+    for name in decks.LOGIC_OUTPUTS:
+        assert f"r{name} {name}_src {name} 50\nc{name} {name} 0 2p" in deck
+    assert ".tran 10n 151.6u 0 50n" in deck
+    assert deck.count("print layer_pair") == decks.TRAIN_PAIRS and "print vmin_v" in deck
