@@ -139,5 +139,5 @@ def test_train_deck_drives_the_logic_outputs():
     assert "ctrl.inc" not in deck and "xctrl" not in deck and "reltol" not in deck
     for name in decks.LOGIC_OUTPUTS:
         assert f"r{name} {name}_src {name} 50\nc{name} {name} 0 2p" in deck
-    assert ".tran 10n 151.6u 0 50n" in deck
+    assert ".tran 10n 151.6u 0 50n" in deck and f".options method=gear trtol={decks.TRAIN_TRTOL}" in deck
     assert deck.count("print layer_pair") == decks.TRAIN_PAIRS and "print vmin_v" in deck
