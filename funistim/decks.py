@@ -719,7 +719,7 @@ CLOCK_FIRST_NS = 25.0
 # Pin edges nearer a clock edge than this have no certain cycle
 CLOCK_MARGIN_NS = 5.0
 LOGIC_OUTPUTS = [f"code{bit}" for bit in range(10)] + ["dac_rst", "en", "dir", "armed", "short"]
-TRAIN_STEP_LIMIT = "50n"
+TRAIN_STEP_LIMIT = "200n"
 TRAIN_TRTOL = 200
 
 
@@ -801,8 +801,8 @@ def train_deck() -> str:
         "",
         "* Loosen the truncation error of the logic edges, which took most of the",
         "* steps. The layer voltages before each pair moved by under 0.05 mV and the",
-        "* phase currents by 0.12 uA against trtol=20 at tt, while the run took 153 s",
-        "* against 318 s.",
+        "* phase currents by 0.12 uA against trtol=20 and 50 ns steps at tt, while",
+        "* the run took 168 s against 318 s.",
         f".options method=gear trtol={TRAIN_TRTOL}",
         f".tran 10n {stop_us:g}u 0 {TRAIN_STEP_LIMIT}",
         "",

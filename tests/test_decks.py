@@ -115,8 +115,9 @@ def test_train_phases_follow_the_frames():
         assert first_on - starts[pair] == 125
     shorts = edges(waves["short"])
     assert len(shorts) == 2 * decks.TRAIN_PAIRS
-    assert [rise - fall for fall, rise in zip(enable[3::4], shorts[2::2])] == [8050] * (decks.TRAIN_PAIRS - 1)
-    assert [load - rise for rise, load in zip(shorts[2::2], enable[4::4])] == [decks.TRAIN_SHORT_NS] * (decks.TRAIN_PAIRS - 1)
+    later = decks.TRAIN_PAIRS - 1
+    assert [rise - fall for fall, rise in zip(enable[3::4], shorts[2::2])] == [8050] * later
+    assert [load - rise for rise, load in zip(shorts[2::2], enable[4::4])] == [decks.TRAIN_SHORT_NS] * later
 
 
 def test_pin_edge_on_a_clock_edge_fails():
@@ -134,10 +135,10 @@ def test_logic_waveforms_without_frames_only_arm():
 
 
 def test_train_deck_drives_the_logic_outputs():
-    print("train: no controller, every logic output behind 50 ohm and 2 pF, 50 ns steps")
+    print("train: no controller, every logic output behind 50 ohm and 2 pF, 200 ns steps")
     deck = decks.train_deck()
     assert "ctrl.inc" not in deck and "xctrl" not in deck and "reltol" not in deck
     for name in decks.LOGIC_OUTPUTS:
         assert f"r{name} {name}_src {name} 50\nc{name} {name} 0 2p" in deck
-    assert ".tran 10n 151.6u 0 50n" in deck and f".options method=gear trtol={decks.TRAIN_TRTOL}" in deck
+    assert ".tran 10n 151.6u 0 200n" in deck and f".options method=gear trtol={decks.TRAIN_TRTOL}" in deck
     assert deck.count("print layer_pair") == decks.TRAIN_PAIRS and "print vmin_v" in deck
