@@ -720,7 +720,7 @@ CLOCK_FIRST_NS = 25.0
 CLOCK_MARGIN_NS = 5.0
 LOGIC_OUTPUTS = [f"code{bit}" for bit in range(10)] + ["dac_rst", "en", "dir", "armed", "short"]
 TRAIN_STEP_LIMIT = "200n"
-TRAIN_TRTOL = 100
+TRAIN_TRTOL = 20
 
 
 def pin_level(wave: Waveform, time_ns: float) -> int:
@@ -800,9 +800,8 @@ def train_deck() -> str:
         "rfloat ELB 0 100meg",
         "",
         "* Loosen the truncation error of the logic edges, which took most of the",
-        "* steps. The layer voltages before each pair moved by under 0.03 mV against",
-        "* trtol=20 and 50 ns steps at tt, while the run took 177 s against 318 s.",
-        "* At trtol=200 the third pair's second phase lost its current at fast_hot.",
+        "* steps, as far as the dnl bench does. At trtol=200 the third pair's second",
+        "* phase lost its current at fast_hot, and 100 lies too near that.",
         f".options method=gear trtol={TRAIN_TRTOL}",
         f".tran 10n {stop_us:g}u 0 {TRAIN_STEP_LIMIT}",
         "",

@@ -212,7 +212,7 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | spi_flow | the stock OpenROAD flow of the logic on sky130_fd_sc_hd (`flow/run.sh`), with the worst setup and hold slack over the slow and fast libraries at a 5% derate, the routing, antenna and electrical violations, and the logic's power at typical |
 | ramp | VDD rising slowly from 1.4 to 3.4 V with VDDL and RST_N up, then a +FS phase, with its current and the lowest terminal voltage |
 | electrode | a 3.5 us and a 7 us pulse pair into 1 kohm in series with 3.3 nF (a polarisable electrode), with the double-layer voltage and the lowest terminal voltage of each |
-| train | five pulse pairs of +FS/2 for 5 us and -FS/2 for 4.95 us into the same electrode, with the idle short after each guard, and the double-layer voltage as each pair is loaded |
+| train | five pulse pairs of +FS/2 for 5 us and -FS/2 for 4.95 us into the same electrode, with the idle short after each guard, and the double-layer voltage as each pair is loaded. The logic outputs come from the logic's reference model (`funistim/ctrl_model.py`) clocked on the same frames, not from the co-simulation |
 | gate | bias and H-bridge with ARMED, bias_ok and vddl_ok high, through a first VDD ramp, returns after a fast and a slow fall, and dips to 0 V and 1 V, with the lowest VDD at which the gate opens |
 | model | DAC bit weights, V-I gain, offset, compliance and settling pole from block runs at 27 C and 5.0 V, the trim search on the Verilog-A model (`model/funistim.va`), its transfer over all 1024 codes, and the transistors at the model's trim code |
 | dac_weights | the DAC into the buffer, codes 0, each single bit, 511 and 1023, each after a reset as the logic makes it, with the 511 to 512 step and the bit weights |

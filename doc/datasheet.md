@@ -274,12 +274,12 @@ The electrode bench shows both sides of this condition with 1 kohm in series wit
 
 ![The drawn core, vi on the left and hbridge on the right](core_layout.png)
 
-The core (vi and hbridge) is drawn by a klayout.db script from the cell netlists with devices from Magic's generators. The output mirror's M2, M3 (16 units), M6 and their cascodes sit in a common-centroid row with dummies. Both cells are clean in Magic DRC, match the netlists in netgen LVS and are resimulated from their capacitance extraction in every whole-driver bench.
+The core (vi and hbridge) is drawn by a klayout.db script from the cell netlists with devices from Magic's generators. The output mirror's M2, M3 (16 units), M6 and their cascodes sit in a common-centroid row with dummies, with their 49 kohm source resistors in one row below them. Both cells are clean in Magic DRC, match the netlists in netgen LVS and are resimulated from their capacitance extraction in every whole-driver bench.
 
 | Block | Size | Area |
 |---|---|---|
-| vi | 258.9 x 587.0 um | 0.152 mm2 |
-| hbridge | 158.1 x 181.0 um | 0.029 mm2 |
+| vi | 258.9 x 810.6 um | 0.210 mm2 |
+| hbridge | 158.1 x 192.9 um | 0.030 mm2 |
 | funistim_ctrl (stock OpenROAD flow, sky130_fd_sc_hd) | 98.6 x 98.6 um | 0.010 mm2 |
 
 Bias, DAC and buffer are not drawn yet and are simulated from their schematics with estimated wire loads.

@@ -67,6 +67,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **The electrode kept each pulse's residual charge between pulses.** Between phases only the low switch of the last direction was closed, so a 1% shorter second phase left its charge on the double layer, and over five pairs of +FS/2 for 5 us and -FS/2 for 4.95 us the layer reached -7.2 (tt), -9.0 (slow_cold) and -9.6 mV (fast_hot) before the last pair (train bench with SHORT held low, extracted core). The logic now raises SHORT once a phase has ended and its guard has run, while it is idle, and the bridge closes both low switches while SHORT and arm_ok are high. SHORT falls one clock after EN rises, so DIR reaches the low-side latch first (it flips 17 ns after DIR at slow_cold, and SHORT is released at 50 ns), and the high side still waits until its own low switch alone is closed. With 4 us of short after each pair the layer reads -1.20, -1.28 and -1.55 mV before the last pair (train bench, extracted core).
 - **SHORT rose for one cycle on a load.** The cocotb bench's random traffic showed SHORT high in the same cycle as EN when a frame loaded a phase from idle. SHORT now rises only in a cycle that loads no frame, and the reference model and a test cover it.
 - **A parameter named `ln` failed the deck.** ngspice read it as the function ln() and stopped with an undefined parameter in the switch model. The parameter was renamed.
+- **The train bench took over five minutes a corner.** Through the SPI pins and the co-simulated logic, the five pairs took 10.8 minutes at tt at reltol 1e-4 (5.7 minutes at 1e-3), with about 800 time points at each phase start, 100 at each logic output edge and 14 at each SPI edge. The bench now drives CODE, DAC_RST, EN, DIR, ARMED and SHORT through 50 ohm and 2 pF with the edges of the logic's reference model clocked at 20 MHz on the same frames. Its phase lengths, DAC reset and code load match the co-simulation, its frame-driven edges come 23.5 ns later and ARMED 26.5 ns earlier. With 50 ns steps it took 7.3 minutes at tt, with trtol=20 318 s, and with trtol=100 and 200 ns steps 177 s, with the layer voltages within 0.03 mV of each other. At trtol=200 the third pair's second phase lost its current at fast_hot (+23.2 mV before the last pair), so the bench keeps trtol=20. bypass=1 read -3.9 mV against -1.09 mV in a short trial and was dropped.
 
 ## Bias
 
