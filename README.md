@@ -8,13 +8,13 @@ Funistim is a hard macro for a spinal-cord regeneration implant on SKY130. It is
   +-----v------+  CODE, DAC_RST  +---v-------------------------------+
   | ctrl (1.8V)|---[LS]--> DAC --> buffer --> vi: OTA1, M1, R1 = R2   |
   +-----+------+        ^VREF    |           OTA2, M2/M4, sense taps |
-        | EN, DIR, ARMED         |           M3/M5 (x16) ---+        |
+        | EN, DIR, ARMED, SHORT  |           M3/M5 (x16) ---+        |
         +----------------------->| hbridge: LS, BBM, 4 TG, dump |--> ELA, ELB
                                  +-----------------------------------+
   bias: beta multiplier with start-up, feeds buffer and OTAs, gives bias_ok and vddl_ok
 ```
 
-The DAC is a 10-bit split array on cap_mim_m3_1, reset and reloaded at every frame. A rail-to-rail buffer isolates the array. The V-I converter forces half of the buffer output across a trimmed res_high_po sense string (feed-forward voltage attenuation), and a 1:16 wide-swing cascode mirror copies the sense current to a transmission-gate H-bridge. The cells are hand-written SPICE in `cells/`, one block a file. The [datasheet](doc/datasheet.md) gives the pins, the frame and its timing, the operating conditions, the trim procedure and the conditions for polarisable electrodes.
+The DAC is a 10-bit split array on cap_mim_m3_1, reset and reloaded at every frame. A rail-to-rail buffer isolates the array. The V-I converter forces half of the buffer output across a trimmed res_high_po sense string (feed-forward voltage attenuation), and a 1:16 wide-swing cascode mirror with source resistors copies the sense current to a transmission-gate H-bridge, which shorts the electrode between pulses. The cells are hand-written SPICE in `cells/`, one block a file. The [datasheet](doc/datasheet.md) gives the pins, the frame and its timing, the operating conditions, the trim procedure and the conditions for polarisable electrodes.
 
 ## Results
 
