@@ -417,4 +417,6 @@ Review of the second landing
        decks take 19 ns steps, and the dnl and trim runs a looser
        truncation error where reltol sets the held values (see the design
        notes).
-     - CI time and each bench's run time printed by .ci/run
+     - CI time and each bench's run time printed by .ci/run. The CI run of
+       e52eab1 took 2557 s with the new benches and samples, so the CI time
+       stays on the pending list.

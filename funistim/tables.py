@@ -15,12 +15,13 @@ FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 EXTRACTED = {
     "function", "settle", "balance", "power", "startup", "startup_dropout", "startup_reset",
     "startup_short_dropout", "dnl", "offset", "vi_step", "vi_ac", "gate", "ramp", "electrode", "trim",
-    "compliance", "bridge",
+    "compliance", "bridge", "train", "startup_sag",
 }
 SOURCES = {
     "buffer_ac": "schematic",
     "droop": "schematic",
     "dac_weights": "schematic",
+    "vddl_trip": "schematic",
     "model": "model against extracted core",
     "sequencer": "RTL",
     "spi_tb": "RTL",
