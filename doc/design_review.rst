@@ -348,8 +348,8 @@ Review of the second landing
      - rows buffer_pm_mismatch (buffer_ac in 30 samples at tt, six input
        levels up to the DAC output at code 1023), buffer_swing and
        current_swing (peak to peak over the last microsecond of every held
-       code of the dnl bench, 30 samples at tt); .ci/run prints every
-       sample's time and any sample above twice its bench's median
+       code of the dnl bench, 30 samples at tt); .ci/run prints each
+       bench's run time and any sample above twice its bench's median
    * - G2
      - Code 512 lay -7.4 to +3.1 LSB off the line through codes 32 and 1023
        in the dnl bench's 30 samples at tt, following each sample's
