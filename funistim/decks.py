@@ -104,6 +104,15 @@ def pin_source(name: str, pwl: str) -> list[str]:
     return wrap(f"v{low} {low}_src 0 pwl({pwl})") + [f"r{low} {low}_src {name} 50"]
 
 
+def output_source(name: str, wave: Waveform) -> list[str]:
+    """A logic output driven through 50 ohm into 2 pF, a DC source where it never moves."""
+    if len(wave.points) == 1:
+        lines = [f"v{name} {name}_src 0 {'{vddl}' if wave.points[0][1] else '0'}"]
+    else:
+        lines = wrap(f"v{name} {name}_src 0 pwl({wave.pwl('{vddl}')})")
+    return lines + [f"r{name} {name}_src {name} 50", f"c{name} {name} 0 2p"]
+
+
 def stimulus_lines(frames: list[Frame], trim: int = 32, reset_ns: float = 500.0,
                    reset_pulses: tuple[tuple[float, float], ...] = ()) -> list[str]:
     """Reset and SPI pins, static trim code and the controller.
@@ -185,6 +194,22 @@ DEFAULT_TRTOL = (
     "* because the step limit already bounds the steps near every event.",
     "set xtrtol=7",
 )
+
+
+# Lowest terminal voltage, as .meas lines and inside a .control block
+LOWEST_TERMINAL_MEASURES = [
+    "* lowest terminal voltage",
+    ".meas tran vmin_ela min v(ELA)",
+    ".meas tran vmin_elb min v(ELB)",
+]
+LOWEST_TERMINAL_CONTROL = [
+    "meas tran vmin_ela min v(ELA)",
+    "meas tran vmin_elb min v(ELB)",
+    "let lowest = vector(2)",
+    "let lowest[0] = vmin_ela",
+    "let lowest[1] = vmin_elb",
+    "let vmin_v = vecmin(lowest)",
+]
 
 
 def sequence_deck(title: str, steps: list[Step], stop_us: float, extra: list[str],
@@ -284,10 +309,8 @@ def logic_output_lines(codes: list[int], hold_us: float, start_ns: float = 1000.
         ends.append(time)
     lines = []
     for index, wave in enumerate(bits):
-        lines += wrap(f"vcode{index} code{index}_src 0 pwl({wave.pwl('{vddl}')})")
-        lines += [f"rcode{index} code{index}_src code{index} 50", f"ccode{index} code{index} 0 2p"]
-    lines += wrap(f"vdac_rst dac_rst_src 0 pwl({reset.pwl('{vddl}')})")
-    lines += ["rdac_rst dac_rst_src dac_rst 50", "cdac_rst dac_rst 0 2p"]
+        lines += output_source(f"code{index}", wave)
+    lines += output_source("dac_rst", reset)
     return lines, ends
 
 
@@ -296,8 +319,7 @@ def dnl_deck() -> str:
     lines += ["", "* logic outputs: positive, middle trim, EN low at code 0"]
     enable = Waveform(0)
     code_lines, ends = logic_output_lines(DNL_CODES, DNL_HOLD_US, long_holds_us=DNL_LONG_HOLDS_US, enable=enable)
-    lines += wrap(f"ven en_src 0 pwl({enable.pwl('{vddl}')})")
-    lines += ["ren en_src en 50", "cen en 0 2p"] + ENABLE_LINES[1:] + trim_lines(32)
+    lines += output_source("en", enable) + ENABLE_LINES[1:] + trim_lines(32)
     lines += code_lines
     lines += [""] + DUT_LINES + ["", "* A 1 kohm electrode settles within the hold."] + electrode_lines("1k")
     lines += [
@@ -502,9 +524,7 @@ def cut_deck(cut: Cut) -> str:
         f".meas tran {cut.peak}_max max i(vprobe) from={start:g}u to={stop:g}u",
         f".meas tran {cut.peak}_min min i(vprobe) from={start:g}u to={stop:g}u",
         "",
-        "* lowest terminal voltage",
-        ".meas tran vmin_ela min v(ELA)",
-        ".meas tran vmin_elb min v(ELB)",
+        *LOWEST_TERMINAL_MEASURES,
         "",
     ]
     lines += run_lines(CUT_SAVES)
@@ -547,9 +567,7 @@ def sag_deck() -> str:
         "* current of the phase after the re-arm",
         f".meas tran i_after avg i(vprobe) from={after - WINDOW_US:g}u to={after:g}u",
         "",
-        "* lowest terminal voltage",
-        ".meas tran vmin_ela min v(ELA)",
-        ".meas tran vmin_elb min v(ELB)",
+        *LOWEST_TERMINAL_MEASURES,
         "",
     ]
     lines += run_lines(CUT_SAVES)
@@ -589,13 +607,8 @@ def ramp_deck() -> str:
             "",
             "* settled phase current and lowest terminal voltage",
             f"meas tran i_fs avg i(vprobe) from={stop - WINDOW_US:g}u to={stop:g}u",
-            "meas tran vmin_ela min v(ELA)",
-            "meas tran vmin_elb min v(ELB)",
             "let fs_ua = i_fs * 1e6",
-            "let lowest = vector(2)",
-            "let lowest[0] = vmin_ela",
-            "let lowest[1] = vmin_elb",
-            "let vmin_v = vecmin(lowest)",
+            *LOWEST_TERMINAL_CONTROL,
             "print fs_ua",
             "print vmin_v",
         )),
@@ -617,6 +630,16 @@ ELECTRODE_PAIRS = {
 }
 ELECTRODE_GUARD_NS = 8000 + 50
 ELECTRODE_STOP_US = 54.0
+
+
+POLARISABLE_LINES = [
+    "* electrode: series resistance, double layer, stray capacitance",
+    "vprobe ELA ela_load 0",
+    f"rseries ela_load layer {ELECTRODE_RS_OHM:g}",
+    f"clayer layer ELB {ELECTRODE_CDL_F:g}",
+    "cstray ela_load ELB 100p",
+    "rfloat ELB 0 100meg",
+]
 
 
 def electrode_steps() -> list[Step]:
@@ -644,12 +667,7 @@ def electrode_deck() -> str:
     lines += stimulus_lines(frames) + DUT_LINES
     lines += [
         "",
-        "* electrode: series resistance, double layer, stray capacitance",
-        "vprobe ELA ela_load 0",
-        f"rseries ela_load layer {ELECTRODE_RS_OHM:g}",
-        f"clayer layer ELB {ELECTRODE_CDL_F:g}",
-        "cstray ela_load ELB 100p",
-        "rfloat ELB 0 100meg",
+        *POLARISABLE_LINES,
         "",
         ".options method=gear",
         f".tran 10n {ELECTRODE_STOP_US:g}u 0 {COSIM_STEP_LIMIT}",
@@ -768,16 +786,8 @@ def logic_waveforms(frames: list[Frame], stop_ns: float, reset_ns: float = 500.0
 
 
 def logic_source_lines(waves: dict[str, Waveform]) -> list[str]:
-    """Logic outputs as sources behind 50 ohm and 2 pF, a DC source where one never moves."""
-    lines = []
-    for name in LOGIC_OUTPUTS:
-        wave = waves[name]
-        if len(wave.points) == 1:
-            lines.append(f"v{name} {name}_src 0 {'{vddl}' if wave.points[0][1] else '0'}")
-        else:
-            lines += wrap(f"v{name} {name}_src 0 pwl({wave.pwl('{vddl}')})")
-        lines += [f"r{name} {name}_src {name} 50", f"c{name} {name} 0 2p"]
-    return lines
+    """Logic outputs as sources behind 50 ohm and 2 pF."""
+    return [line for name in LOGIC_OUTPUTS for line in output_source(name, waves[name])]
 
 
 def train_deck() -> str:
@@ -792,12 +802,7 @@ def train_deck() -> str:
         "",
         *DUT_LINES,
         "",
-        "* electrode: series resistance, double layer, stray capacitance",
-        "vprobe ELA ela_load 0",
-        f"rseries ela_load layer {ELECTRODE_RS_OHM:g}",
-        f"clayer layer ELB {ELECTRODE_CDL_F:g}",
-        "cstray ela_load ELB 100p",
-        "rfloat ELB 0 100meg",
+        *POLARISABLE_LINES,
         "",
         "* Loosen the truncation error of the logic edges, which took most of the",
         "* steps, as far as the dnl bench does. At trtol=200 the third pair's second",
@@ -817,12 +822,7 @@ def train_deck() -> str:
     measures += [
         "",
         "* lowest terminal voltage",
-        "meas tran vmin_ela min v(ELA)",
-        "meas tran vmin_elb min v(ELB)",
-        "let lowest = vector(2)",
-        "let lowest[0] = vmin_ela",
-        "let lowest[1] = vmin_elb",
-        "let vmin_v = vecmin(lowest)",
+        *LOWEST_TERMINAL_CONTROL,
         "print vmin_v",
     ]
     lines += [

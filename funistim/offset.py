@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from funistim.measure import MeasureError, read_measures, require
+from funistim.measure import MeasureError, line_inl_lsb, read_measures, require
 
 LOW_CODE = 32
 HIGH_CODE = 1023
@@ -16,12 +16,7 @@ LOW_CODES = (1, 2, 3)
 
 def offset_lsb(low: float, high: float, low_code: int = LOW_CODE, high_code: int = HIGH_CODE) -> float:
     """Current at code 0 of the line through two held codes, in LSB of that line."""
-    if not 0 <= low_code < high_code:
-        raise MeasureError(f"codes {low_code} and {high_code} do not span a line")
-    lsb = (high - low) / (high_code - low_code)
-    if lsb <= 0:
-        raise MeasureError(f"code {high_code} does not give more current than code {low_code}")
-    return low / lsb - low_code
+    return -line_inl_lsb(low_code, low, high_code, high, 0, 0.0)
 
 
 def zero_current(*currents: float) -> float:

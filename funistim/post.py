@@ -21,10 +21,15 @@ from funistim.measure import (
 )
 
 
+def lowest_terminal(values: dict[str, float]) -> float:
+    """Lower of the two terminals' lowest voltages."""
+    return min(require(values, "vmin_ela"), require(values, "vmin_elb"))
+
+
 def function_figures(values: dict[str, float], folder: Path) -> list[str]:
     currents = [(step.name, step.expect, require(values, f"i_{step.name}")) for step in decks.FUNCTION_STEPS]
     full_scale = currents[0][2]
-    lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
+    lowest = lowest_terminal(values)
     errors = frame_errors(full_scale, currents[1:], lowest)
     lines = [f"frame error: {error}" for error in errors]
     lines += [f"fs_ua = {full_scale * 1e6:.4f}", f"vmin_v = {lowest:.4f}", f"errors = {len(errors)}"]
@@ -139,7 +144,7 @@ def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
     average = max(peak_average(times, electrode, begin * 1e-6, end * 1e-6, width) for begin, end in decks.STARTUP_RISE_US)
     lines.append(f"vdd_rise_ua = {average * 1e6:.4f}")
     lines.append(f"i_pulse_ua = {require(values, 'i_pulse') * 1e6:.4f}")
-    lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
+    lowest = lowest_terminal(values)
     lines.append(f"vmin_v = {lowest:.4f}")
     vref = max(abs(require(values, "vref_peak_max")), abs(require(values, "vref_peak_min")))
     lines.append(f"vref_peak_ma = {vref * 1e3:.4f}")
@@ -152,7 +157,7 @@ def startup_figures(values: dict[str, float], folder: Path) -> list[str]:
 def cut_figures(cut: decks.Cut):
     def figures(values: dict[str, float], folder: Path) -> list[str]:
         peak = max(abs(require(values, f"{cut.peak}_max")), abs(require(values, f"{cut.peak}_min")))
-        lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
+        lowest = lowest_terminal(values)
         return [
             f"{cut.peak}_ua = {peak * 1e6:.4f}",
             f"i_pulse_ua = {require(values, 'i_pulse') * 1e6:.4f}",
@@ -163,7 +168,7 @@ def cut_figures(cut: decks.Cut):
 
 def sag_figures(values: dict[str, float], folder: Path) -> list[str]:
     peak = max(abs(require(values, "peak_sag_max")), abs(require(values, "peak_sag_min")))
-    lowest = min(require(values, "vmin_ela"), require(values, "vmin_elb"))
+    lowest = lowest_terminal(values)
     return [
         f"i_pulse_ua = {require(values, 'i_pulse') * 1e6:.4f}",
         f"sag_ua = {abs(require(values, 'i_sag')) * 1e6:.4f}",
