@@ -64,7 +64,7 @@ foreach c 16 512 1023
     reset
     ac dec 20 10 200meg
     let il = -i(vinj2)
-    let ti = -(1 - il)/il
+    let ti = (1 - il)/il
     let tv = {$pv}.tv
     let tl = (tv*ti - 1)/(tv + ti + 2)
     let tdb = db(tl)
@@ -110,7 +110,7 @@ foreach c 16 512 1023
   reset
   ac dec 20 10 200meg
   let il = -i(vinj1)
-  let ti = -(1 - il)/il
+  let ti = (1 - il)/il
   let tv = {$pv}.tv
   let tl = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(tl)
