@@ -19,9 +19,10 @@ vt5 trim5 0 {vddl*(floor(trim/32)-2*floor(trim/64))}
 
 x1 vdd vddl 0 ib_vi in trim0 trim1 trim2 trim3 trim4 trim5 iout tap fb2 att fb1 vi
 
-* Each loop is broken where a low-impedance node (the tap tree output, the top of R1)
-* drives an amplifier gate, which the top level ties together. Both voltage and current
-* are injected there and combined after Middlebrook, so the result holds at any impedance ratio.
+* Each loop is broken where the tap tree output or the top of R1 drives an amplifier
+* gate, which the top level ties together. Voltage and current are injected there in
+* separate runs, and funistim.loop combines them after Middlebrook, because neither
+* node has a source impedance far below its load.
 vinj2 fb2 tap dc 0 ac {av2}
 iinj2 0 tap dc 0 ac {ai2}
 vinj1 fb1 att dc 0 ac {av1}
@@ -43,96 +44,53 @@ rel elx elb 15k
 cel elx elb 100p
 
 .control
-set worst2 = 999
-set worst1 = 999
-set ugf2 = -1
+set wr_singlescale
 set ok = 1
 
-* sense loop at the corner codes and trims
-foreach c 16 512 1023
+* loops at each code and trim, one run per injection
+foreach c 16 64 128 256 512 1023
   foreach t 0 32 63
     alterparam code = $c
     alterparam trim = $t
+
+    * sense loop, broken between tap and fb2
     alterparam av2 = 1
-    alterparam ai2 = 0
     reset
-    ac dec 20 10 200meg
-    let tv = -v(tap)/v(fb2)
-    set pv = $curplot
+    ac dec 20 100 200meg
+    wrdata sense_c{$c}_t{$t}_v.dat v(tap) v(fb2)
     alterparam av2 = 0
     alterparam ai2 = 1
     reset
-    ac dec 20 10 200meg
+    ac dec 20 100 200meg
     let il = -i(vinj2)
-    let ti = (1 - il)/il
-    let tv = {$pv}.tv
-    let tl = (tv*ti - 1)/(tv + ti + 2)
-    let tdb = db(tl)
-    let tph = 180/pi*cph(tl)
-    let ugf = -1
-    let ph = -999
-    meas ac ugf when tdb=0 fall=1
-    meas ac ph find tph at=ugf
-    let pm = 180 + ph
-    echo sense loop code $c trim $t: ugf $&ugf Hz, phase margin $&pm deg
-    if ugf < 0
-      set ok = 0
-    end
-    if ph < -900
-      set ok = 0
-    end
-    if pm < $worst2
-      set worst2 = "$&pm"
-    end
-    if $c = 1023
-      if $t = 32
-        let ugfm = ugf/1e6
-        set ugf2 = "$&ugfm"
-      end
-    end
-  end
-end
-alterparam av2 = 0
-alterparam ai2 = 0
+    wrdata sense_c{$c}_t{$t}_i.dat il
+    alterparam ai2 = 0
 
-* attenuator loop
-foreach c 16 512 1023
-  alterparam code = $c
-  alterparam trim = 32
-  alterparam av1 = 1
-  alterparam ai1 = 0
-  reset
-  ac dec 20 10 200meg
-  let tv = -v(att)/v(fb1)
-  set pv = $curplot
-  alterparam av1 = 0
-  alterparam ai1 = 1
-  reset
-  ac dec 20 10 200meg
-  let il = -i(vinj1)
-  let ti = (1 - il)/il
-  let tv = {$pv}.tv
-  let tl = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(tl)
-  let tph = 180/pi*cph(tl)
-  let ugf = -1
-  let ph = -999
-  meas ac ugf when tdb=0 fall=1
-  meas ac ph find tph at=ugf
-  let pm = 180 + ph
-  echo attenuator loop code $c: ugf $&ugf Hz, phase margin $&pm deg
-  if ugf < 0
-    set ok = 0
-  end
-  if ph < -900
-    set ok = 0
-  end
-  if pm < $worst1
-    set worst1 = "$&pm"
+    * attenuator loop, broken between att and fb1
+    * The trim moved it by less than a degree at tt, so it runs at the middle trim
+    * at every code and at every trim at half scale.
+    set att = 0
+    if $t = 32
+      set att = 1
+    end
+    if $c = 512
+      set att = 1
+    end
+    if $att = 1
+      alterparam av1 = 1
+      reset
+      ac dec 20 100 200meg
+      wrdata att_c{$c}_t{$t}_v.dat v(att) v(fb1)
+      alterparam av1 = 0
+      alterparam ai1 = 1
+      reset
+      ac dec 20 100 200meg
+      let il = -i(vinj1)
+      wrdata att_c{$c}_t{$t}_i.dat il
+      alterparam ai1 = 0
+    end
   end
 end
-alterparam av1 = 0
-alterparam ai1 = 0
 
 * output resistance at full scale from a 10 Hz test voltage in series with the load
 alterparam code = 1023
@@ -150,18 +108,10 @@ set rout_mohm = "$&rout"
 
 * check that the bridge is closed
 op
-let iel = v(elx, elb)/15k
-echo electrode current at full scale $&iel A
-if iel < 100e-6
-  set ok = 0
-end
+let iel = v(elx, elb)/15k*1e6
+echo iel_ua = $&iel
 if $ok = 1
-  echo pm_deg = $worst2
-  echo att_pm_deg = $worst1
-  echo ugf_mhz = $ugf2
   echo rout_mohm = $rout_mohm
-else
-  echo a measurement failed, no figures printed
 end
 .endc
 .end

@@ -115,14 +115,25 @@ def number(value: float) -> str:
     return f"{value:.2g}"
 
 
-def corner_cells(entries: list[tuple[str, float]]) -> list[str]:
+def worst(found: list[float], row: dict) -> str:
+    """The figure nearest its bound among a corner's supplies and temperatures."""
+    if len(found) == 1:
+        return number(found[0])
+    if row.get("min") is not None and row.get("max") is None:
+        return f"{number(min(found))} (worst of {len(found)})"
+    if row.get("max") is not None and row.get("min") is None:
+        return f"{number(max(found))} (worst of {len(found)})"
+    return f"{number(min(found))} to {number(max(found))} ({len(found)} points)"
+
+
+def corner_cells(entries: list[tuple[str, float]], row: dict | None = None) -> list[str]:
     samples = [value for where, value in entries if " sample " in where]
     if samples:
         return [f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)", "", ""]
     cells = []
     for corner in CORNERS:
         found = [value for where, value in entries if where.split(" ")[0] == corner]
-        cells.append(number(found[0]) if found else "")
+        cells.append(worst(found, row or {}) if found else "")
     return cells
 
 
@@ -134,7 +145,7 @@ def table(rows: list[dict], values: dict, status: dict) -> list[str]:
     for row in rows:
         name = row["name"]
         entries = values.get(name, [])
-        cells = corner_cells(entries) if entries else ["not measured", "", ""]
+        cells = corner_cells(entries, row) if entries else ["not measured", "", ""]
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {source(row['figure'])} "
                      f"| {status.get(name, 'not judged')} |")
     lines += ["", "| Row | Figure | Condition |", "|---|---|---|"]

@@ -31,6 +31,15 @@ def test_corners_keep_their_columns_in_any_order():
     assert corner_cells([("slow_cold", 2.0)]) == ["", "2", ""]
 
 
+def test_crossings_give_the_worst_of_each_corner_in_any_order():
+    entries = [("tt vdd=4.5 temp=-20", 58.0), ("tt vdd=5.5 temp=85", 56.5), ("fast_hot vdd=4.5 temp=85", 61.0)]
+    floor = {"min": 55}
+    assert corner_cells(entries, floor) == ["56.50 (worst of 2)", "", "61.00"]
+    assert corner_cells(list(reversed(entries)), floor) == ["56.50 (worst of 2)", "", "61.00"]
+    assert corner_cells(entries, {"max": 60})[0] == "58.00 (worst of 2)"
+    assert corner_cells(entries, {"min": 50, "max": 60})[0] == "56.50 to 58.00 (2 points)"
+
+
 def test_samples_give_their_range_in_any_order():
     entries = [("tt sample 2", 0.5), ("tt sample 1", -0.25), ("tt sample 3", 0.125)]
     assert corner_cells(entries)[0] == "-0.25 to 0.5 (3 samples)"

@@ -155,6 +155,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **Mid-scale linearity under mismatch.** In the dnl bench's 30 samples at tt, codes 128 to 768 lay -4.20 to +3.90 LSB off the line through codes 32 and 1023, with 10 samples outside 2 LSB (signoff sim on 6e57280, extracted core), and code 512 had lain -7.4 to +3.1 LSB in the earlier review. The threshold mismatch of the single sense unit xm2 against the sixteen units of xm3 changed the mirror ratio by a fraction that grew as the overdrive fell with the code, so neither the offset nor the trim took it out. Every mirror unit (xm2, xm3, xm6, xm10) now has a 49 kohm res_high_po source resistor, 0.6 V at full scale, and is 4 um long instead of 2 um. The mismatch then moves the output by a nearly constant current, which the line through codes 32 and 1023 takes as offset. On a block bench (vi, bias and bridge, seven codes into 1 kohm, 30 samples at tt, extracted) the standard deviation of the INL at code 256 went from 1.14 LSB with 24 kohm and 2 um units to 0.64 LSB with 49 kohm and 0.43 LSB with 4 um units, while 1 um units of twice the width gave 1.35 LSB. In the dnl bench's 30 samples at tt the INL of codes 128 to 768 now lies within -1.34 and +1.52 LSB, the offset within -2.51 and +2.65 LSB and the 511 to 512 step within -0.21 and +0.16 LSB (signoff sim on a0047f0, extracted core), with every sample between 109 and 169 s.
 - **The degenerated mirror settled too slowly at slow_cold.** `pg` now travels about 1.65 V from idle to full scale, and the settle bench read 2.06 us at slow_cold after extraction, with the tap 0.5 V behind `h` and 30% overshoot in the loop. The 2 pF on `pg` (xcg2a, xcg2b) was removed, since the gates of the 4 um units now set the pole at code 16, and each unit sits in a well at its own source. This gave 1.51 (tt), 1.77 (slow_cold) and 1.23 us (fast_hot). At slow_cold, 1 pF left on `pg` gave 1.81 us, 3 um units with their wells at VDD 1.84 us, and 2 um units 1.66 us. The wells at the sources raised the block bench's INL deviation at code 256 from 0.43 to 0.55 LSB, because the body effect had added to the degeneration, and vi_pm fell from 78.7 to 64.1 deg (code 16, tt).
 - **The output cascode runs short of headroom at fast_hot and 4.5 V before trim.** xm9's resistor also carries the 10 uA floor current, so vc sits about 0.25 V lower than needed at fast_hot. At 4.5 V with the untrimmed 224 uA into 15 kohm the output cascode keeps only about 0.11 V, and the output resistance that vi_ac prints there falls from 4.9 to 0.078 Mohm. After trim the full scale is 200 uA and compliance reads 0.030 (tt), 0.106 (slow_cold) and 0.040% (fast_hot). A well at xm9's source gave 0.052 Mohm and was not kept.
+- **The V-I loop bench read 14 to 32 degrees high.** vi_ac combined its voltage and current injections with the current ratio inverted, -(1 - il)/il in place of (1 - il)/il, where il is the share of the injected current that flows into the amplifier input. The result equals the loop gain only where the node that closes the loop has a source impedance far below its load, and neither break has one (`tap` is fed through six tree switches into OTA2's 40 by 10 um pair and the replica capacitor). The inverted sign read 64.1 (tt), 64.6 (slow_cold) and 76.3 degrees (fast_hot) for the sense loop and 69.1 degrees for the attenuator loop at fast_hot and 4.5 V, against 42.8, 42.8, 43.6 and 36.7 degrees with the correct sign from the same AC runs (vi_ac, extracted core). The deck now writes each injection run to a file, and funistim/loop.py combines them. Its tests hold it to a two-pole loop loaded at the break (28.0 degrees at 2.33 MHz by its transfer function), where the voltage ratio alone, which an inverted current ratio approaches at a light load, reads more than 5 degrees high, and an inverted current fails. The bench now runs codes 16, 64, 128, 256, 512 and 1023, because the worst sense-loop point at tt lay between the earlier codes (39.3 degrees at code 64 and trim 0).
 
 ## Layout
 
