@@ -8,7 +8,12 @@
 xb0 ib ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 0.3 V overdrive at 10 uA
 xb1 nb ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit of xb0
 xb2 nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.25 V overdrive at 10 uA
-xb3 nc ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit of xb0
+xb3 hc1 ib VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit of xb0
+xb9_0 hc1 rb9_0 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 61 kohm in five units, hc1 sits 0.6 V above nc
+xb9_1 rb9_0 rb9_1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xb9_2 rb9_1 rb9_2 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xb9_3 rb9_2 rb9_3 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xb9_4 rb9_3 nc VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 xb4 nc nc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long diode, keeps the folding sinks saturated
 xb5 pc nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit of xb2
 xb6 pc pc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a quarter of xb0, one overdrive below ib
@@ -18,7 +23,10 @@ xrb8a db8 rb8 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ as the sink resisto
 xrb8b rb8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * attenuator
-xota1 VDD VSS ib nb nd pc nc pc fb1 in g1 fold1 ota_rr
+* The stacked cascodes of OTA1 take their gate from hc1, not from pc. pc follows VDD down,
+* and at 4.5 V it put the folding cascodes in triode, which set a pole pair near the
+* crossover through fold1.
+xota1 VDD VSS ib nb nd pc nc hc1 fb1 in g1 fold1 ota_rr
 xm1 att g1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 38 uA at full scale with 1.2 V to spare
 xbleed att nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA, keeps xm1 conducting at low codes
 xcc1 fold1 att sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF into the folding node, margin at mid codes and 4.5 V after extraction
