@@ -43,27 +43,46 @@ xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense loop amplifier
 xota2 VDD VSS ib nd pc nc pc fb2 h pg fold ota_p
-xcc2a fold comp sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14 $ 2 pF in two, Miller capacitor on the replica, so the string carries none of its current
-xcc2b fold comp sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
-xcl2 comp tap sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pF, the replica supplies the charging current of OTA2's input pair, so the tap keeps up with the output on a phase start
+xcc2a fold comp sky130_fd_pr__cap_mim_m3_1 w=19.17 l=19.17 $ 1.5 pF in two, Miller capacitor on the replica, so the string carries none of its current, the full-scale crossover of the old 2 pF with four units
+xcc2b fold comp sky130_fd_pr__cap_mim_m3_1 w=19.17 l=19.17
+xcl2 comp tap sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, leads the pole of the string into OTA2's input pair, and supplies that pair's charge on a phase start
 * pg has no capacitor of its own. The gates of the 4 um mirror units set its pole at
 * code 16, and a larger pg capacitance would slow the step to full scale.
 
 * compensation replica
-* Four M2 units into 36.6 kohm give about the voltage of the string at a quarter of its
-* impedance. The Miller loop around them splits the poles without a path from fold into the
-* string, and the output mirror never copies the capacitor's charging current.
-xm10_0 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ unit of xm2, no cascode, its current reaches no output
-xm10_1 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm10_2 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm10_3 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* Twelve M2 units into 16.3 kohm give 1.24 to 1.86 times the tap voltage at a twelfth of the
+* string impedance. The Miller loop around them splits the poles without a path from fold into
+* the string, and the output mirror never copies the capacitor's charging current. Because
+* `comp` stays above the tap at every trim, xcl2 leads the pole of the string into OTA2's
+* input pair at trim 0 as well.
+xm10_0 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ the W/L of xm2 at a quarter of its gate, so pg carries less, no cascode, its current reaches no output
+xm10_1 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_2 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_3 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_4 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_5 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_6 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_7 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_8 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_9 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_10 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm10_11 comp pg s10 s10 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xrs10_0 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2 $ unit of xrs2
 xrs10_1 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
 xrs10_2 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
 xrs10_3 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
-xrc0 comp rc0 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12.2 kohm unit, three in series
-xrc1 rc0 rc1 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
-xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrs10_4 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_5 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_6 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_7 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_8 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_9 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_10 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrs10_11 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=212.2
+xrc0 comp rc0 VSS sky130_fd_pr__res_high_po w=1.41 l=53.05 $ 12.2 kohm unit, in series with three in parallel
+xrc1 rc0 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrc2 rc0 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
+xrc3 rc0 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.05
 
 * sense and output mirror
 * Each unit has a 49 kohm source resistor, and the xm3 units share one source node.
