@@ -420,3 +420,14 @@ Review of the second landing
      - CI time and each bench's run time printed by .ci/run. The CI run of
        e52eab1 took 2557 s with the new benches and samples, so the CI time
        stays on the pending list.
+   * - G8
+     - vi_ac inverted its current ratio, so both V-I loops read high.
+     - serious
+     - Correct sign, tested on a loaded loop. Stronger replica and tap lead,
+       OTA1 cascodes biased from nc.
+     - vi_ac rows at every corner and crossing
+   * - G9
+     - The datasheet overstated the VDDL detector and a VDD loss.
+     - minor
+     - Both statements corrected.
+     - startup_vmin condition, datasheet

@@ -106,7 +106,7 @@ The table below comes from `signoff run signoff/funistim.toml` in `.ci/run` on a
 | buffer_pm_mismatch | buffer_ac.pm_deg | buffer loop phase margin in each of 30 fixed-seed mismatch samples, worst of six input levels from 0.05 V to 3.3 V including 3.272 V (the DAC output at code 1023), electrode load |
 | sequencer | sequencer.failures | failed checks of the sequencer testbench: guard after any bridge opening, reset while VDDL is absent |
 | electrode_vmin | electrode.vmin_inside_v | lowest terminal voltage through a +FS, reversal, -FS pulse pair of 3.5 us phases into 1 kohm in series with 3.3 nF (parallel 100 pF), which leaves about 0.2 V on the double layer and so meets the datasheet's condition I*T/Cdl <= 0.3 V. A -FS, reversal, +FS pair with 7 us phases, outside the condition, is printed as electrode.vmin_outside_v. |
-| startup_vmin | startup.vmin_v | lowest electrode terminal voltage while VDD rises with VDDL held off and through a VDD cycle that cuts a +FS phase short, VDDL present |
+| startup_vmin | startup.vmin_v | lowest electrode terminal voltage while VDD rises with VDDL held off and through a VDD cycle (10 us fall) that cuts a +FS phase short, VDDL present |
 | startup_dropout_vmin | startup_dropout.vmin_v | lowest electrode terminal voltage when a 10 us VDDL dropout cuts a +FS phase short, through the re-arm that follows |
 | startup_reset_vmin | startup_reset.vmin_v | lowest electrode terminal voltage when a 1 us RST_N pulse cuts a +FS phase short, through the re-arm that follows |
 | startup_short_dropout_vmin | startup_short_dropout.vmin_v | lowest electrode terminal voltage when a 1 us VDDL dropout cuts a +FS phase short, through the re-arm that follows |

@@ -53,7 +53,7 @@ A frame is loaded when CS_N rises after exactly 16 SCLK rising edges. A frame wi
 | Phase timeout | a phase ends 19,990 CLK cycles after it started, so no phase lasts longer than 999.5 us even if its next frame is lost |
 | Idle short | both low switches close once the guard interval after a phase has run, while no phase is active, and open one CLK cycle after EN rises for the next phase |
 
-A phase that reverses DIR, and any phase that closes the pair opposite to the last one, opens the bridge first and waits for the guard interval before the new pair closes. The electrode of 15 kohm parallel 100 pF discharges in that time. A frame with EN = 0 opens the bridge at once. A reset, VDDL below its detector's trip and a VDD loss also open it, and the bridge stays blocked until VDD has passed its level detector (above 2 V at every corner) and ARMED has been seen low and high again.
+A phase that reverses DIR, and any phase that closes the pair opposite to the last one, opens the bridge first and waits for the guard interval before the new pair closes. The electrode of 15 kohm parallel 100 pF discharges in that time. A frame with EN = 0 opens the bridge at once. A reset, VDDL below its detector's trip and a VDD loss also open it, and the bridge stays blocked until VDD has passed its level detector (above 2 V at every corner) and ARMED has been seen low and high again. A VDD fall of 1 us in a +FS phase takes the far terminal below -0.3 V.
 
 A frame with EN = 1 and CODE = 0 starts or continues a phase in its direction, with the same guard and timeout as any other code, but the logic holds its EN output low until a frame brings a nonzero code. The high switches stay open and the dump takes the mirror current, so the electrode carries no current at code 0 whatever the V-I converter's offset. The offset bench prints the dumped current as offset.mirror_zero_ua. Codes 1 and above are not gated and carry the converter's offset (offset row), so the lowest codes depend on each part's offset. Without mismatch they give the following (offset bench, extracted core, signoff sim on a0047f0), against 0.195, 0.39 and 0.59 uA of an ideal transfer at 200 uA full scale.
 
@@ -77,7 +77,7 @@ Code 1 lies in the converter's dead zone at tt and slow_cold, while at fast_hot 
 | Electrode | up to 15 kohm parallel 100 pF, or a polarisable electrode within the condition below |
 | Phase length | at most 1 ms |
 
-The VDDL detector opens the bridge and holds the logic in reset below about 1.39 V and releases them above about 1.44 V (tt, rows vddl_rise and vddl_fall give every corner), so the logic never drives the bridge below the 1.62 V at which it is timed.
+The VDDL detector opens the bridge and holds the logic in reset below about 1.39 V and releases them above about 1.44 V (tt, rows vddl_rise and vddl_fall give every corner). Between 1.62 V and the falling trip the logic still drives the bridge, below the supply at which it is timed.
 
 ## Electrical characteristics
 
@@ -169,7 +169,7 @@ The table holds every row of the specification and the project's own rows, with 
 | buffer_pm_mismatch | buffer_ac.pm_deg | buffer loop phase margin in each of 30 fixed-seed mismatch samples, worst of six input levels from 0.05 V to 3.3 V including 3.272 V (the DAC output at code 1023), electrode load |
 | sequencer | sequencer.failures | failed checks of the sequencer testbench: guard after any bridge opening, reset while VDDL is absent |
 | electrode_vmin | electrode.vmin_inside_v | lowest terminal voltage through a +FS, reversal, -FS pulse pair of 3.5 us phases into 1 kohm in series with 3.3 nF (parallel 100 pF), which leaves about 0.2 V on the double layer and so meets the datasheet's condition I*T/Cdl <= 0.3 V. A -FS, reversal, +FS pair with 7 us phases, outside the condition, is printed as electrode.vmin_outside_v. |
-| startup_vmin | startup.vmin_v | lowest electrode terminal voltage while VDD rises with VDDL held off and through a VDD cycle that cuts a +FS phase short, VDDL present |
+| startup_vmin | startup.vmin_v | lowest electrode terminal voltage while VDD rises with VDDL held off and through a VDD cycle (10 us fall) that cuts a +FS phase short, VDDL present |
 | startup_dropout_vmin | startup_dropout.vmin_v | lowest electrode terminal voltage when a 10 us VDDL dropout cuts a +FS phase short, through the re-arm that follows |
 | startup_reset_vmin | startup_reset.vmin_v | lowest electrode terminal voltage when a 1 us RST_N pulse cuts a +FS phase short, through the re-arm that follows |
 | startup_short_dropout_vmin | startup_short_dropout.vmin_v | lowest electrode terminal voltage when a 1 us VDDL dropout cuts a +FS phase short, through the re-arm that follows |
