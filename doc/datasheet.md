@@ -304,7 +304,7 @@ The core (vi and hbridge) is drawn by a klayout.db script from the cell netlists
 
 | Block | Size | Area |
 |---|---|---|
-| vi | 258.9 x 810.6 um | 0.210 mm2 |
+| vi | 258.9 x 851.2 um | 0.220 mm2 |
 | hbridge | 158.1 x 192.9 um | 0.030 mm2 |
 | funistim_ctrl (stock OpenROAD flow, sky130_fd_sc_hd) | 98.6 x 98.6 um | 0.010 mm2 |
 

@@ -156,6 +156,7 @@ The gate bench drives ARMED, bias_ok and vddl_ok high, so that only the VDD leve
 - **The degenerated mirror settled too slowly at slow_cold.** `pg` now travels about 1.65 V from idle to full scale, and the settle bench read 2.06 us at slow_cold after extraction, with the tap 0.5 V behind `h` and 30% overshoot in the loop. The 2 pF on `pg` (xcg2a, xcg2b) was removed, since the gates of the 4 um units now set the pole at code 16, and each unit sits in a well at its own source. This gave 1.51 (tt), 1.77 (slow_cold) and 1.23 us (fast_hot). At slow_cold, 1 pF left on `pg` gave 1.81 us, 3 um units with their wells at VDD 1.84 us, and 2 um units 1.66 us. The wells at the sources raised the block bench's INL deviation at code 256 from 0.43 to 0.55 LSB, because the body effect had added to the degeneration, and vi_pm fell from 78.7 to 64.1 deg (code 16, tt).
 - **The output cascode runs short of headroom at fast_hot and 4.5 V before trim.** xm9's resistor also carries the 10 uA floor current, so vc sits about 0.25 V lower than needed at fast_hot. At 4.5 V with the untrimmed 224 uA into 15 kohm the output cascode keeps only about 0.11 V, and the output resistance that vi_ac prints there falls from 4.9 to 0.078 Mohm. After trim the full scale is 200 uA and compliance reads 0.030 (tt), 0.106 (slow_cold) and 0.040% (fast_hot). A well at xm9's source gave 0.052 Mohm and was not kept.
 - **The V-I loop bench read 14 to 32 degrees high.** vi_ac combined its voltage and current injections with the current ratio inverted, -(1 - il)/il in place of (1 - il)/il, where il is the share of the injected current that flows into the amplifier input. The result equals the loop gain only where the node that closes the loop has a source impedance far below its load, and neither break has one (`tap` is fed through six tree switches into OTA2's 40 by 10 um pair and the replica capacitor). The inverted sign read 64.1 (tt), 64.6 (slow_cold) and 76.3 degrees (fast_hot) for the sense loop and 69.1 degrees for the attenuator loop at fast_hot and 4.5 V, against 42.8, 42.8, 43.6 and 36.7 degrees with the correct sign from the same AC runs (vi_ac, extracted core). The deck now writes each injection run to a file, and funistim/loop.py combines them. Its tests hold it to a two-pole loop loaded at the break (28.0 degrees at 2.33 MHz by its transfer function), where the voltage ratio alone, which an inverted current ratio approaches at a light load, reads more than 5 degrees high, and an inverted current fails. The bench now runs codes 16, 64, 128, 256, 512 and 1023, because the worst sense-loop point at tt lay between the earlier codes (39.3 degrees at code 64 and trim 0).
+- **The sense loop's margin was set by the string below the tap, not by the tree.** With the corrected bench the sense loop had 42.8 degrees at tt, and codes 64 to 124 were worse at 39 to 41 degrees. The schematic gave about the same (40 degrees at code 124, trim 0), so extraction was not the main cause. OTA2's input pair puts about 0.8 pF on the tap, and the string below the tap (105 to 157 kohm) sets that pole, against about 8 kohm for the six tree switches, so trim 0, which selects t63, was worst. xcl2 held the pole up (without it the schematic margin fell to 32 degrees), but its zero works only while `comp` sits above the tap, and the four-unit replica into 36.6 kohm put `comp` at 0.93 times the tap at trim 0. At low codes the replica loop also had a gain of about 1, so the poles did not split. Twelve replica units of W = 12 um, L = 2 um into 16.3 kohm put `comp` at 1.24 to 1.86 times the tap at every trim and raised the schematic's worst margin from 40 to 63 degrees. xcl2 at 1 pF in place of 0.5 pF added 6 to 10 degrees at codes 64 and 124 (fast_hot, extracted core). The higher `comp` voltage cut the full-scale crossover by a quarter, and with the 2 pF Miller capacitor the settle bench read 1.999 us at slow_cold, so the Miller capacitor is now 1.5 pF. A 1.6 pF Miller capacitor with the 0.5 pF xcl2 lost about 2 degrees at code 64. The eight added replica units cost 0.5 mW at full scale.
 - **The attenuator loop lost its margin at 4.5 V through folding cascodes in triode.** With the corrected bench it had 36.7 degrees at fast_hot and 4.5 V, at codes 512 and 768 alike, and 53.1 degrees at tt, 4.5 V and 85 C. OTA1's stacked cascodes took their gate from `pc`, which follows VDD down. At 4.5 V that gate sat 0.12 V below `nc`, so xc1 and xc2 had 0.10 V across them against 0.47 V of saturation voltage (operating point, extracted core, fast_hot, code 512). 20 fF added to one node at a time cost 2.95 degrees at `fold1` and 2.05 degrees at the node between xc2 and xh2, and nothing at the load mirror, so the non-dominant pair was `fold1` and that node, joined by the triode cascode. OTA1's stacked cascodes now take their gate from `hc1`, 61 kohm above the `nc` diode in the branch that already feeds it (xb9_0 to xb9_4), at no added current. The worst attenuator margin over the 14 corners and crossings at codes 16 to 1023 is then 61.0 degrees (code 384, ff, low passives, 4.5 V, 85 C, reduced vi_ac deck on the extracted core), and att_cycle, att_settle, att_cycle_mismatch, settle, zero_code and power did not move. The planted fault att_cap_slip still holds the attenuator node in a 1.2 V (tt) and 1.5 V (fast_hot) cycle (vi_step on a patched copy).
 
 ## Layout
