@@ -78,3 +78,9 @@ Command: `signoff sim crossings/crossings.toml buffer_ac --corner ss_cold,ff_hot
 | buffer_ac.pm_deg | 62.8 | 57.3 | 58.8 | 63.3 | 55 deg |
 
 The margin falls by 0.6 to 1.3 degrees at each crossing and stays above the row's 55 degrees, lowest at ff_hot_low as before.
+
+## V-I loops in CI
+
+The vi_ac figures in the runs above were read with the current injection's sign inverted, and read 14 to 32 degrees high (see the design notes, V-I converter). Both V-I loops are now held at the crossings in CI. The rows vi_pm_crossings and vi_att_pm_crossings of the driver's configuration run vi_ac at 4.5 and 5.5 V and at -20 and 85 C with the devices and passives of each signed-off corner, and the core configuration runs vi_pm, vi_att_pm and balance at ss_low_rc and ff_high_rc as corners of its own. The README gives their figures.
+
+With the stronger replica, the 1 pF tap lead capacitor and OTA1's cascodes biased from `nc`, `signoff sim signoff/funistim.toml vi_ac` on the extracted core gives a sense-loop margin of 58.5 to 64.2 degrees and an attenuator margin of 57.6 to 66.6 degrees over those twelve points, and `signoff sim signoff/core.toml vi_ac --corner ss_low_rc,ff_high_rc` gives 60.5 and 62.9 degrees (sense) and 61.6 and 64.4 degrees (attenuator) at the crossed passives. These runs were made on the circuit of commit 95ce416, outside CI.
