@@ -229,7 +229,8 @@ Whole-driver decks in `benches/` are written by `funistim/decks.py` (`make decks
 | dnl | codes 0, 32, 128, 256, 511, 512, 768 and 1023 at the logic outputs, each after a 300 ns DAC reset as the logic makes it and with EN low at code 0, into 1 kohm parallel 100 pF, under mismatch, with the DNL of the 511 to 512 step, the code-0 intercept and the INL of codes 128 to 768 against the line through codes 32 and 1023, the code-0 current, and the peak-to-peak swing of the buffer output and of the electrode current over the last microsecond of every code |
 | offset | buffer, V-I converter and bridge from a DAC-level source through 1 kohm, code 0 before and after full scale with EN low as the logic drives it, with the mirror current that the bridge dumps there, codes 32 and 1023 for the nominal code-0 intercept, then codes 1, 2 and 3 |
 | vi_step | V-I converter stepped from full scale, from code 64 and from 0 V to half scale, with the swing and settling of the attenuator node, nominal and in 30 mismatch samples |
-| buffer_ac, vi_ac | loop gain of the buffer at six input levels up to the DAC output at code 1023 (also in 30 mismatch samples) and of both V-I loops, with the V-I output resistance |
+| buffer_ac | loop gain of the buffer at six input levels up to the DAC output at code 1023, also in 30 mismatch samples |
+| vi_ac | loop gain of the sense loop at codes 16, 64, 128, 256, 512 and 1023 and trims 0, 32 and 63, and of the attenuator loop at every code at trim 32 and every trim at code 512, with the V-I output resistance. Each loop is broken at an amplifier gate and driven by a voltage and a current injection in separate runs, which `funistim/loop.py` combines after Middlebrook |
 | bridge | V-I converter and H-bridge at full scale, trim 32, 2.5 us in each direction, for the core's balance row |
 | droop | held DAC output over 1 ms at 85 C with gmin at 1e-15 S |
 | trim, compliance | the trim procedure (`funistim/trim.py`), then full scale against 200 uA, or 15 kohm against 1 kohm at 4.5 V |
