@@ -146,15 +146,15 @@ The planted faults are caught in the same run: buffer_miller_slip (buffer_pm), a
 
 In vi, M3 (16 units) sits either side of M2 and M6 in one row, and M5 (16 units) either side of M4 in the row below, with a dummy at each end and one under M6. The dummies have every terminal at VDD. Each mirror unit sits in a well tied to its own source, and the units' source resistors lie in one row below the mirror in the order of the units above them. M4 and each M5 unit have their own n-well, tied to d2 and d3 as in the netlist. The sense string, its taps and the tap tree share one group that is ordered along its signal nets and then reordered device by device while that shortens its high-impedance nets. These nets (the taps, the tree nodes, `tap`, `fb2`, `h`, `pg` and `fold`, set in `QUIET` in `layout/core.py`) take the lanes next to their row and their spine slots first, leave each transistor from whichever end of its source or drain stripe faces their track, raise a short transistor to the top of its row when they leave upwards, and have no other track in the lanes beside them. The reordering adds about 5 s to `make layout`. hbridge has rows of switches, level shifters and drive logic.
 
-`signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. The figures below are from `signoff run signoff/core.toml` in the same CI run on a clean clone of e52eab1 (SIGNOFF PASS).
+`signoff run signoff/core.toml` checks both cells in Magic and KLayout DRC and netgen LVS, extracts their capacitance and runs two block benches on the extracted netlists: vi_ac, and bridge, the V-I converter at full scale with trim 32 through the closed bridge into 15 kohm parallel 100 pF in each direction. Besides the three signed-off corners it runs the crossed passives at 4.5 V, ss_low_rc (slow devices, low passives, -20 C) and ff_high_rc (fast devices, high passives, 85 C). The figures below are from `signoff run signoff/core.toml` in the CI run on a clean clone of bbec0b1 (SIGNOFF PASS).
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| vi_pm, sense loop phase margin | at least 55 deg | 64.1 | 64.6 | 76.3 |
-| vi_att_pm, attenuator loop phase margin | at least 55 deg | 74.4 | 68.2 | 71.5 |
-| balance, positive against negative full scale | at most 0.5% | 0.016 | 0.014 | 0.015 |
+| Row | Limit | tt | slow_cold | fast_hot | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|
+| vi_pm, sense loop phase margin | at least 55 deg | 61.1 | 63.0 | 60.6 | 60.5 | 62.9 |
+| vi_att_pm, attenuator loop phase margin | at least 55 deg | 62.9 | 66.5 | 58.1 | 61.6 | 64.4 |
+| balance, positive against negative full scale | at most 0.5% | 0.016 | 0.014 | 0.015 | 0.014 | 0.016 |
 
-Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. The capacitors of the extracted netlists of that run add up to 5746 fF (vi) and 2287 fF (hbridge). The sense loop is compensated on a replica of the sense current (see the design notes, V-I converter).
+Both cells are clean in DRC and match in LVS, and the layout fault (a mirror row that takes M6 in place of M4) is caught by LVS. The capacitors of the extracted netlists of that run add up to 6017 fF (vi) and 2287 fF (hbridge). The sense loop is compensated on a replica of the sense current, twelve M2 units into 16.3 kohm, with a 1.5 pF Miller capacitor from OTA2's folding node and a 1 pF capacitor from the replica to the tap, which leads the pole of the string below the tap into OTA2's input pair (see the design notes, V-I converter). At tt, code 128 and trim 32 the operating point of vi_ac converged only through ngspice's transient fallback, and the margins there lie between those of the neighbouring codes and trims (63.3 deg for the sense loop, 67.0 deg for the attenuator loop).
 
 ## Using the project
 
