@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from funistim.measure import MeasureError, read_measures, require
+from funistim.post import read_columns
 
 CODES = (16, 64, 128, 256, 512, 1023)
 TRIMS = (0, 32, 63)
@@ -16,41 +17,31 @@ LOOPS = {"sense": "pm_deg", "att": "att_pm_deg"}
 ATT_TRIM = 32
 ATT_CODE = 512
 
+# A closed bridge carries at least half of full scale at code 1023
+BRIDGE_MIN_UA = 100.0
+
 
 def points(loop: str) -> list[tuple[int, int]]:
     """Codes and trims at which a loop is run."""
     return [(code, trim) for code in CODES for trim in TRIMS
             if loop == "sense" or trim == ATT_TRIM or code == ATT_CODE]
 
-# A closed bridge carries at least half of full scale at code 1023
-BRIDGE_MIN_UA = 100.0
-
 
 def read_spectrum(path: Path, count: int) -> tuple[list[float], list[list[complex]]]:
     """Frequencies and complex vectors of an ngspice wrdata file written with wr_singlescale."""
     if not path.is_file():
         raise MeasureError(f"{path.name} is missing")
-    frequencies: list[float] = []
-    vectors: list[list[complex]] = [[] for _ in range(count)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 1 + 2 * count:
-            raise MeasureError(f"{path.name} line {number} has {len(fields)} columns, not {1 + 2 * count}")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path.name} line {number} is not numeric") from error
-        if not all(math.isfinite(value) for value in numbers):
-            raise MeasureError(f"{path.name} line {number} is not finite")
-        if frequencies and numbers[0] <= frequencies[-1]:
-            raise MeasureError(f"{path.name} line {number}: frequency does not rise")
-        frequencies.append(numbers[0])
-        for index, vector in enumerate(vectors):
-            vector.append(complex(numbers[1 + 2 * index], numbers[2 + 2 * index]))
+    columns = read_columns(path, 1 + 2 * count)
+    frequencies = columns[0]
+    if not all(math.isfinite(value) for column in columns for value in column):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
+    for number, (low, high) in enumerate(zip(frequencies, frequencies[1:]), 2):
+        if high <= low:
+            raise MeasureError(f"{path.name} row {number}: frequency does not rise")
     if len(frequencies) < 2:
         raise MeasureError(f"{path.name} holds no sweep")
+    vectors = [[complex(real, imaginary) for real, imaginary in zip(columns[1 + 2 * index], columns[2 + 2 * index])]
+               for index in range(count)]
     return frequencies, vectors
 
 
